@@ -1,4 +1,7 @@
-PYTHON ?= python3
+VENV = build/venv
+VENV_STAMP = $(VENV)/installed
+SYSTEM_PYTHON ?= python3
+PYTHON = $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT = KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) PDK_ROOT=$(PDK_ROOT) klayout -zz
@@ -7,7 +10,7 @@ CELLS = rf_switch segmented_resistor ls_trace
 NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_model.spice
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts test signoff clean review-cases kit-lvs
+.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor
 
 all: netlists layouts
 
@@ -15,21 +18,27 @@ netlists: $(NETLISTS)
 
 layouts: $(LAYOUTS)
 
+# PYTHON ENVIRONMENT
+$(VENV_STAMP): pyproject.toml
+	$(SYSTEM_PYTHON) -m venv --clear $(VENV)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/python -m pip install --quiet -e .
+	touch $@
+
 # The isolbox line is left out of what signoff compares (its LVS refuses it); the kit deck checks the rest.
-cells/rf_switch_lvs.spice: templates/rf_switch.spice.j2 lodestep/primitives/rf_switch.py lodestep/netlist.py
+cells/rf_switch_lvs.spice: templates/rf_switch.spice.j2 lodestep/primitives/rf_switch.py lodestep/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.primitives.rf_switch
 
-cells/ls_trace_model.spice: templates/ls_trace_model.spice.j2 lodestep/inductance.py lodestep/netlist.py
+cells/ls_trace_model.spice: templates/ls_trace_model.spice.j2 lodestep/inductance.py lodestep/primitives/ls_trace.py lodestep/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.inductance
 
-cells/%.spice: templates/%.spice.j2 lodestep/primitives/%.py lodestep/netlist.py
+cells/%.spice: templates/%.spice.j2 lodestep/primitives/%.py lodestep/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.netlist $*
 
 build/gds/%.gds: lodestep/primitives/%.py lodestep/layout/canvas.py lodestep/layout/build.py lodestep/kit.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r lodestep/layout/build.py -rd cell=$* -rd out=$@
 
-test: all
+test: all | $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
@@ -38,11 +47,14 @@ signoff:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-kit-lvs: build/gds/rf_switch.gds
+kit-lvs: build/gds/rf_switch.gds | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.kit_lvs rf_switch
+
+ind-xor: build/gds/ls_trace.gds | $(VENV_STAMP)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m lodestep.ind_xor build/gds/ls_trace.gds
 
 clean:
 	rm -rf build
 
-review-cases:
+review-cases: | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.review build/review

@@ -1,13 +1,21 @@
 Design review table
 ===================
 
-The plan was reviewed once before design work started, and each finding was worked through with small
-ngspice runs on the kit's models. This table holds every finding with its failing case, its severity, the
-fix taken into the design and what covers it now. A row whose cover is a later step of the plan names that
-step, and its item stays on ``signoff/pending`` until the step lands. No limit was eased for any finding.
+The plan was reviewed in three rounds. The first came before design work started. The second followed
+the change of Ls to a one-turn loop and the sign-off route written for what signoff cannot carry. The third
+took up the drift inside a process, the levers against it, and the elements that the command benches add to
+signoff's netlist. In the first round each finding was worked through with small ngspice runs on the kit's
+models. In the second round the reviewer worked the cases by arithmetic, and in the third the reviewer ran
+short ngspice cases with the kit's models. Where a figure in rows 12 to 19 was rerun by the project, the row
+says so. Every other figure in those rows is the reviewer's.
 
-A second reading of the plan and the specification added two cases, S1 and S2 below. We reran each with
-the shortest simulation that shows it (``make review-cases`` at commit 3b8d58b), and both hold.
+This table holds every finding with its failing case, its severity, the fix taken into the design and what
+covers it now. A row whose cover is a later step of the plan names that step, and its item stays on
+``signoff/pending`` until the step lands. No limit was eased for any finding.
+
+Apart from the three rounds, a further reading of the plan and the specification added two cases, S1 and S2
+below. We reran each with the shortest simulation that shows it (``make review-cases`` at commit 3b8d58b),
+and both hold. Rows 12 and 14 take up the same two concerns.
 
 .. list-table::
    :header-rows: 1
@@ -85,10 +93,13 @@ the shortest simulation that shows it (``make review-cases`` at commit 3b8d58b),
      - high
      - A trace that LVS sees as a wire leaves the uncompensated bit in the extracted netlist (up to 5.3 deg
        at tt), so neither the phase row nor the Ls-shorted fault can be judged.
-     - Ls is an ``ls_trace`` device in both views, with its model through ``[spice] include``.
-     - Open as a tool item (``lodestep:review:ls_route``). signoff hands the marked trace to the kit's
-       KLayout deck, which crashes on a straight trace, so ``tests/test_trace_check.py`` stands in for LVS
-       on ``ls_trace``. The README's ``ls_trace`` section has what was run.
+     - Ls is an ``ls_trace`` device in both views, with its model through ``[spice] include``. The first
+       straight trace crashed the kit's KLayout deck, to which signoff hands any inductor, so Ls is now a
+       one-turn loop in the kit's inductor2 geometry.
+     - signoff's lvs passes on the loop and compares its w and d. pex stays open as a tool item
+       (``lodestep:review:ls_route``, ``att4db_bit:pex:ls_trace``), because Magic cannot extract the
+       inductor and the project's own extraction is not built yet. The README's ``ls_trace`` section has
+       what was run.
    * - 9
      - No Ls meets both slope and phase at W1 = 400 um
      - high
@@ -108,10 +119,122 @@ the shortest simulation that shows it (``make review-cases`` at commit 3b8d58b),
      - medium
      - Two collinear 80 um arms 5 um apart couple by about 9.5 pH, and the tt slope grows from 0.57 to
        0.81 dB with no model showing it.
-     - The mutual term is in ``lodestep.inductance`` and in the two-arm SPICE model. The bit is sized on
-       the total.
-     - ``tests/test_inductance.py``: self and mutual inductance against Grover's formulas worked out in the
-       test at one geometry.
+     - The arms are now two loops, and ``lodestep.inductance`` sums Grover's mutual inductance over every
+       pair of their segments. Side by side with 10 um of free space between their metal they couple by
+       0.78 pH, 1.9% of Ls, so the pair's mutual stays out of the model and the bit keeps that spacing.
+     - ``tests/test_inductance.py``: parallel, collinear and inclined mutuals against Grover's formulas
+       worked out in the test and against Neumann's integral, and the pair of loops under 2% of Ls.
+   * - 12
+     - Wiring inductance of the RF path is seen by no gate
+     - high
+     - With two loops 25.6 um wide placed 10 um apart, RFIN and RFOUT end up 30 to 41 um apart. 41 um of
+       6 um wide TopMetal2 in M1's branch comes to 23 pH, which is 57% of Ls and delays the reference
+       state by 1.5 deg at 20 GHz. The project checked the 23 pH against Grover's formula. Our own probe
+       shows that signoff refuses any ``L`` element in an own extracted netlist, so a bit that shows
+       2.3 deg in signoff would in fact be at 3.8 deg, and a note in the datasheet would fail nothing.
+     - Every RF-path wire stays in the signed netlist as a resistor of its own between named nodes, since
+       signoff renumbers devices but keeps net names. The sp and p1db command benches read
+       ``$SIGNOFF_NETLIST`` and put each wire's series inductance, taken from the extractor's side file, in
+       series with that resistor, so every spec row is judged with the inductance present. Placement keeps
+       M1's branch and the T path within about 7 pH of each other, and Ls is sized on the full netlist.
+     - The same concern as case S1 below. Waits for the bit's layout and the sp and p1db command benches,
+       where the added inductance is held against a hand sum of Grover's formula for one wire and the
+       phase row runs at every corner. Open: ``lodestep:review:wiring_inductance``.
+   * - 13
+     - The bit's LVS stands as a 'tool:' row and blocks every release
+     - high
+     - Our own probe cell with an inductor beside an isolbox (mix_probe) gets an lvs ERROR in signoff.
+       ``signoff run --release`` lets only spec rows that are out of reach stand, so the 'tool:' row for
+       the bit's LVS stops every release. The plan had not said that the stand-in check fails CI.
+     - The kit deck's LVS of the whole bit is an own check that fails CI. The gate-to-source short is
+       planted in the bit as well, and this check must catch it. The plan now states that the release of
+       the bit waits until signoff accepts an isolbox beside an inductor.
+     - Waits for the bit's layout issue, which brings the kit-deck LVS of the whole bit as an own CI check
+       and the gate-to-source short planted in the bit. Open: ``lodestep:review:bit_kit_lvs``.
+   * - 14
+     - One trim code per process leaves a residue above its allocation
+     - medium
+     - With one code per process the residue is half an LSB plus half the spread inside the process. By
+       the reviewer's arithmetic it is 0.40 dB at mid-rail (1.4 dB spread, LSB at least 0.47 dB) and
+       0.12 dB at VDD/3, against the 0.10 dB then allocated, and about 0.24 dB at ff with 1.08 V (an
+       estimate from Ron against Vgs, not simulated). The 3 LSB gate passes all three. The project reran
+       the drift with the plan's bias (drift case of the review probes, see row 17). At VDD/3 temperature
+       moves the step by 0.00 dB at ss and -0.14 dB at ff, and supply by +0.41 dB at ss and -0.18 dB at
+       ff, which leaves a residue of about 0.30 dB. The concern holds below mid-rail too. The statement of
+       work also asks for the code that centres the step at each corner.
+     - ``make calibrate`` writes the centring code of each corner and the code of each process. It fails
+       when the step with the process's code, widened by the mismatch allocation, leaves the window at any
+       corner or crossing of that process, and it reports the residue against its allocation. The step
+       budget now gives 0.15 dB to slope and 0.15 dB to residue. The plan lists the levers against the
+       drift in the order they are tried: a wider M1, an RF level that holds M1's overdrive over supply,
+       and a replica-biased gate.
+     - Follows case S2 below. Waits for the trim issue's calibrate gate, with a case just past it and the
+       calibrate run at the five corners and the crossings. Open: ``lodestep:review:trim_residue``.
+   * - 15
+     - Junction stand-ins in the signed netlist defeat signoff's capacitance floor
+     - medium
+     - M1's isolbox (24.4 x 10.5 um) gives about 160 fF from p-well to nBuLay and 38 fF from nBuLay to
+       substrate at its bias. Magic's IHP rules carry no well junctions, and Magic puts 100 to 200 fF of
+       wiring capacitance on the bit. The stand-ins alone would then meet the floor of half of Magic's
+       figure, even from an extractor that writes no wiring capacitance at all (reviewer's arithmetic).
+     - The junction capacitors never enter the signed netlist. The command benches add them at the bias of
+       each state, and signoff's floor judges the wiring alone.
+     - Waits for the command benches, where the added capacitors are held against the isolbox device in an
+       sp run at tt in both states. Open: ``lodestep:review:junction_caps``.
+   * - 16
+     - The loop is judged by its outline only, so a shorted Ls goes unseen
+     - medium
+     - The kit deck takes w, s and d from the loop's extent and leaves the metal inside the marker out of
+       the nets. In our own probe (ind2bar_probe) a TopMetal2 bar across the two leads inside the marker
+       passes signoff's drc and lvs unchanged, so an "Ls shorted" drawn in the layout is caught by nothing.
+       The lead length is not read either, and the kit's 30 um leads carry about 15 of 46 pH.
+     - Fixed leads of at least 10 um, stated in the model. An own layout check compares the TopMetal2
+       inside every IND marker by XOR with the generator's drawing for that device. "Ls shorted" is planted
+       twice, in the model for the spec's phase row and as the bar for the XOR check. The core row counts
+       each loop at about 34 x 44 um.
+     - Ls is now a one-turn TopMetal2 octagon in the kit's inductor2 geometry with fixed 10 um leads. The
+       own IND XOR check ``lodestep.ind_xor`` (run as ``make ind-xor``, tests in
+       ``tests/test_ind_xor.py``) covers the layout. The signoff fault ``ls_bar_inside_marker``
+       (``tests/faults/ls_trace_bar.patch``) draws a TopMetal2 bar across the two leads inside the IND
+       marker. signoff's drc and lvs pass that bar, and the XOR check catches it. The phase row will see
+       "Ls shorted" in the model once the S-parameter bench exists (``lodestep:fault:ls_shorted``).
+   * - 17
+     - The drift figures were taken with the old bias
+     - high
+     - The deck behind the first drift figures tied each body to its gate line and held the off island at
+       VDD, both of which rows 6 and 7 removed. At ss_cold M1's body sat at 1.08 V with the RF node at
+       0.36 V. The project reran the drift with the plan's bias (drift case of the review probes). At VDD/3
+       temperature moves the step by 0.00 dB at ss and -0.14 dB at ff, while supply moves it by +0.41 dB
+       at ss, so supply dominates. Raising the RF level towards M1's zero-temperature-coefficient point
+       makes the residue worse (about 0.5 dB at 0.46 VDD, with 1.98 dB of loss at ss_cold).
+     - The drift figures in the plan and in the drift issue are the runs with the plan's bias. The
+       zero-temperature-coefficient lever is dropped, and a lever that holds M1's overdrive over supply
+       takes its place.
+     - Waits for the drift issue's table at the design point with the supply crossings. Open:
+       ``lodestep:review:process_drift``.
+   * - 18
+     - A series element that tracks M1 closes the step but breaks the phase
+     - high
+     - In the reviewer's run an always-on NMOS in each arm at about 0.49 of M1's on resistance (about
+       400 um wide) brings the residue to about 0.16 dB. Its floating gate and body bridge the channel,
+       and the phase error at 20 GHz rises from 1.58 to 4.84 deg at ss_cold, with the spread over corners
+       growing from 1.5 to 4.6 deg. The best Ls (60 pH) still leaves 2.88 deg and a 0.23 dB slope. A
+       study that stops at the first lever that closes the step would have taken this element.
+     - The element is removed from the levers. A lever counts only when every binding row holds at every
+       corner and crossing, not the step alone.
+     - Waits for the drift issue's recorded attempts under that rule. Open:
+       ``lodestep:review:process_drift``.
+   * - 19
+     - The stress check fails at ff on parts that have no 1.32 V rating
+     - medium
+     - At ff the supply is itself 1.32 V. In the reference state the n-ring follows the channel up to
+       1.51 V at 0 dBm and 1.66 V at 5 dBm (reviewer's run). A check of every terminal pair of every device
+       against 1.32 V would then fail every ff run on the rhigh feed resistor, whose junction ratings in
+       the kit are far higher.
+     - The 1.32 V limit applies to the thin-oxide MOS pairs (gate to source, drain and body, and drain to
+       source). Junctions, resistor bodies and MIM capacitors are held to their own kit ratings.
+     - Waits for the p1db bench's stress check, with a case of the n-ring at 1.66 V that must pass and a
+       MOS pair at 1.33 V that must fail. Open: ``lodestep:review:overstress``.
    * - S1
      - Wiring inductance outside Ls is missing from the signed-off netlist
      - high
@@ -131,3 +254,22 @@ the shortest simulation that shows it (``make review-cases`` at commit 3b8d58b),
      - Rule for calibration: ``make calibrate`` chooses one code per process, shared by ss_cold and ss_hot
        and by ff_cold and ff_hot, and the sign-off bench runs with that shared code.
      - Not built yet. Open: ``lodestep:miss:shared_trim_code``.
+
+The reviewers of the second and third rounds also worked the following items and found no fault. These are
+the reviewers' figures, and the project has not rerun them.
+
+- The loop's resistance costs about 0.1 dB of step, and the model carries it.
+- The loop's capacitance to substrate is about 6 fF, which gives under 0.2 deg.
+- The junction bias was compared across the two states (8% and 1%).
+- The junctions stay reverse-biased throughout at 5 dBm.
+- The two loops couple by about 1% of Ls. The project's segment sum gives 1.9% with 10 um of free space
+  between them (row 11).
+- The core area holds with the loop at its drawn size.
+- A command bench can add series inductance to a wire, because signoff keeps element and net names in an
+  own extracted netlist.
+- Isolbox leakage is about 10 pA at 125 C.
+- A replica loop that holds M1 at the on resistance of ss_cold (16.3 ohm at 200 um) gives about 1.25 dB of
+  loss, inside the 1.5 dB that M1 and the shunt arm share.
+- ss_cold showed no compression up to 14 dBm.
+
+The stability and start-up of a replica loop were not analysed, since no loop is designed yet.

@@ -1,3 +1,3 @@
 .subckt {{ cell }} {{ ports | join(" ") }}
-XL1 {{ ports | join(" ") }} {{ model }} w={{ width }}u l={{ length }}u
+XL1 {{ ports | join(" ") }} {{ substrate }} {{ model }} w={{ w }}u s={{ s }}u d={{ d }}u nr_r={{ turns }}
 .ends {{ cell }}

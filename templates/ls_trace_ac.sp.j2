@@ -1,18 +1,14 @@
-ls_trace model, impedance at one frequency
+ls_trace model, impedance of one loop
 .include {{ model }}
-Xsingle one 0 0 inductor w={{ width }} l={{ length }}
-Xpair pair middle 0 0 ls_trace_pair w={{ width }} l1={{ length }} l2={{ length }} gap={{ gap }}
-Isingle 0 one dc 0 ac 1
-Ipair 0 pair dc 0 ac 1
+X1 one 0 0 inductor w={{ w }}u s={{ s }}u d={{ d }}u nr_r={{ turns }}
+I1 0 one dc 0 ac 1
 .control
+{% for frequency in frequencies %}
 ac lin 1 {{ frequency }} {{ frequency }}
-let single_r = real(v(one))
-let single_x = imag(v(one))
-let pair_r = real(v(pair))
-let pair_x = imag(v(pair))
-echo "single_r = $&single_r"
-echo "single_x = $&single_x"
-echo "pair_r = $&pair_r"
-echo "pair_x = $&pair_x"
+let r{{ loop.index }} = real(v(one))
+let x{{ loop.index }} = imag(v(one))
+echo "r{{ loop.index }} = $&r{{ loop.index }}"
+echo "x{{ loop.index }} = $&x{{ loop.index }}"
+{% endfor %}
 .endc
 .end

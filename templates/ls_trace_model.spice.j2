@@ -1,27 +1,25 @@
 {% macro number(value) %}{{ "%.6g" | format(value) }}{% endmacro %}
-{% macro grover(length) %}2e-7*{{ length }}*(ln(2*{{ length }}/(w+{{ number(thickness) }}))+0.5+0.2235*(w+{{ number(thickness) }})/{{ length }})-{{ number(lowered) }}*{{ length }}{% endmacro %}
-{% macro arm(tag, first, last, length) %}
-R{{ tag }}0 {{ first }} {{ tag }}1 {{ "{" }}{{ number(sheet) }}*{{ length }}/w{{ "}" }}
-L{{ tag }}0 {{ tag }}1 {{ tag }}2 {{ "{" }}{{ grover(length) }}{{ "}" }}
-{% for ohms, henries in stages %}
-{% set right = last if loop.last else tag ~ (loop.index + 2) %}
-R{{ tag }}{{ loop.index }} {{ tag }}{{ loop.index + 1 }} {{ right }} {{ "{" }}{{ number(ohms) }}*{{ length }}{{ "}" }}
-L{{ tag }}{{ loop.index }} {{ tag }}{{ loop.index + 1 }} {{ right }} {{ "{" }}{{ number(henries) }}*{{ length }}{{ "}" }}
-{% endfor %}
-{% endmacro %}
-* Straight {{ metal }} trace: Grover's L, DC and skin resistance as an R-L ladder.
+{% macro pick(values) %}{{ "{" }}{% for value in values %}size=={{ loop.index }} ? {{ number(value) }} : {% endfor %}sqrt(-1){{ "}" }}{% endmacro %}
+* One-turn {{ metal }} loop of ls_trace: Grover's segment sum for L, DC and skin resistance as an R-L ladder.
 * {{ metal }} from the kit's ITF: {{ number(thickness * 1e6) }} um thick, {{ number(sheet) }} ohm/sq.
-* The stages are fitted at w = {{ number(width * 1e6) }} um and scale with l; over 5 to 25 GHz R is within {{ "%.1f" | format(misfit[0] * 100) }}% and L within {{ "%.1f" | format(misfit[1] * 100) }}%.
-* SUB is the substrate terminal of the kit's inductor device; the device itself holds no capacitance.
+* Each lead is {{ number(lead) }} um long from the port plane to the loop. The kit's deck reads only w, s, d and nr_r,
+* so the lead length is the library's and the model assumes it.
+* The model carries the drawn sizes below. Any other size selects no row, its values become NaN, and ngspice
+* stops with an error. A stage that the fit leaves empty for a size is held at {{ number(short) }} ohm, because
+* ngspice replaces a zero resistor.
+*
+*  w (um)   s (um)   d (um)   L (pH)   R at DC (ohm)   ladder against closed form, 5 to 25 GHz
+{% for row in rows %}
+*  {{ "%-8g" | format(row.w * 1e6) }} {{ "%-8g" | format(row.s * 1e6) }} {{ "%-8g" | format(row.d * 1e6) }} {{ "%-8.2f" | format(row.henries * 1e12) }} {{ "%-15.4f" | format(row.resistance) }} R {{ "%.1f" | format(row.misfit[0] * 100) }}%, L {{ "%.1f" | format(row.misfit[1] * 100) }}%
+{% endfor %}
 
-.subckt inductor LA LB SUB w={{ number(width) }} l={{ number(length) }}
-{{ arm("a", "LA", "LB", "l") -}}
+.subckt inductor LA LB SUB w={{ number(default.w) }} s={{ number(default.s) }} d={{ number(default.d) }} nr_r={{ turns }}
+.param size={{ "{" }}{% for row in rows %}(nr_r=={{ turns }} && abs(w-{{ number(row.w) }})<1e-9 && abs(s-{{ number(row.s) }})<1e-9 && abs(d-{{ number(row.d) }})<1e-9) ? {{ loop.index }} : {% endfor %}0{{ "}" }}
+R0 LA n1 {{ pick(rows | map(attribute="resistance")) }}
+L0 n1 n2 {{ pick(rows | map(attribute="inductance")) }}
+{% for stage in range(depth) %}
+{% set right = "LB" if loop.last else "n" ~ (stage + 3) %}
+R{{ stage + 1 }} n{{ stage + 2 }} {{ right }} {{ pick(rows | map(attribute="stages") | map(attribute=stage) | map(attribute=0)) }}
+L{{ stage + 1 }} n{{ stage + 2 }} {{ right }} {{ pick(rows | map(attribute="stages") | map(attribute=stage) | map(attribute=1)) }}
+{% endfor %}
 .ends inductor
-
-* Two collinear arms end to end, LA-LC and LC-LB, with a gap between them at LC.
-.subckt ls_trace_pair LA LC LB SUB w={{ number(width) }} l1={{ number(length) }} l2={{ number(length) }} gap={{ number(gap) }}
-.param mutual={1e-7*((l1+l2+gap)*ln(l1+l2+gap)-(l1+gap)*ln(l1+gap)-(l2+gap)*ln(l2+gap)+gap*ln(gap))}
-{{ arm("a", "LA", "LC", "l1") -}}
-{{ arm("b", "LC", "LB", "l2") -}}
-K1 La0 Lb0 {{ "{" }}mutual/sqrt(({{ grover("l1") }})*({{ grover("l2") }})){{ "}" }}
-.ends ls_trace_pair

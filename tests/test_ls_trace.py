@@ -1,82 +1,104 @@
 import re
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from lodestep.kit import kit
-from lodestep.kit_lvs import LvsError, run
+from lodestep.kit_lvs import run
+from lodestep.netlist import ROOT, schematic
 from lodestep.primitives import ls_trace
 
-ROOT = Path(__file__).resolve().parent.parent
-LAYOUT = ROOT / "build" / "gds" / "ls_trace.gds"
-SCHEMATIC = ROOT / "cells" / "ls_trace.spice"
-INDUCTOR = re.compile(r"^X(\S+)((?:\s+\S+){3}\s+inductor\b)", re.I | re.M)
+COMMITTED = ROOT / "cells" / "ls_trace.spice"
+KIT_LEAD = 30.0  # um from the pins to the kit PCell's loop
+DBU = 0.001
+
+# The kit's own inductor2 PCell; pya and SG13_dev exist only inside klayout.
+KIT_LOOP = """
+import pya
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("kit_loop")
+variant = layout.create_cell("inductor2", "SG13_dev", {"w": w + "u", "s": s + "u", "d": d + "u", "nr_r": 1})
+if variant is None:
+    raise RuntimeError("SG13_dev has no inductor2")
+top.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans()))
+layout.write(out)
+"""
 
 
-def kit_lvs(layout, schematic, folder, top="ls_trace"):
-    """The kit's KLayout LVS deck on one trace cell; it reads the kit's inductor as an L element only."""
-    netlist = Path(folder) / f"{top}.cdl"
-    if Path(schematic).is_file():
-        netlist.write_text(INDUCTOR.sub(r"L\1\2", Path(schematic).read_text()))
-    return run(layout, netlist, top, Path(folder) / "lvs")
+def above(region, y):
+    return region & db.Region(db.DBox(-1000, y, 1000, 1000).to_itype(DBU))
 
 
-def staple(path, width):
-    """A trace with both ends turned down to the marker's edge, which the deck can measure (s and w)."""
-    import klayout.db as db
+# GEOMETRY AGAINST THE KIT
 
+@pytest.mark.parametrize("w, s, d", [(3.0, 2.1, 19.59), (2.0, 2.1, 15.48)])
+def test_loop_matches_the_kit_pcell(tmp_path, klayout, w, s, d):
+    script = tmp_path / "kit_loop.py"
+    script.write_text(KIT_LOOP)
+    out = tmp_path / "kit_loop.gds"
+    klayout(script, w=w, s=s, d=d, out=out)
     layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("ls_trace")
-    found = kit()
+    layout.read(str(out))
+    kit_metal = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*kit().layer("TopMetal2"))))
 
-    def box(name, *corners):
-        top.shapes(layout.layer(*found.layer(name))).insert(db.DBox(*corners))
+    ours = db.Region()
+    for points in ls_trace.metal(w, s, d):
+        ours.insert(db.DPolygon([db.DPoint(x, y + KIT_LEAD - ls_trace.LEAD) for x, y in points]).to_itype(DBU))
 
-    def text(name, value, x, y):
-        top.shapes(layout.layer(*found.layer(name))).insert(db.DText(value, db.DTrans(db.DVector(x, y))))
-
-    half = width / 2
-    box("TopMetal2", -half, -half, 55 + half, half)
-    box("IND", -half - 2, -5, 55 + half + 2, half + 2)
-    text("TEXT", "inductor2", 27.5, 0)
-    for name, x in (("LA", 0), ("LB", 55)):
-        box("TopMetal2", x - half, -7, x + half, half)
-        box("IND.pin", x - half, -6, x + half, -4)
-        text("IND.text", name, x, -5)
-        text("TopMetal2.text", name, x, -6)
-    layout.write(str(path))
+    kit_loop, our_loop = above(kit_metal, KIT_LEAD).merged(), above(ours, KIT_LEAD).merged()
+    assert not kit_loop.is_empty()
+    assert (kit_loop ^ our_loop).is_empty(), f"XOR {(kit_loop ^ our_loop).area() * DBU * DBU:g} um2"
 
 
-@pytest.mark.xfail(strict=True, raises=LvsError,
-                   reason="lodestep:miss:kit_deck_straight_trace: the kit's deck crashes on a straight marked trace")
-def test_kit_deck_matches_the_trace(tmp_path):
-    kit_lvs(LAYOUT, SCHEMATIC, tmp_path)
+# KIT DECK
+
+@pytest.mark.parametrize("change", [{}, {"w": 2.0, "d": 15.48}], ids=["params", "small"])
+def test_kit_deck_reads_the_drawn_sizes(tmp_path, draw, change):
+    layout = draw(tmp_path / "ls_trace.gds", **change)
+    text = schematic("ls_trace", **change)
+
+    # the deck's reader takes the kit's inductor only as an L element
+    netlist = tmp_path / "ls_trace.cdl"
+    netlist.write_text(re.sub(r"(?m)^X(\S+ .* inductor )", r"L\1", text))
+    assert netlist.read_text() != text
+
+    extracted = run(layout, netlist, "ls_trace", tmp_path / "lvs").read_text()
+    devices = [line for line in extracted.splitlines() if " inductor " in line]
+    assert len(devices) == 1, extracted
+    reported = dict(word.split("=", 1) for word in devices[0].split() if "=" in word)
+    assert set(reported) == {"w", "s", "d", "nr_r"}, devices[0]
+    wanted = {**ls_trace.PARAMS, **change}
+    for name in ("w", "s", "d"):
+        assert reported[name].endswith("u"), devices[0]
+        assert float(reported[name][:-1]) == pytest.approx(wanted[name], abs=1e-6), devices[0]
+    assert reported["nr_r"] == "1"
 
 
-@pytest.mark.parametrize("width, matches", [(3.0, True), (4.0, False)])
-def test_kit_deck_judges_a_measurable_trace(tmp_path, width, matches):
-    staple(tmp_path / "ls_trace.gds", 3.0)
-    schematic = tmp_path / "ls_trace.spice"
-    schematic.write_text(f".subckt ls_trace LA LB\nXL1 LA LB sub inductor w={width}u s=52u d=0 nr_r=1\n.ends ls_trace\n")
-    if matches:
-        kit_lvs(tmp_path / "ls_trace.gds", schematic, tmp_path)
-    else:
-        with pytest.raises(LvsError, match="differ"):
-            kit_lvs(tmp_path / "ls_trace.gds", schematic, tmp_path)
+# BAD INPUT
+
+@pytest.mark.parametrize("change, message", [
+    ({"d": 19.58}, "under the kit's minimum of 19.59 um"),
+    ({"w": 3.002}, "off the 10 nm grid"),
+    ({"w": 1.9}, "needs w >= 2.0 um"),
+    ({"d": "21"}, "must be a number"),
+    ({"d": None}, "must be a number"),
+])
+def test_bad_input_fails(change, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        schematic("ls_trace", **change)
 
 
-def test_kit_deck_without_a_layout_fails(tmp_path):
-    with pytest.raises(LvsError, match="does not exist"):
-        kit_lvs(tmp_path / "none.gds", SCHEMATIC, tmp_path)
+def test_missing_parameter_fails():
+    for call in (ls_trace.check, ls_trace.schematic):
+        with pytest.raises(TypeError, match="missing 1 required positional argument: 'd'"):
+            call(w=3.0, s=2.1)
 
 
-def test_schematic_carries_the_drawn_sizes():
+def test_committed_netlist_carries_the_drawn_sizes():
     values = ls_trace.PARAMS
-    assert f"inductor w={values['width']}u l={values['length']}u" in SCHEMATIC.read_text()
-
-
-@pytest.mark.parametrize("change", [{"length": 0.0}, {"width": -3.0}, {"metal": "Metal5"}, {"lead": 0.5}, {"margin": None}])
-def test_bad_geometry_fails(change):
-    with pytest.raises(ValueError):
-        ls_trace.schematic(**{**ls_trace.PARAMS, **change})
+    line = f"inductor w={values['w']}u s={values['s']}u d={values['d']}u nr_r={ls_trace.TURNS}"
+    assert line == "inductor w=3.0u s=2.1u d=21.0u nr_r=1"
+    assert line in COMMITTED.read_text()

@@ -45,6 +45,11 @@ class Canvas:
         (cell or self.top).shapes(self.index(layer)).insert(shape)
         return shape
 
+    def polygon(self, layer, points, cell=None):
+        shape = pya.DPolygon([pya.DPoint(x, y) for x, y in points])
+        (cell or self.top).shapes(self.index(layer)).insert(shape)
+        return shape
+
     def pin(self, metal, net, x1, y1, x2, y2):
         """A port: metal under a pin shape and a text, in the top cell."""
         self.box(metal, x1, y1, x2, y2)

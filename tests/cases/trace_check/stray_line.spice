@@ -1,4 +1,0 @@
-.subckt ls_trace LA LB VSS
-XL1 LA LB VSS inductor w=3.0u l=55.0u
-LA LB short
-.ends ls_trace
