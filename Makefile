@@ -3,6 +3,7 @@ VENV_STAMP = $(VENV)/installed
 SYSTEM_PYTHON ?= python3
 PYTHON = $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT = KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) PDK_ROOT=$(PDK_ROOT) klayout -zz
 
@@ -51,7 +52,7 @@ kit-lvs: build/gds/rf_switch.gds | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.kit_lvs rf_switch
 
 ind-xor: build/gds/ls_trace.gds | $(VENV_STAMP)
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m lodestep.ind_xor build/gds/ls_trace.gds
+	$(PYTHON) -m lodestep.ind_xor build/gds/ls_trace.gds
 
 clean:
 	rm -rf build

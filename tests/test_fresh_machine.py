@@ -70,3 +70,17 @@ def test_stale_pyproject_recreates_the_venv_only(clone):
     lines = plan(clone)
     assert any(creates_venv(line) and "--clear" in line for line in lines)
     assert not any(runs_python(line) for line in lines)
+
+
+def test_python_steps_find_the_kit_without_pdk_root(clone):
+    # A fresh shell has no PDK_ROOT; the Makefile's default must reach the Python steps as well as KLayout.
+    (clone / "build").mkdir()
+    (clone / "build" / "venv").symlink_to(ROOT / "build" / "venv")
+    os.utime(clone / "lodestep" / "inductance.py", (BASE + 40, BASE + 40))
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("PDK_ROOT", "MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    done = subprocess.run(["make", "cells/ls_trace_model.spice"], cwd=clone, env=environment, capture_output=True,
+                          text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "-m lodestep.inductance" in done.stdout
+    assert (clone / "cells" / "ls_trace_model.spice").read_text() == (ROOT / "cells" / "ls_trace_model.spice").read_text()
