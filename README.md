@@ -25,8 +25,10 @@ later). Beyond that the machine needs the tools in the table below and the kit u
 `.ci/run` runs the same two commands on a clean clone with an empty HOME. Between them it rebuilds every
 netlist and layout from source and checks that the committed netlists equal their generators.
 `tests/test_fresh_machine.py` checks with `make -n` that the venv comes before the first Python step. On a
-clean clone of commit 2579c27, held to two cores with `taskset -c 0,1` and with HOME unset, `.ci/run` took
-116 s of wall time on this machine, of which pytest took 42 s.
+clean clone of commit b5b1580, held to two cores with `taskset -c 0,1` and with HOME unset, `.ci/run` took
+110 s of wall time on this machine, of which pytest took 40 s. Another clone of the same commit, run as
+`env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=(empty folder) make && make test`, built its venv on the
+system's Python 3.13 and passed in 100 s.
 
 ## Tools
 
