@@ -101,23 +101,6 @@ def self_inductance(length, width, thickness):
     return MU0 / (2 * math.pi) * length * (math.log(2 * length / side) + 0.5 + 0.2235 * side / length)
 
 
-def mutual_parallel(length, distance):
-    """Grover's formula for two parallel filaments of equal length, side by side at a centre distance."""
-    positive(length=length, distance=distance)
-    ratio = length / distance
-    return MU0 / (2 * math.pi) * length * (math.asinh(ratio) - math.sqrt(1 + 1 / ratio**2) + 1 / ratio)
-
-
-def mutual_collinear(first, second, gap):
-    """Grover's formula for two filaments on one line, end to end with a gap."""
-    positive(first=first, second=second, gap=gap)
-
-    def term(x):
-        return x * math.log(x)
-
-    return MU0 / (4 * math.pi) * (term(first + second + gap) - term(first + gap) - term(second + gap) + term(gap))
-
-
 def _times_log(factor, argument):
     # x ln(...) at x = 0 is 0: it meets the corner where two touching segments join
     return 0.0 if factor == 0 else factor * math.log(argument)
@@ -290,12 +273,6 @@ def misfit(fitted, closed_form, band=BAND):
         errors[0] = max(errors[0], abs(have.real / want.real - 1))
         errors[1] = max(errors[1], abs(have.imag / want.imag - 1))
     return tuple(errors)
-
-
-def coupling(mutual_henries, first, second):
-    """Coefficient of a K element between two inductances that share a mutual."""
-    positive(first=first, second=second)
-    return mutual_henries / math.sqrt(first * second)
 
 
 # THE LOOP

@@ -66,7 +66,6 @@ def test_parallel_pair_against_grover_by_hand():
     ratio = 55 / 8
     by_hand = 2e-7 * 55e-6 * (math.log(ratio + math.sqrt(1 + ratio**2)) - math.sqrt(1 + 1 / ratio**2) + 1 / ratio)
     assert by_hand == pytest.approx(19.37e-12, rel=1e-3)
-    assert inductance.mutual_parallel(55e-6, 8e-6) == pytest.approx(by_hand, rel=1e-9)
     first, second = Segment((0.0, 0.0), (55 * UM, 0.0)), Segment((0.0, 8 * UM), (55 * UM, 8 * UM))
     assert inductance.mutual(first, second) == pytest.approx(by_hand, rel=1e-9)
 
@@ -75,7 +74,6 @@ def test_collinear_pair_against_grover_by_hand():
     # two 80 um filaments end to end, 5 um apart: M = 1e-7 [165 ln 165 - 2 (85 ln 85) + 5 ln 5] (um)
     by_hand = 1e-7 * 1e-6 * (165 * math.log(165) - 2 * 85 * math.log(85) + 5 * math.log(5))
     assert by_hand == pytest.approx(9.53e-12, rel=1e-3)
-    assert inductance.mutual_collinear(80e-6, 80e-6, 5e-6) == pytest.approx(by_hand, rel=1e-9)
     first, second = Segment((0.0, 0.0), (80 * UM, 0.0)), Segment((85 * UM, 0.0), (165 * UM, 0.0))
     assert inductance.mutual(first, second) == pytest.approx(by_hand, rel=1e-9)
 
@@ -204,11 +202,8 @@ def test_bad_sizes_fail(value):
         lambda: inductance.self_inductance(value, 3e-6, 3e-6),
         lambda: inductance.self_inductance(55e-6, value, 3e-6),
         lambda: inductance.self_inductance(55e-6, 3e-6, value),
-        lambda: inductance.mutual_parallel(55e-6, value),
-        lambda: inductance.mutual_collinear(55e-6, 55e-6, value),
         lambda: inductance.resistance(value, 3e-6, TOP, 10e9),
         lambda: inductance.resistance(55e-6, value, TOP, 10e9),
-        lambda: inductance.coupling(1e-12, value, 40e-12),
         lambda: inductance.loop(3.0, 2.1, value),
         lambda: inductance.segments(3.0, 2.1, 21.0, lead=value if value != 0.0 else -1.0),
     ]
