@@ -8,10 +8,10 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT = KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) PDK_ROOT=$(PDK_ROOT) klayout -zz
 
 CELLS = rf_switch segmented_resistor ls_trace
-NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_model.spice
+NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_model.spice cells/att4db_bit.spice
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor
+.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor study
 
 all: netlists layouts
 
@@ -31,6 +31,9 @@ cells/rf_switch_lvs.spice: templates/rf_switch.spice.j2 lodestep/primitives/rf_s
 
 cells/ls_trace_model.spice: templates/ls_trace_model.spice.j2 lodestep/inductance.py lodestep/primitives/ls_trace.py lodestep/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.inductance
+
+cells/att4db_bit.spice: lodestep/design_point.toml templates/att4db_bit.spice.j2 templates/rf_switch.spice.j2 lodestep/bit.py lodestep/primitives/rf_switch.py lodestep/netlist.py | $(VENV_STAMP)
+	$(PYTHON) -m lodestep.bit $@
 
 cells/%.spice: templates/%.spice.j2 lodestep/primitives/%.py lodestep/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.netlist $*
@@ -56,6 +59,10 @@ ind-xor: build/gds/ls_trace.gds | $(VENV_STAMP)
 
 clean:
 	rm -rf build
+
+# Sizing study: device data, both RF levels, the design point, cells/att4db_bit.spice and doc/sizing.md
+study: cells/rf_switch.spice cells/ls_trace_model.spice | $(VENV_STAMP)
+	$(PYTHON) -m lodestep.study build/study
 
 review-cases: | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.review build/review

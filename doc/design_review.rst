@@ -34,22 +34,29 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        with the kit's resistors, against 0.6 dB of trim range.
      - Size at VDD/2 and VDD/3 and take the highest bias at which every binding row closes. The trim LSB
        comes from the measured spread, and ``make calibrate`` fails when the spread exceeds 3 LSB.
-     - The sizing study (Eq. (1) and sizing step of the plan), and the calibration step. Open:
-       ``lodestep:review:step_spread``.
+     - The sizing study, ``make study`` at commit COMMIT (``doc/sizing.md``). Each RF level was sized
+       with the kit's models and run at the five corners and nine crossings. At VDD/2 no candidate
+       closes, since M1 would need about 840 um to hold its share of the reference loss at ss_cold. At
+       VDD/3 the untrimmed centre of the step runs from 3.44 to 4.33 dB (0.89 dB) against 3 LSB of
+       0.93 dB, and with each corner's code the step stays within 3.83 to 4.13 dB. The gate of
+       ``make calibrate`` on the spread waits for the trim issue (``lodestep:trim:calibration``).
    * - 2
      - rsil Rs drifts with temperature and breaks Eq. (1)
      - high
      - rsil's 3100 ppm/K moves Rs from 7.7 to 15.9 ohm over the corners, and the phase error reaches
        5.7 deg at ss_hot.
      - Rs, Rp and the trim segments are all rppd. ``segmented_resistor`` draws Rs in rppd.
-     - The sizing study with the kit's resistor models. Open: ``lodestep:review:rsil_drift``.
+     - The sizing study (``make study`` at commit COMMIT), with rppd from cornerRES at every corner and
+       crossing, including the res bcs and wcs crossings against the other MOS corner. The phase error
+       stays at or below 1.06 deg over 5 to 20 GHz with each corner's code.
    * - 3
      - Series DC blocks lag the phase at 5 GHz
      - high
      - Two 4 pF blocks in series with the shunt arm give 1.7 to 2.4 deg at 5 GHz whatever Ls is.
      - One series block of at least 4 pF with M2's source on VSS, sized from the 5 GHz phase at cap bcs.
-     - The sizing study's 5 GHz phase table at cap bcs, then the sp bench. Open:
-       ``lodestep:review:dc_block_phase``.
+     - The sizing study (``make study`` at commit COMMIT) sizes one 5.87 pF block (62.5 um square) and
+       runs every corner and crossing a second time at cap bcs. The phase error over 5 to 20 GHz, 5 GHz
+       included, stays at or below 1.06 deg. The sp bench will judge it again on the extracted bit.
    * - 4
      - Isolbox junction loads the switches at RF
      - high
@@ -106,7 +113,10 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - M1's 240 fF needs about 60 pH for phase, which tilts the step by up to 0.59 dB.
      - W1, Ls, the DC block and the trim LSB are sized together. W1 = 200 um with about 40 pH at VDD/3 met
        both allocations in the reviewed run.
-     - The sizing study's slope and phase tables. Open: ``lodestep:review:slope_phase``.
+     - The sizing study (``make study`` at commit COMMIT) sized W1 at 160, 200 and 240 um with W2 and the
+       trim switches, and chose each Ls from the loop sizes at every corner and crossing. The chosen point,
+       W1 = 200 um with a 44.5 pH loop at VDD/3, keeps the step within 3.83 to 4.13 dB and the phase error
+       at or below 1.06 deg. Loops of 50.9 pH and more leave 2 deg or more.
    * - 10
      - Silent extractor fallback
      - medium
@@ -120,8 +130,10 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - Two collinear 80 um arms 5 um apart couple by about 9.5 pH, and the tt slope grows from 0.57 to
        0.81 dB with no model showing it.
      - The arms are now two loops, and ``lodestep.inductance`` sums Grover's mutual inductance over every
-       pair of their segments. Side by side with 10 um of free space between their metal they couple by
-       0.78 pH, 1.9% of Ls, so the pair's mutual stays out of the model and the bit keeps that spacing.
+       pair of their segments. Side by side with 10 um of free space between their metal, loops of
+       21 um couple by 1.9% of Ls, but the 23 um loops of the design point couple by 2.1%. The bit
+       therefore keeps 15 um between them (1.3%, 0.60 pH), and the pair's mutual stays out of the model.
+       In the ideal network it moves the phase by at most 0.09 deg (``doc/sizing.md``).
      - ``tests/test_inductance.py``: parallel, collinear and inclined mutuals against Grover's formulas
        worked out in the test and against Neumann's integral, and the pair of loops under 2% of Ls.
    * - 12

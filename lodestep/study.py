@@ -1,0 +1,608 @@
+"""The sizing study: device data at every locked corner, the design point at each RF level, and its report."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from lodestep import bit, corners, inductance, netlist, sizing, sparams
+from lodestep.primitives import ls_trace
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = {"VDD/2": (1, 1), "VDD/3": (2, 1)}  # RF bias divider, rppd units (top, bottom)
+SERIES_WIDTHS = (160.0, 200.0, 240.0)
+MID_RAIL_SERIES_WIDTHS = (200.0, 400.0, 800.0)  # 800 um is about what M1's loss allocation asks at VDD/2
+SHUNT_WIDTHS = (20.0, 30.0, 40.0)
+TRIM_WIDTHS = (20.0, 40.0)
+FIRST_LSB = 0.2      # dB, before the spread is measured
+FIRST_POWER_ON = 1
+CLEARANCE = 15.0     # um of free space between the two loops, where their mutual stays under 2% of Ls
+CENTRE_RUNS = 4      # secant steps on Rp at tt
+LSB_RUNS = 3         # corrections of the trim segments to the measured LSB
+BIAS = {"unit_width": 0.5, "unit_length": 30.0, "decoupling": [30.0, 30.0], "feed_length": 6.1}
+LOOP_WIDTH = 3.0
+
+
+def jobs():
+    return max(1, int(os.environ.get("JOBS") or os.cpu_count() or 1))
+
+
+def level_of(name):
+    top, bottom = LEVELS[name]
+    return bottom / (top + bottom)
+
+
+# DEVICE DATA
+
+def _characterise(arguments):
+    corner, level, folder = arguments
+    return sizing.characterise(corner, level, folder)
+
+
+def device_table(folder):
+    """Characterises rf_switch at every locked corner and RF level; writes and returns the table."""
+    folder = Path(folder)
+    work = [(corner, level_of(name), folder / "devices" / f"{corner.name}_{name.replace('/', '')}")
+            for name in LEVELS for corner in corners.locked()]
+    with ProcessPoolExecutor(jobs()) as pool:
+        table = list(pool.map(_characterise, work))
+    sizing.write_table(table, folder / "devices.csv")
+    return sizing.read_table(folder / "devices.csv")
+
+
+# KIT-LEVEL RUNS
+
+def _ac(arguments):
+    point, corner, folder, codes, text = arguments
+    sweeps = bit.ac(point, corner, folder, codes=codes, text=text)
+    return corner.name, {code: sparams.figures(sweeps["reference", code], sweeps["attenuating", code])
+                         for code in codes}, sweeps
+
+
+def evaluate(point, corner_list, folder, codes=bit.CODES, cap=None, text=None):
+    """{corner: {code: figures}} and {corner: sweeps} of POINT; CAP overrides every corner's capacitor corner,
+    and TEXT runs another schematic in place of the design point's."""
+    folder = Path(folder)
+    work = []
+    for corner in corner_list:
+        run = corner if cap is None else replace(corner, cap=cap)
+        work.append((point, run, folder / f"{corner.name}{'' if cap is None else '_cap' + cap}", tuple(codes), text))
+    with ProcessPoolExecutor(min(jobs(), len(work))) as pool:
+        done = list(pool.map(_ac, work))
+    return {name: figures for name, figures, _ in done}, {name: sweeps for name, _, sweeps in done}
+
+
+def centre(figures):
+    return (figures["step_min_db"] + figures["step_max_db"]) / 2
+
+
+def corner_code(by_code):
+    """The code whose step is centred best on the specification's 4 dB; the lower code on a tie."""
+    return min(sorted(by_code), key=lambda code: abs(centre(by_code[code]) - sizing.STEP_DB))
+
+
+# DESIGN POINT
+
+def loops():
+    """(size, henries of one loop plus the mutual of its twin at CLEARANCE) of every size the model carries at LOOP_WIDTH."""
+    found = []
+    for w, s, d in ls_trace.SIZES:
+        if w != LOOP_WIDTH:
+            continue
+        own = inductance.loop(w, s, d).henries
+        mutual, _ = inductance.pair_coupling(w, s, d, CLEARANCE)
+        found.append(((w, s, d), own + abs(mutual)))
+    return found
+
+
+def switch(width):
+    return {"w": width, "ng": max(1, round(width / sizing.FINGER))}
+
+
+def build(level_name, w1, shunt_w, trim_w, rs, rp, segments, power_on, block, size):
+    top, bottom = LEVELS[level_name]
+    side = round(math.sqrt(block / bit.CMIM_DENSITY), 1)
+    return {
+        "level_name": level_name,
+        "bias": {"top": top, "bottom": bottom, **BIAS},
+        "series": switch(w1), "shunt": switch(shunt_w), "trim_switch": switch(trim_w),
+        "rs": sizing.rppd(rs, *sizing.ROLE_WIDTHS["rs"]),
+        "rp": sizing.rppd(rp, *sizing.ROLE_WIDTHS["rp"]),
+        "trim": {"power_on": power_on, "bit": [sizing.rppd(ohms) for ohms in segments]},
+        "dc_block": {"w": side, "l": side},
+        "ls": dict(zip(("w", "s", "d"), size)),
+    }
+
+
+def ohms(geometry):
+    return bit.resistor(geometry).ohms
+
+
+class Design:
+    """One candidate at one RF level, sized by closed form and then held to the kit at tt."""
+
+    def __init__(self, level_name, table, w1, shunt_w, trim_w, folder):
+        self.level_name = level_name
+        self.level = level_of(level_name)
+        self.folder = Path(folder)
+        self.shunt_w, self.trim_w = shunt_w, trim_w
+        entries = [entry for entry in table if math.isclose(entry.level, self.level, rel_tol=1e-6)]
+        typical = sizing.lookup(table, "tt", self.level)
+
+        # CLOSED FORM
+        rs, _ = sizing.tee(sizing.STEP_DB, typical.ron_series / w1)
+        self.w1_least = sizing.series_width(entries, rs)
+        self.w1 = w1
+        ron1 = typical.ron_series / self.w1
+        self.rs, self.rshunt = sizing.tee(sizing.STEP_DB, ron1)
+        self.ron2 = typical.ron_shunt / shunt_w
+        self.ron_trim = [typical.ron_shunt / trim_w] * bit.TRIM_BITS
+        self.network = sizing.Network(
+            rs=self.rs, ls=40e-12, rshunt=self.rshunt, rp=self.rshunt - self.ron2, ron1=ron1,
+            lon1=typical.lon_series / self.w1, coff1=typical.coff * self.w1, cblock=sizing.MIN_BLOCK,
+            cisland=typical.cshunt * shunt_w + typical.ctrim * trim_w * bit.TRIM_BITS,
+            cport=typical.cload * self.w1 / 2)
+        self.sensitivity = self.db_per_ohm()
+        self.block = sizing.block_farads(self.network)
+        _, self.size, self.henries = sizing.best_lead(replace(self.network, cblock=self.block), loops())
+        self.lsb_target = FIRST_LSB
+        self.power_on = FIRST_POWER_ON
+        self.deltas = [self.lsb_target * 2 ** bit_ / abs(self.sensitivity) for bit_ in range(bit.TRIM_BITS)]
+        self.rp = None
+        self.history = []
+
+    def db_per_ohm(self, freq=10e9):
+        up = sizing.step_and_phase(replace(self.network, rshunt=self.rshunt + 1), [freq])[0][0]
+        down = sizing.step_and_phase(replace(self.network, rshunt=self.rshunt - 1), [freq])[0][0]
+        return (up - down) / 2
+
+    def segments(self):
+        return [sizing.trim_segment(delta, ron) for delta, ron in zip(self.deltas, self.ron_trim)]
+
+    def point(self, rp=None):
+        rp = self.rp if rp is None else rp
+        if rp is None:
+            rp = self.rshunt - sizing.shunt_ohms(0.0, self.ron2, self.segments(), self.ron_trim, self.power_on)
+        if rp <= 0:
+            raise sizing.SizingError(f"Rp of {rp:.3g} ohm: the trim segments and M2 leave no room in the shunt arm")
+        return build(self.level_name, self.w1, self.shunt_w, self.trim_w, self.rs, rp, self.segments(),
+                     self.power_on, self.block, self.size)
+
+    def typical(self, point, tag, codes=None):
+        codes = codes or (self.power_on,)
+        rows, _ = evaluate(point, [corners.by_name("tt")], self.folder / tag, codes)
+        return rows["tt"]
+
+    # KIT AT TT
+    def centre(self, tag):
+        """Secant on Rp until the power-on code centres the step at tt."""
+        rp = self.rshunt - sizing.shunt_ohms(0.0, self.ron2, self.segments(), self.ron_trim, self.power_on)
+        tried = []
+        for run in range(CENTRE_RUNS):
+            point = self.point(rp)
+            found = centre(self.typical(point, f"{tag}_centre{run}")[self.power_on])
+            tried.append((rp, found))
+            if len(tried) == 1:
+                rp_next = rp + (sizing.STEP_DB - found) / self.sensitivity
+            else:
+                (r0, s0), (r1, s1) = tried[-2], tried[-1]
+                if math.isclose(s0, s1, abs_tol=1e-6):
+                    break
+                rp_next = r1 + (sizing.STEP_DB - s1) * (r1 - r0) / (s1 - s0)
+            if abs(ohms(self.point(rp_next)["rp"]) - ohms(point["rp"])) < 1e-6:
+                break
+            rp = rp_next
+        self.rp = min(tried, key=lambda entry: abs(entry[1] - sizing.STEP_DB))[0]
+        self.history.append((tag, "centre", self.rp, tried))
+
+    def hold_lsb(self, tag):
+        """Scales each segment's drop until the codes step by the target LSB at tt."""
+        for run in range(LSB_RUNS):
+            steps = self.typical(self.point(), f"{tag}_lsb{run}", bit.CODES)
+            for bit_ in range(bit.TRIM_BITS):
+                measured = centre(steps[2 ** bit_]) - centre(steps[0])
+                wanted = self.lsb_target * 2 ** bit_
+                if measured <= 0:
+                    raise sizing.SizingError(f"trim bit {bit_} lowers the step at tt")
+                self.deltas[bit_] *= wanted / measured
+            self.centre(f"{tag}_lsb{run}")
+        steps = self.typical(self.point(), f"{tag}_lsbdone", bit.CODES)
+        self.lsb = min(centre(steps[code + 1]) - centre(steps[code]) for code in bit.CODES[:-1])
+        return steps
+
+
+# ONE CANDIDATE
+
+def size(level_name, table, w1, shunt_w, trim_w, folder):
+    """Sizes one candidate; returns the Design with its final rows at every corner of the study."""
+    design = Design(level_name, table, w1, shunt_w, trim_w, folder)
+    design.centre("first")
+
+    # TRIM FROM THE UNTRIMMED SPREAD
+    rows, _ = evaluate(design.point(), corners.study(), design.folder / "spread", (design.power_on,))
+    centres = {name: centre(by_code[design.power_on]) for name, by_code in rows.items()}
+    design.lsb_target = max(sizing.spread(centres) / sizing.SPREAD_LSBS * sizing.LSB_MARGIN, 0.02)
+    above = (max(centres.values()) - centres["tt"]) / design.lsb_target
+    design.power_on = min(max(round(above), 0), max(bit.CODES))
+    design.deltas = [design.lsb_target * 2 ** bit_ / abs(design.sensitivity) for bit_ in range(bit.TRIM_BITS)]
+    design.centre("trim")
+    design.hold_lsb("trim")
+
+    # LS AT THE KIT LEVEL, DC BLOCK AT CAP BCS
+    scores = []
+    for size_, henries in loops():
+        design.size = size_
+        rows, _ = evaluate(design.point(), corners.study(), design.folder / f"ls_{size_[2]:g}", cap="bcs")
+        scores.append((max(by_code[corner_code(by_code)]["phase_err_max_deg"] for by_code in rows.values()), size_))
+    design.ls_scores = sorted(scores, key=lambda entry: entry[1][2])
+    design.size = min(scores)[1]
+    design.centre("ls")
+
+    # EVERY CORNER AND CODE
+    design.final = finals(design.point(), design.folder / "final")
+    return design
+
+
+def finals(point, folder):
+    rows, sweeps = evaluate(point, corners.study(), folder)
+    bcs, bcs_sweeps = evaluate(point, corners.study(), folder, cap="bcs")
+    return {"rows": rows, "sweeps": sweeps, "bcs": bcs, "bcs_sweeps": bcs_sweeps}
+
+
+def corner_rows(final, power_on):
+    """{corner: figures with the corner's code}, phase the worse of its own caps and cap bcs; and the codes."""
+    rows, codes = {}, {}
+    for name, by_code in final["rows"].items():
+        code = corner_code(by_code)
+        codes[name] = code
+        figures = dict(by_code[code])
+        figures["phase_own_deg"] = figures["phase_err_max_deg"]
+        figures["phase_bcs_deg"] = final["bcs"][name][code]["phase_err_max_deg"]
+        figures["phase_err_max_deg"] = max(figures["phase_own_deg"], figures["phase_bcs_deg"])
+        figures["phase_25g_bcs_deg"] = final["bcs"][name][code]["phase_err_25g_max_deg"]
+        figures["phase_err_25g_max_deg"] = max(figures["phase_err_25g_max_deg"], figures["phase_25g_bcs_deg"])
+        figures["untrimmed_centre_db"] = centre(by_code[power_on])
+        rows[name] = figures
+    return rows, codes
+
+
+def margin(rows):
+    """Least margin over the schematic-level budgets, each as a fraction of its own allowance."""
+    parts = []
+    for figures in rows.values():
+        parts += [(sizing.STEP_DB + sizing.STEP_WINDOW_DB - figures["step_max_db"]) / sizing.STEP_WINDOW_DB,
+                  (figures["step_min_db"] - sizing.STEP_DB + sizing.STEP_WINDOW_DB) / sizing.STEP_WINDOW_DB,
+                  (sizing.PHASE_DEG - figures["phase_err_max_deg"]) / sizing.PHASE_DEG,
+                  (sizing.IL_REF_DB - figures["il_ref_max_db"]) / sizing.IL_REF_DB]
+        parts += [(figures[name] - sizing.RETURN_LOSS_DB) / sizing.RETURN_LOSS_DB
+                  for name in figures if name.startswith("rl_")]
+    return min(parts)
+
+
+def judge(design):
+    rows, codes = corner_rows(design.final, design.power_on)
+    untrimmed = {name: figures["untrimmed_centre_db"] for name, figures in rows.items()}
+    design.rows, design.codes = rows, codes
+    design.failures = sizing.limits(rows, design.lsb, untrimmed)
+    if design.w1 < design.w1_least:
+        design.failures.append(f"W1 of {design.w1:g} um is below the {design.w1_least:g} um that M1's"
+                               f" {sizing.M1_LOSS_DB:g} dB allocation needs at the worst corner")
+    design.margin = margin(rows)
+    return design
+
+
+def _candidate(arguments):
+    level_name, table, w1, shunt_w, trim_w, folder = arguments
+    try:
+        return judge(size(level_name, table, w1, shunt_w, trim_w, folder))
+    except sizing.SizingError as error:
+        return f"W1 {w1:g} um, W2 {shunt_w:g} um, trim switches {trim_w:g} um: {error}"
+
+
+# CHOICE
+
+def candidates(level_name, table, folder):
+    found, refused = [], []
+    for w1 in SERIES_WIDTHS if level_name == "VDD/3" else MID_RAIL_SERIES_WIDTHS:
+        for shunt_w in SHUNT_WIDTHS:
+            for trim_w in TRIM_WIDTHS:
+                tag = f"{level_name.replace('/', '')}_{w1:g}_{shunt_w:g}_{trim_w:g}"
+                result = _candidate((level_name, table, w1, shunt_w, trim_w, Path(folder) / tag))
+                (refused if isinstance(result, str) else found).append(result)
+    return found, refused
+
+
+def best(found):
+    """The candidate that closes every budget with the largest margin, or else the one with the largest margin."""
+    if not found:
+        return None
+    closing = [design for design in found if not design.failures]
+    return max(closing or found, key=lambda design: design.margin)
+
+
+# AREA
+
+def drawn_boxes(point, folder):
+    """(item, count, width, height) in um of every block of the core, from the generators' own drawings."""
+    import klayout.db as db
+
+    from lodestep.kit import kit
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = {**os.environ, "KLAYOUT_PATH": str(kit().klayout_path), "KLAYOUT_PYTHONPATH": str(ROOT)}
+
+    def draw(cell, name, **params):
+        out = folder / f"{name}.gds"
+        text = ",".join(f"{key}={value}" for key, value in params.items())
+        subprocess.run(["klayout", "-zz", "-r", str(ROOT / "lodestep" / "layout" / "build.py"), "-rd", f"cell={cell}",
+                        "-rd", f"out={out}", "-rd", f"params={text}"], check=True, capture_output=True, env=environment,
+                       timeout=300)
+        layout = db.Layout()
+        layout.read(str(out))
+        box = layout.top_cell().dbbox()
+        return round(box.width(), 2), round(box.height(), 2)
+
+    boxes = []
+    for role, count, bypass in (("series", 1, "true"), ("shunt", 1, "false"), ("trim_switch", bit.TRIM_BITS, "false")):
+        size_ = draw("rf_switch", role, w=point[role]["w"], ng=point[role]["ng"], bypass=bypass)
+        boxes.append((f"{role.removesuffix('_switch')} switch, W = {point[role]['w']:g} um", count, *size_))
+    for role, count in (("rs", 2), ("rp", 1)):
+        values = point[role]
+        size_ = draw("segmented_resistor", role, connection="parallel", segments=values["segments"],
+                     width=values["width"], length=values["length"])
+        boxes.append((f"{'Rs' if role == 'rs' else 'Rp'}, {bit.resistor(values).ohms:.1f} ohm", count, *size_))
+    for index, values in enumerate(point["trim"]["bit"]):
+        size_ = draw("segmented_resistor", f"trim{index}", connection="parallel", segments=values["segments"],
+                     width=values["width"], length=values["length"])
+        boxes.append((f"trim segment {index}, {bit.resistor(values).ohms:.1f} ohm", 1, *size_))
+    bias = point["bias"]
+    units = bias["top"] + bias["bottom"]
+    size_ = draw("segmented_resistor", "divider", connection="series", segments=units, width=bias["unit_width"],
+                 length=bias["unit_length"])
+    boxes.append(("RF level and M1 body dividers", 2, *size_))
+    size_ = draw("segmented_resistor", "island", connection="series", segments=2, width=bias["unit_width"],
+                 length=bias["unit_length"])
+    boxes.append(("island divider", 1, *size_))
+    x1, y1, x2, y2 = ls_trace.marker(point["ls"]["w"], point["ls"]["s"], point["ls"]["d"])
+    boxes.append((f"Ls loop with leads and marker, d = {point['ls']['d']:g} um", 2, round(x2 - x1, 2), round(y2 - y1, 2)))
+    boxes.append(("clearance between the loops", 1, CLEARANCE, round(y2 - y1, 2)))
+    enclosure = 2 * MIM_MARGIN
+    boxes.append(("series DC block, cap_cmim", 1, point["dc_block"]["w"] + enclosure, point["dc_block"]["l"] + enclosure))
+    boxes.append(("RF level decoupling, cap_cmim", 1, bias["decoupling"][0] + enclosure, bias["decoupling"][1] + enclosure))
+    return boxes
+
+
+MIM_MARGIN = 0.6  # um of Metal5 beyond the MIM on each side
+CORE = (200.0, 100.0)
+
+
+# REPORT
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        return "no commit"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def markdown(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def device_rows(table):
+    rows = []
+    for entry in table:
+        rows.append([entry.corner, "VDD/2" if entry.level == 0.5 else "VDD/3", f"{entry.ron_series:.0f}",
+                     f"{entry.ron_shunt:.0f}", f"{entry.lon_series * 1e12 / 200:.1f}", f"{entry.coff * 1e15:.3f}",
+                     f"{entry.cload * 1e15:.3f}", f"{entry.cshunt * 1e15:.3f}", f"{entry.ctrim * 1e15:.3f}"])
+    return markdown(["corner", "RF level", "Ron W, series (ohm um)", "Ron W, shunt (ohm um)",
+                     "series reactance at 200 um (pH)", "Coff (fF/um)", "on, to ground (fF/um)",
+                     "off shunt, drain to ground (fF/um)", "off trim, to ground (fF/um)"], rows)
+
+
+def candidate_rows(found, refused, chosen, label):
+    rows = []
+    for design in found:
+        figures = design.rows.values()
+        rows.append([f"{design.w1:g}", f"{design.shunt_w:g}", f"{design.trim_w:g}",
+                     f"{min(f['step_min_db'] for f in figures):.2f} to {max(f['step_max_db'] for f in figures):.2f}",
+                     f"{max(f['phase_err_max_deg'] for f in figures):.2f}",
+                     f"{max(f['il_ref_max_db'] for f in figures):.2f}",
+                     f"{min(v for f in figures for k, v in f.items() if k.startswith('rl_')):.1f}",
+                     f"{design.lsb:.3f}", f"{design.margin:+.2f}",
+                     label if design is chosen else ("closes" if not design.failures else "; ".join(design.failures))])
+    table = markdown(["W1 (um)", "W2 (um)", "trim switch (um)", "step with corner's code (dB)", "phase (deg)",
+                      "reference loss (dB)", "return loss (dB)", "LSB at tt (dB)", "margin", "result"], rows)
+    if refused:
+        table += "\n\nRefused before simulation of every corner:\n\n" + "\n".join(f"- {reason}" for reason in refused)
+    return table
+
+
+def corner_rows_table(design):
+    rows = []
+    for name, figures in design.rows.items():
+        by_code = design.final["rows"][name]
+        rows.append([name, f"{figures['untrimmed_centre_db']:.2f}", design.codes[name],
+                     f"{figures['step_min_db']:.2f} to {figures['step_max_db']:.2f}",
+                     f"{figures['il_ref_max_db']:.2f}",
+                     f"{figures['phase_own_deg']:.2f} / {figures['phase_bcs_deg']:.2f}",
+                     f"{figures['phase_err_25g_max_deg']:.2f}",
+                     f"{figures['rl_in_ref_min_db']:.1f} / {figures['rl_out_ref_min_db']:.1f}",
+                     f"{figures['rl_in_att_min_db']:.1f} / {figures['rl_out_att_min_db']:.1f}"])
+    return markdown(["corner", "untrimmed centre (dB)", "code", "step (dB)", "reference loss (dB)",
+                     "phase, own caps / cap bcs (deg)", "phase to 25 GHz (deg)", "RL ref in / out (dB)",
+                     "RL att in / out (dB)"], rows)
+
+
+def code_rows(design):
+    rows = []
+    for name, by_code in design.final["rows"].items():
+        rows.append([name] + [f"{by_code[code]['step_min_db']:.2f} to {by_code[code]['step_max_db']:.2f}"
+                              for code in bit.CODES])
+    return markdown(["corner"] + [f"code {code} (dB)" for code in bit.CODES], rows)
+
+
+def point_rows(design):
+    point = design.point()
+    loop = inductance.loop(*design.size)
+    mutual, coupling = inductance.pair_coupling(*design.size, CLEARANCE)
+    segments = [bit.resistor(values).ohms for values in point["trim"]["bit"]]
+    rows = [
+        ("RF level", f"{design.level_name}, rppd divider {point['bias']['top']} : {point['bias']['bottom']}"),
+        ("M1 (series)", f"W = {design.w1:g} um, {point['series']['ng']} fingers (least by the loss allocation: {design.w1_least:g} um)"),
+        ("M2 (shunt)", f"W = {design.shunt_w:g} um, {point['shunt']['ng']} fingers"),
+        ("trim switches", f"W = {design.trim_w:g} um, {point['trim_switch']['ng']} fingers each"),
+        ("Rs (each arm)", f"{bit.resistor(point['rs']).ohms:.2f} ohm, {point['rs']['segments']} x {point['rs']['width']:g} x {point['rs']['length']:g} um rppd (closed form {design.rs:.2f} ohm)"),
+        ("Rp", f"{bit.resistor(point['rp']).ohms:.2f} ohm, {point['rp']['segments']} x {point['rp']['width']:g} x {point['rp']['length']:g} um rppd"),
+        ("trim segments", ", ".join(f"{ohms:.2f} ohm ({values['segments']} x {values['width']:g} x {values['length']:g} um)" for ohms, values in zip(segments, point["trim"]["bit"]))),
+        ("shunt arm at tt, closed form", f"{design.rshunt:.1f} ohm with M2 at {design.ron2:.1f} ohm"),
+        ("trim", f"LSB {design.lsb:.3f} dB at tt (target {design.lsb_target:.3f} dB), power-on code {design.power_on}"),
+        ("Ls", f"w = {design.size[0]:g} um, s = {design.size[1]:g} um, d = {design.size[2]:g} um: {loop.henries * 1e12:.1f} pH, {loop.ladder.resistance:.3f} ohm at DC"),
+        ("arms' mutual", f"{abs(mutual) * 1e12:.2f} pH ({abs(coupling):.1%} of Ls) at {CLEARANCE:g} um of clearance"),
+        ("series DC block", f"{bit.cmim_farads(point['dc_block']['w'], point['dc_block']['l']) * 1e12:.2f} pF, {point['dc_block']['w']:g} x {point['dc_block']['l']:g} um cap_cmim (closed form {design.block * 1e12:.2f} pF)"),
+    ]
+    return markdown(["item", "value"], rows)
+
+
+def ls_rows(design):
+    rows = []
+    for phase, size_ in design.ls_scores:
+        own = inductance.loop(*size_).henries
+        rows.append([f"{size_[2]:g}", f"{own * 1e12:.1f}", f"{phase:.2f}", "chosen" if size_ == design.size else ""])
+    return markdown(["d (um)", "L (pH)", "worst phase, corner's code, cap bcs (deg)", ""], rows)
+
+
+def area_rows(boxes):
+    rows = [[item, count, f"{width:.1f} x {height:.1f}", f"{count * width * height:.0f}"]
+            for item, count, width, height in boxes]
+    total = sum(count * width * height for _, count, width, height in boxes)
+    rows.append(["total", "", "", f"{total:.0f}"])
+    return markdown(["block", "count", "drawn size (um)", "area (um2)"], rows), total
+
+
+def plot(design, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(8, 7), sharex=True)
+    for name, sweeps in design.final["sweeps"].items():
+        code = design.codes[name]
+        reference, attenuating = sweeps["reference", code], sweeps["attenuating", code]
+        bcs = design.final["bcs_sweeps"][name]
+        ghz = reference.freq / 1e9
+        style = "-" if name in {corner.name for corner in corners.locked()} else ":"
+        upper.plot(ghz, sparams.step_db(reference, attenuating), style, label=f"{name} (code {code})")
+        lower.plot(ghz, sparams.phase_error_deg(bcs["reference", code], bcs["attenuating", code]), style)
+    upper.set_ylabel("step (dB)")
+    lower.set_ylabel("phase error, cap bcs (deg)")
+    lower.set_xlabel("frequency (GHz)")
+    for axis in (upper, lower):
+        axis.grid(True)
+        axis.axvspan(20, 25, color="0.9")
+    upper.legend(fontsize=6, ncol=2)
+    figure.suptitle(f"att4db_bit schematic at {design.level_name}: make study, commit {commit()}", fontsize=9)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90, metadata={"Software": "lodestep.study (make study)"})
+    pyplot.close(figure)
+
+
+def eq1_rows(folder):
+    from lodestep import theory
+
+    rows = []
+    for lead in theory.LEADS:
+        for freq, bench in zip(theory.FREQS, theory.spice_phases(folder, lead)):
+            letter = theory.letter_phase_deg(freq, lead, theory.RS, theory.RP, theory.RON2)
+            rows.append([f"{freq / 1e9:g}", f"{lead * 1e12:g}", f"{letter:.4f}", f"{bench:.4f}", f"{bench - letter:.1e}"])
+    return markdown(["GHz", "Ls (pH)", "Eq. (1) (deg)", "ngspice (deg)", "difference (deg)"], rows)
+
+
+# STUDY
+
+def shorted_loops(text):
+    """The schematic with each Ls loop replaced by a short, for the uncompensated bit."""
+    shorted, count = re.subn(r"^XL(\d) (\S+) (\S+) \S+ inductor .*$", r"RL\1 \2 \3 1m", text, flags=re.M)
+    if count != 2:
+        raise sizing.SizingError(f"found {count} loops in the schematic, not 2")
+    return shorted
+
+
+def uncompensated(design, folder):
+    """{corner: worst phase over 5 to 20 GHz} of the design point with both loops shorted, each corner's code."""
+    names = [corner.name for corner in corners.locked()]
+    rows, _ = evaluate(design.point(), corners.locked(), folder, cap="bcs", text=shorted_loops(bit.schematic(design.point())))
+    return {name: rows[name][design.codes[name]]["phase_err_max_deg"] for name in names}
+
+
+def mutual_effect(design):
+    """Largest change of the ideal network's phase over 5 to 20 GHz when each arm gains or loses the mutual."""
+    mutual, _ = inductance.pair_coupling(*design.size, CLEARANCE)
+    freq = np.linspace(5e9, 20e9, 31)
+    own = inductance.loop(*design.size).henries
+    network = replace(design.network, ls=own, cblock=design.block)
+    base = sizing.step_and_phase(network, freq)[1]
+    return max(float(np.abs(sizing.step_and_phase(replace(network, ls=own + sign * abs(mutual)), freq)[1] - base).max())
+               for sign in (1, -1))
+
+
+def main(folder="build/study"):
+    folder = Path(folder)
+    made = commit()
+    table = device_table(folder)
+    results = {}
+    for level_name in LEVELS:
+        found, refused = candidates(level_name, table, folder / "candidates")
+        results[level_name] = {"found": found, "refused": refused, "best": best(found)}
+        print(f"{level_name}: {len(found)} candidates sized, {len(refused)} refused", flush=True)
+
+    closing = [name for name in LEVELS if results[name]["best"] and not results[name]["best"].failures]
+    level_name = closing[0] if closing else max(
+        (name for name in LEVELS if results[name]["best"]), key=lambda name: results[name]["best"].margin)
+    chosen = results[level_name]["best"]
+
+    # DESIGN POINT AND SCHEMATIC
+    point = chosen.point()
+    (ROOT / "lodestep" / "design_point.toml").write_text(netlist.render("design_point.toml.j2", **point))
+    bit.main(ROOT / "cells" / "att4db_bit.spice")
+
+    # REPORT
+    pictures = {}
+    for name, result in results.items():
+        if result["best"]:
+            path = ROOT / "doc" / "sizing" / f"step_phase_{name.replace('/', '').lower()}.png"
+            plot(result["best"], path)
+            pictures[name] = path.relative_to(ROOT / "doc")
+    area, total = area_rows(drawn_boxes(point, folder / "area"))
+    untrimmed = {name: figures["untrimmed_centre_db"] for name, figures in chosen.rows.items()}
+    bare = uncompensated(chosen, folder / "uncompensated")
+    text = netlist.render(
+        "sizing.md.j2", commit=made, level_name=level_name, closing=closing, chosen=chosen, results=results,
+        devices=device_rows(table), pictures=pictures, eq1=eq1_rows(folder / "theory"),
+        candidates={name: candidate_rows(result["found"], result["refused"], result["best"],
+                                         "chosen" if name == level_name else "best at this level")
+                    for name, result in results.items()},
+        corners={name: corner_rows_table(result["best"]) for name, result in results.items() if result["best"]},
+        codes=code_rows(chosen), point=point_rows(chosen), ls=ls_rows(chosen), area=area, area_total=total,
+        core=CORE, spread=sizing.spread(untrimmed), mutual_deg=mutual_effect(chosen), sizing=sizing, bare=bare,
+        crossings=corners.CROSSINGS, worst=lambda figure, sense: sizing.worst(chosen.rows, figure, sense))
+    (ROOT / "doc" / "sizing.md").write_text(text)
+    print(f"chosen: {level_name}, W1 {chosen.w1:g} um, W2 {chosen.shunt_w:g} um, trim {chosen.trim_w:g} um;"
+          f" failures: {chosen.failures or 'none'}")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

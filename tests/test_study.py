@@ -1,0 +1,55 @@
+import pytest
+
+from lodestep import bit, sizing, study
+
+
+def figures(low, high, phase=1.0):
+    return {"step_min_db": low, "step_max_db": high, "il_ref_max_db": 1.0, "phase_err_max_deg": phase,
+            "rl_in_ref_min_db": 15.0, "rl_out_ref_min_db": 15.0, "rl_in_att_min_db": 15.0, "rl_out_att_min_db": 15.0}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_corner_code_in_either_order(order):
+    centres = {0: 3.6, 1: 3.9, 2: 4.15, 3: 4.5}
+    by_code = {code: figures(centres[code] - 0.02, centres[code] + 0.02) for code in order}
+    assert study.corner_code(by_code) == 1
+
+
+def test_corner_code_takes_the_lower_code_on_a_tie():
+    by_code = {2: figures(4.14, 4.16), 1: figures(3.84, 3.86)}
+    assert study.corner_code(by_code) == 1
+
+
+def test_margin_is_the_least_share():
+    # the step's upper edge at 4.24 dB leaves 0.06 of 0.3 dB
+    rows = {"tt": figures(3.9, 4.1), "ff": figures(3.95, 4.24, phase=0.9)}
+    assert study.margin(rows) == pytest.approx(0.2)
+    assert study.margin({"ff": figures(3.95, 4.24)}) == study.margin({"ff": figures(3.95, 4.24), "tt": figures(3.9, 4.1)})
+
+
+class Candidate:
+    def __init__(self, margin, failures):
+        self.margin, self.failures = margin, failures
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_prefers_a_closing_candidate(reverse):
+    closing, failing, better = Candidate(0.1, []), Candidate(0.5, ["phase"]), Candidate(0.2, [])
+    found = [closing, failing, better]
+    assert study.best(found[::-1] if reverse else found) is better
+    assert study.best([failing, Candidate(-1.0, ["step"])]) is failing
+    assert study.best([]) is None
+
+
+def test_shorted_loops_replace_both_loops():
+    text = study.shorted_loops(bit.schematic())
+    assert " inductor " not in text
+    assert "RL1 arm_in mid 1m" in text and "RL2 mid arm_out 1m" in text
+    with pytest.raises(sizing.SizingError, match="found 0 loops"):
+        study.shorted_loops(text)
+
+
+def test_levels_are_the_plans():
+    assert study.level_of("VDD/2") == pytest.approx(0.5)
+    assert study.level_of("VDD/3") == pytest.approx(1 / 3)
+    assert bit.level(bit.load()) == pytest.approx(1 / 3)

@@ -132,11 +132,36 @@ a63b1db).
 | two loops side by side, port planes in line, 10 um of free space between their metal | M = -0.78 pH (1.9% of L); +0.78 pH with one loop mirrored |
 | the same at 5 um | 3.3% of L |
 
-The two loops of the bit therefore keep at least 10 um of free space between them, and the pair's
-mutual stays out of the model. At the kit PCell's default size (w = 2 um, s = 2.1 um, d = 15.48 um) with
+Larger loops couple more: the 23 um loop of the design point couples by 2.1% at 10 um and by 1.3% at
+15 um, so the bit keeps 15 um of free space between its loops, and the pair's mutual stays out of the
+model. At the kit PCell's default size (w = 2 um, s = 2.1 um, d = 15.48 um) with
 its own 30 um leads the sum gives 39.9 pH, 20% above the kit's own estimate of 33.3 pH. The loop alone
 gives 23.4 pH and the kit's figure equals our sum with about 17 um of lead, so the difference most likely
 lies in how much of the leads the kit's estimate counts, which it does not state.
+
+## att4db_bit
+
+The bit exists as a schematic so far, `cells/att4db_bit.spice`, rendered by `lodestep.bit` from the design
+point in `lodestep/design_point.toml`. Its ports:
+
+| port | direction | description |
+|---|---|---|
+| RFIN, RFOUT | inout | 50 ohm ports, DC at the RF level (VDD/3) from an on-cell rppd divider through 20 kohm |
+| ATT | input | high selects the attenuating state (M2's gate) |
+| ATT_N | input | complement of ATT: M1's gate, and through rppd dividers M1's body and the shunt island |
+| TRIM0, TRIM1 | input | one line per trim segment; high shorts that segment |
+| VDD, VSS | supply | 1.2 V nominal; VSS is ground and substrate |
+
+`make study` sizes the bit and writes the design point, the schematic and `doc/sizing.md`, which gives the
+method, the device data, both RF levels and every corner. It runs in about 8 minutes on 8 cores (`JOBS=N`
+sets the number of parallel ngspice runs). The figures there name the commit that made them.
+
+`lodestep.sizing` holds the closed form (the T pad against the reference loss, W1 from M1's share of the
+loss, the DC block from its 5 GHz lag, the trim segments), the ideal network of the bit, the budgets and
+the worst-corner picks. `lodestep.theory` derives Eq. (1) of the letter from its network. The AC bench
+(`templates/sp_att4db_bit.sp.j2`) gives S-parameters by voltage ratio between ideal 50 ohm ports, and
+`tests/test_sp_check.py` holds them against ngspice's own `sp` analysis with scikit-rf at tt in both
+states.
 
 ## Layout
 
