@@ -94,7 +94,11 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        ``rf_switch`` with its drain-source resistor to VSS pulls a 100 kohm-fed island down to 0.07 to
        0.12 V, so M2 is drawn without that resistor or its island is fed from a lower impedance.
      - The p1db bench's own stress check, with tests just past 1.32 V (compression bench step). Open:
-       ``lodestep:review:overstress``.
+       ``lodestep:review:overstress``. The schematic-level compression runs of the sizing study
+       (``doc/sizing.md``) show the off switches holding, but an on switch, whose gate sits at VDD with
+       its channel at 0 V, starts at 1.32 V of gate pair voltage at ff and goes over it with the RF swing
+       (``lodestep:miss:on_switch_stress``). The decode now holds the trim lines low in the reference
+       state, so that no trim switch is on while the island swings.
    * - 8
      - Ls missing from the schematic cannot survive LVS and extraction
      - high

@@ -139,9 +139,11 @@ def lines(state, code, vdd):
         raise ValueError(f"state {state!r} is not one of {STATES}")
     if code not in CODES:
         raise ValueError(f"trim code {code!r} is not one of {CODES}")
+    # The decode holds every trim line low in the reference state, where the code sets nothing, so that no
+    # trim switch sits on with its gate at VDD while the island swings.
     on = state == "attenuating"
     return {"att": vdd if on else 0.0, "att_n": 0.0 if on else vdd,
-            "trim": [vdd if code >> bit & 1 else 0.0 for bit in range(TRIM_BITS)]}
+            "trim": [vdd if on and code >> bit & 1 else 0.0 for bit in range(TRIM_BITS)]}
 
 
 def junctions(values, prefix):

@@ -531,6 +531,35 @@ def eq1_rows(folder):
     return markdown(["GHz", "Ls (pH)", "Eq. (1) (deg)", "ngspice (deg)", "difference (deg)"], rows)
 
 
+# COMPRESSION
+
+def _compression(arguments):
+    from lodestep import p1db
+
+    point, corner, state, code, folder = arguments
+    return p1db.measure(point, corner, state, code, folder)
+
+
+def compression(design, folder):
+    """p1db results of the design point at every locked corner in both states, each corner's code."""
+    work = [(design.point(), corner, state, design.codes[corner.name], Path(folder) / corner.name / state)
+            for corner in corners.locked() for state in bit.STATES]
+    with ProcessPoolExecutor(min(jobs(), len(work))) as pool:
+        return list(pool.map(_compression, work))
+
+
+def compression_rows(results):
+    from lodestep import p1db
+
+    rows = []
+    for result in results:
+        name, volts = result.stress.worst
+        rows.append([result.corner, result.state, result.code, f"{result.small_signal_db:.2f}", result.label(),
+                     name, f"{volts:.2f}", "yes" if volts <= p1db.STRESS_LIMIT else "no"])
+    return markdown(["corner", "state", "code", "gain at -10 dBm (dB)", "input P1dB (dBm)",
+                     "worst oxide pair at 5 dBm", "V", "within 1.32 V"], rows)
+
+
 # STUDY
 
 def shorted_loops(text):
@@ -589,6 +618,7 @@ def main(folder="build/study"):
     area, total = area_rows(drawn_boxes(point, folder / "area"))
     untrimmed = {name: figures["untrimmed_centre_db"] for name, figures in chosen.rows.items()}
     bare = uncompensated(chosen, folder / "uncompensated")
+    compressed = compression(chosen, folder / "p1db")
     text = netlist.render(
         "sizing.md.j2", commit=made, level_name=level_name, closing=closing, chosen=chosen, results=results,
         devices=device_rows(table), pictures=pictures, eq1=eq1_rows(folder / "theory"),
@@ -598,6 +628,7 @@ def main(folder="build/study"):
         corners={name: corner_rows_table(result["best"]) for name, result in results.items() if result["best"]},
         codes=code_rows(chosen), point=point_rows(chosen), ls=ls_rows(chosen), area=area, area_total=total,
         core=CORE, spread=sizing.spread(untrimmed), mutual_deg=mutual_effect(chosen), sizing=sizing, bare=bare,
+        compression=compression_rows(compressed), compressed=compressed,
         crossings=corners.CROSSINGS, worst=lambda figure, sense: sizing.worst(chosen.rows, figure, sense))
     (ROOT / "doc" / "sizing.md").write_text(text)
     print(f"chosen: {level_name}, W1 {chosen.w1:g} um, W2 {chosen.shunt_w:g} um, trim {chosen.trim_w:g} um;"

@@ -51,7 +51,8 @@ def test_design_point_out_of_bounds_fails(edit, message):
 
 
 def test_lines():
-    assert bit.lines("reference", 2, 1.2) == {"att": 0.0, "att_n": 1.2, "trim": [0.0, 1.2]}
+    assert bit.lines("reference", 2, 1.2) == {"att": 0.0, "att_n": 1.2, "trim": [0.0, 0.0]}
+    assert bit.lines("attenuating", 2, 1.2) == {"att": 1.2, "att_n": 0.0, "trim": [0.0, 1.2]}
     assert bit.lines("attenuating", 1, 1.2) == {"att": 1.2, "att_n": 0.0, "trim": [1.2, 0.0]}
     with pytest.raises(ValueError):
         bit.lines("through", 0, 1.2)
