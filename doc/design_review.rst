@@ -37,8 +37,8 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - The sizing study, ``make study`` at commit COMMIT (``doc/sizing.md``). Each RF level was sized
        with the kit's models and run at the five corners and nine crossings. At VDD/2 no candidate
        closes, since M1 would need about 840 um to hold its share of the reference loss at ss_cold. At
-       VDD/3 the untrimmed centre of the step runs from 3.44 to 4.33 dB (0.89 dB) against 3 LSB of
-       0.93 dB, and with each corner's code the step stays within 3.83 to 4.13 dB. The gate of
+       VDD/3 the untrimmed centre of the step runs from 3.44 to 4.32 dB (0.89 dB) against 3 LSB of
+       0.93 dB, and with each corner's code the step stays within 3.83 to 4.12 dB. The gate of
        ``make calibrate`` on the spread waits for the trim issue (``lodestep:trim:calibration``).
    * - 2
      - rsil Rs drifts with temperature and breaks Eq. (1)
@@ -94,11 +94,11 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        ``rf_switch`` with its drain-source resistor to VSS pulls a 100 kohm-fed island down to 0.07 to
        0.12 V, so M2 is drawn without that resistor or its island is fed from a lower impedance.
      - The p1db bench's own stress check, with tests just past 1.32 V (compression bench step). Open:
-       ``lodestep:review:overstress``. The schematic-level compression runs of the sizing study
-       (``doc/sizing.md``) show the off switches holding, but an on switch, whose gate sits at VDD with
-       its channel at 0 V, starts at 1.32 V of gate pair voltage at ff and goes over it with the RF swing
-       (``lodestep:miss:on_switch_stress``). The decode now holds the trim lines low in the reference
-       state, so that no trim switch is on while the island swings.
+       ``lodestep:review:overstress``. In the sizing study's compression runs (``doc/sizing.md``) the
+       off switches hold at 5 dBm, but a switch that is on in the attenuating state has its gate at VDD
+       with its channel at 0 V, and the RF swing takes a gate pair about 0.16 V above VDD (1.36 V at tt,
+       1.48 V at ff_hot), which is listed as ``lodestep:miss:on_switch_stress``. The decode now holds the
+       trim lines low in the reference state, so that no trim switch is on while the island swings.
    * - 8
      - Ls missing from the schematic cannot survive LVS and extraction
      - high
@@ -119,7 +119,7 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        both allocations in the reviewed run.
      - The sizing study (``make study`` at commit COMMIT) sized W1 at 160, 200 and 240 um with W2 and the
        trim switches, and chose each Ls from the loop sizes at every corner and crossing. The chosen point,
-       W1 = 200 um with a 44.5 pH loop at VDD/3, keeps the step within 3.83 to 4.13 dB and the phase error
+       W1 = 200 um with a 44.5 pH loop at VDD/3, keeps the step within 3.83 to 4.12 dB and the phase error
        at or below 1.06 deg. Loops of 50.9 pH and more leave 2 deg or more.
    * - 10
      - Silent extractor fallback
