@@ -34,7 +34,7 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        with the kit's resistors, against 0.6 dB of trim range.
      - Size at VDD/2 and VDD/3 and take the highest bias at which every binding row closes. The trim LSB
        comes from the measured spread, and ``make calibrate`` fails when the spread exceeds 3 LSB.
-     - The sizing study, ``make study`` at commit COMMIT (``doc/sizing.md``). Each RF level was sized
+     - The sizing study, ``make study`` at commit 7bd479c (``doc/sizing.md``). Each RF level was sized
        with the kit's models and run at the five corners and nine crossings. At VDD/2 no candidate
        closes, since M1 would need about 840 um to hold its share of the reference loss at ss_cold. At
        VDD/3 the untrimmed centre of the step runs from 3.44 to 4.32 dB (0.89 dB) against 3 LSB of
@@ -46,7 +46,7 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - rsil's 3100 ppm/K moves Rs from 7.7 to 15.9 ohm over the corners, and the phase error reaches
        5.7 deg at ss_hot.
      - Rs, Rp and the trim segments are all rppd. ``segmented_resistor`` draws Rs in rppd.
-     - The sizing study (``make study`` at commit COMMIT), with rppd from cornerRES at every corner and
+     - The sizing study (``make study`` at commit 7bd479c), with rppd from cornerRES at every corner and
        crossing, including the res bcs and wcs crossings against the other MOS corner. The phase error
        stays at or below 1.06 deg over 5 to 20 GHz with each corner's code.
    * - 3
@@ -54,7 +54,7 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - high
      - Two 4 pF blocks in series with the shunt arm give 1.7 to 2.4 deg at 5 GHz whatever Ls is.
      - One series block of at least 4 pF with M2's source on VSS, sized from the 5 GHz phase at cap bcs.
-     - The sizing study (``make study`` at commit COMMIT) sizes one 5.87 pF block (62.5 um square) and
+     - The sizing study (``make study`` at commit 7bd479c) sizes one 5.87 pF block (62.5 um square) and
        runs every corner and crossing a second time at cap bcs. The phase error over 5 to 20 GHz, 5 GHz
        included, stays at or below 1.06 deg. The sp bench will judge it again on the extracted bit.
    * - 4
@@ -117,7 +117,7 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - M1's 240 fF needs about 60 pH for phase, which tilts the step by up to 0.59 dB.
      - W1, Ls, the DC block and the trim LSB are sized together. W1 = 200 um with about 40 pH at VDD/3 met
        both allocations in the reviewed run.
-     - The sizing study (``make study`` at commit COMMIT) sized W1 at 160, 200 and 240 um with W2 and the
+     - The sizing study (``make study`` at commit 7bd479c) sized W1 at 160, 200 and 240 um with W2 and the
        trim switches, and chose each Ls from the loop sizes at every corner and crossing. The chosen point,
        W1 = 200 um with a 44.5 pH loop at VDD/3, keeps the step within 3.83 to 4.12 dB and the phase error
        at or below 1.06 deg. Loops of 50.9 pH and more leave 2 deg or more.

@@ -45,7 +45,7 @@ def test_series_reactance_may_be_negative():
     assert replace(TYPICAL, lon_series=-1e-9).lon_series < 0
 
 
-# CLOSED FORM BY HAND
+# CLOSED FORM AGAINST WORKED ARITHMETIC
 
 def test_reference_loss_by_hand():
     # 7 ohm beside 2 x 12.5 ohm is 5.47 ohm between two 50 ohm ports

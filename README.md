@@ -153,8 +153,8 @@ point in `lodestep/design_point.toml`. Its ports:
 | VDD, VSS | supply | 1.2 V nominal; VSS is ground and substrate |
 
 `make study` sizes the bit and writes the design point, the schematic and `doc/sizing.md`, which gives the
-method, the device data, both RF levels and every corner. It runs in about 8 minutes on 8 cores (`JOBS=N`
-sets the number of parallel ngspice runs). The figures there name the commit that made them.
+method, the device data, both RF levels and every corner. At commit 7bd479c it took 423 s on this machine's 8
+cores (`JOBS=N` sets the number of parallel ngspice runs). The figures there name the commit that made them.
 
 `lodestep.sizing` holds the closed form (the T pad against the reference loss, W1 from M1's share of the
 loss, the DC block from its 5 GHz lag, the trim segments), the ideal network of the bit, the budgets and
