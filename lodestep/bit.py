@@ -85,19 +85,18 @@ def cmim_farads(w, l, density=CMIM_DENSITY):
     return density * w * l + CMIM_EDGE * 2 * (w + l)
 
 
-def switch_cell(role, point, cdl=False):
+def switch_cell(role, point):
     values = {**rf_switch.PARAMS, "w": point[role]["w"], "ng": point[role]["ng"], "bypass": SWITCHES[role]}
-    text = netlist.render("rf_switch.spice.j2", cell=f"att4db_{role.removesuffix('_switch')}",
-                          **rf_switch.schematic(**values, cdl=cdl))
-    return text
+    return netlist.render("rf_switch.spice.j2", cell=f"att4db_{role.removesuffix('_switch')}",
+                          **rf_switch.schematic(**values))
 
 
-def schematic(point=None, cdl=False):
+def schematic(point=None):
     point = point or load()
     context = {
-        "series": switch_cell("series", point, cdl),
-        "shunt": switch_cell("shunt", point, cdl),
-        "trim_cell": switch_cell("trim_switch", point, cdl),
+        "series": switch_cell("series", point),
+        "shunt": switch_cell("shunt", point),
+        "trim_cell": switch_cell("trim_switch", point),
         "trim": {"bits": [resistor(bit) for bit in point["trim"]["bit"]]},
         "bias": point["bias"],
         "rs": resistor(point["rs"]), "rp": resistor(point["rp"]),
