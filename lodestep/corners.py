@@ -49,10 +49,5 @@ CROSSINGS = (
 )
 
 
-def process(corner):
-    """The die population a corner belongs to: MOS, resistor and capacitor corners."""
-    return f"{corner.process}/{corner.res}/{corner.cap}"
-
-
 def study(path=LIMITS):
     return [*locked(path), *CROSSINGS]

@@ -155,7 +155,6 @@ class Design:
         self.power_on = FIRST_POWER_ON
         self.deltas = [self.lsb_target * 2 ** bit_ / abs(self.sensitivity) for bit_ in range(bit.TRIM_BITS)]
         self.rp = None
-        self.history = []
 
     def db_per_ohm(self, freq=10e9):
         up = sizing.step_and_phase(replace(self.network, rshunt=self.rshunt + 1), [freq])[0][0]
@@ -165,10 +164,14 @@ class Design:
     def segments(self):
         return [sizing.trim_segment(delta, ron) for delta, ron in zip(self.deltas, self.ron_trim)]
 
+    def closed_rp(self):
+        """Rp that leaves the closed form's shunt resistance with M2 and the power-on code's segments."""
+        return self.rshunt - sizing.shunt_ohms(0.0, self.ron2, self.segments(), self.ron_trim, self.power_on)
+
     def point(self, rp=None):
         rp = self.rp if rp is None else rp
         if rp is None:
-            rp = self.rshunt - sizing.shunt_ohms(0.0, self.ron2, self.segments(), self.ron_trim, self.power_on)
+            rp = self.closed_rp()
         if rp <= 0:
             raise sizing.SizingError(f"Rp of {rp:.3g} ohm: the trim segments and M2 leave no room in the shunt arm")
         return build(self.level_name, self.w1, self.shunt_w, self.trim_w, self.rs, rp, self.segments(),
@@ -182,7 +185,7 @@ class Design:
     # KIT AT TT
     def centre(self, tag):
         """Secant on Rp until the power-on code centres the step at tt."""
-        rp = self.rshunt - sizing.shunt_ohms(0.0, self.ron2, self.segments(), self.ron_trim, self.power_on)
+        rp = self.closed_rp()
         tried = []
         for run in range(CENTRE_RUNS):
             point = self.point(rp)
@@ -199,7 +202,6 @@ class Design:
                 break
             rp = rp_next
         self.rp = min(tried, key=lambda entry: abs(entry[1] - sizing.STEP_DB))[0]
-        self.history.append((tag, "centre", self.rp, tried))
 
     def hold_lsb(self, tag):
         """Scales each segment's drop until the codes step by the target LSB at tt."""
