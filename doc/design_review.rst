@@ -93,12 +93,13 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - The off island sits at VDD/2 and M2's source on VSS. The DC bench of row 6 shows that an
        ``rf_switch`` with its drain-source resistor to VSS pulls a 100 kohm-fed island down to 0.07 to
        0.12 V, so M2 is drawn without that resistor or its island is fed from a lower impedance.
-     - The p1db bench's own stress check, with tests just past 1.32 V (compression bench step). Open:
-       ``lodestep:review:overstress``. In the sizing study's compression runs (``doc/sizing.md``) the
-       off switches hold at 5 dBm, but a switch that is on in the attenuating state has its gate at VDD
-       with its channel at 0 V, and the RF swing takes a gate pair about 0.16 V above VDD (1.36 V at tt,
-       1.48 V at ff_hot), which is listed as ``lodestep:miss:on_switch_stress``. The decode now holds the
-       trim lines low in the reference state, so that no trim switch is on while the island swings.
+     - The p1db bench's own stress check, with tests just past 1.32 V (compression bench step). With the
+       divider bias a switch that was on in the attenuating state had its gate at VDD and its channel at
+       0 V, and the RF swing took a gate pair to 1.36 V at tt and 1.48 V at ff_hot. The drift issue moved
+       the DC block under M2, so the island now sits at the RF level in both states and every on switch
+       has its channel there. The worst oxide pair at 5 dBm is then 0.88 V over the five corners in both
+       states (``make study`` at COMMIT, ``doc/sizing.md``), and the case at ff_hot in
+       ``tests/test_p1db.py`` passes. The decode holds the trim lines low in the reference state. Closed.
    * - 8
      - Ls missing from the schematic cannot survive LVS and extraction
      - high
@@ -226,8 +227,10 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - The drift figures in the plan and in the drift issue are the runs with the plan's bias. The
        zero-temperature-coefficient lever is dropped, and a lever that holds M1's overdrive over supply
        takes its place.
-     - Waits for the drift issue's table at the design point with the supply crossings. Open:
-       ``lodestep:review:process_drift``.
+     - ``doc/sizing.md`` gives the drift of every process over -40 to 125 C and 1.08 to 1.32 V
+       (``make study`` at COMMIT). At the VDD/3 divider candidate the residue with one code per process
+       reached 0.763 dB. The replica loop, the third lever, holds every switch's on resistance to the rppd of
+       Rs and Rp, which brings the worst residue to 0.056 dB against 0.15 dB. Closed.
    * - 18
      - A series element that tracks M1 closes the step but breaks the phase
      - high
@@ -238,8 +241,10 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        study that stops at the first lever that closes the step would have taken this element.
      - The element is removed from the levers. A lever counts only when every binding row holds at every
        corner and crossing, not the step alone.
-     - Waits for the drift issue's recorded attempts under that rule. Open:
-       ``lodestep:review:process_drift``.
+     - ``doc/sizing.md`` records the three levers under that rule (``make study`` at COMMIT). A wider M1
+       (300 um) leaves 0.634 dB of residue and misses the phase budget, and a diode drop below VDD leaves
+       0.316 dB. The replica loop closes every schematic budget at every corner and crossing with 0.056 dB.
+       Closed.
    * - 19
      - The stress check fails at ff on parts that have no 1.32 V rating
      - medium
@@ -249,8 +254,8 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        the kit are far higher.
      - The 1.32 V limit applies to the thin-oxide MOS pairs (gate to source, drain and body, and drain to
        source). Junctions, resistor bodies and MIM capacitors are held to their own kit ratings.
-     - Waits for the p1db bench's stress check, with a case of the n-ring at 1.66 V that must pass and a
-       MOS pair at 1.33 V that must fail. Open: ``lodestep:review:overstress``.
+     - ``tests/test_p1db.py`` holds a MOS pair at 1.33 V failing and an n-ring at 1.66 V passing, since the
+       check reads only the MOS terminals. The check holds at the design point (row 7). Closed.
    * - S1
      - Wiring inductance outside Ls is missing from the signed-off netlist
      - high

@@ -12,10 +12,13 @@ from lodestep.primitives import ls_trace, rf_switch, segmented_resistor
 
 DESIGN_POINT = Path(__file__).resolve().parent / "design_point.toml"
 PORTS = ("RFIN", "RFOUT", "ATT", "ATT_N", "TRIM0", "TRIM1", "VDD", "VSS")
-SWITCHES = {"series": True, "shunt": False, "trim_switch": False}  # role: drain-source resistor
+SWITCHES = {"series": True, "shunt": False, "trim_switch": False, "drop": False, "replica": False}  # role: D-S resistor
+KINDS = ("divider", "drop", "replica")  # RF level: rppd divider, a diode drop below VDD, or the replica loop
+REPLICA = {"w": 5.0, "ng": 1}  # one finger of the switches
 CMIM_DENSITY = 1.5e-15  # F/um2 of cap_cmim at cap_typ
 CMIM_EDGE = 40e-18      # F/um of perimeter
 TRIM_BITS = 2
+NODESET_LEVEL = 0.4  # fraction of VDD
 
 
 class DesignPointError(ValueError):
@@ -45,10 +48,18 @@ def load(path=DESIGN_POINT):
 
 
 def check(point, where="design point"):
-    required = {"bias": ("top", "bottom", "unit_width", "unit_length", "decoupling", "feed_length"),
+    kind = point.get("bias", {}).get("kind", "divider")
+    if kind not in KINDS:
+        raise DesignPointError(f"{where}: RF level kind {kind!r} is not one of {KINDS}")
+    bias_keys = {"divider": ("top", "bottom", "unit_width", "unit_length"), "drop": (), "replica": ()}[kind]
+    required = {"bias": (*bias_keys, "decoupling", "feed_length"),
                 "series": ("w", "ng"), "shunt": ("w", "ng"), "trim_switch": ("w", "ng"),
                 "rs": ("segments", "width", "length"), "rp": ("segments", "width", "length"),
                 "trim": ("power_on", "bit"), "dc_block": ("w", "l"), "ls": ("w", "s", "d")}
+    if kind == "drop":
+        required["drop"] = ("w", "ng", "sink", "unit_width", "unit_length")
+    if kind == "replica":
+        required["loop"] = ("reference", "unit_width", "unit_length", "bias_length")
     for table, keys in required.items():
         if table not in point:
             raise DesignPointError(f"{where}: no [{table}]")
@@ -71,9 +82,15 @@ def check(point, where="design point"):
         raise DesignPointError(f"{where}: Ls size {size} is not one the loop's model carries")
 
 
+def kind(point):
+    return point["bias"].get("kind", "divider")
+
+
 def level(point):
-    """RF DC level as a fraction of VDD."""
+    """RF DC level as a fraction of VDD: the divider's, or for a drop or the loop the nodeset's first guess."""
     bias = point["bias"]
+    if kind(point) != "divider":
+        return NODESET_LEVEL
     return bias["bottom"] / (bias["top"] + bias["bottom"])
 
 
@@ -86,17 +103,29 @@ def cmim_farads(w, l, density=CMIM_DENSITY):
 
 
 def switch_cell(role, point):
-    values = {**rf_switch.PARAMS, "w": point[role]["w"], "ng": point[role]["ng"], "bypass": SWITCHES[role]}
+    size = REPLICA if role == "replica" else point[role]
+    values = {**rf_switch.PARAMS, "w": size["w"], "ng": size["ng"], "bypass": SWITCHES[role]}
     return netlist.render("rf_switch.spice.j2", cell=f"att4db_{role.removesuffix('_switch')}",
                           **rf_switch.schematic(**values))
 
 
-def schematic(point=None):
+def bias_cell(point, split=False):
+    if kind(point) == "drop":
+        return switch_cell("drop", point)
+    if kind(point) == "replica":
+        return switch_cell("replica", point) + netlist.render("att4db_loop.spice.j2", params=point["loop"], split=split)
+    return ""
+
+
+def schematic(point=None, split=False):
+    """The bit's netlist; SPLIT opens the replica loop for the loop-gain bench, with ideal elements."""
     point = point or load()
     context = {
         "series": switch_cell("series", point),
         "shunt": switch_cell("shunt", point),
         "trim_cell": switch_cell("trim_switch", point),
+        "bias_cell": bias_cell(point, split), "kind": kind(point),
+        "drop": point.get("drop"),
         "trim": {"bits": [resistor(bit) for bit in point["trim"]["bit"]]},
         "bias": point["bias"],
         "rs": resistor(point["rs"]), "rp": resistor(point["rp"]),
@@ -109,9 +138,15 @@ def schematic(point=None):
 
 def isolboxes(instance, state, point, vdd):
     """The bit's isolbox nodes under INSTANCE, with the levels the bias of STATE sets them to."""
-    body = level(point) * vdd if state == "reference" else 0.0
-    boxes = [Isolbox.inside(f"{instance}.xseries", body, vdd), Isolbox.inside(f"{instance}.xshunt", 0.0, vdd)]
-    boxes += [Isolbox.inside(f"{instance}.xtrim{k}", 0.0, vdd) for k in range(TRIM_BITS)]
+    rf = level(point) * vdd
+    body = rf if state == "reference" else 0.0
+    island = 0.0 if kind(point) == "divider" else rf
+    boxes = [Isolbox.inside(f"{instance}.xseries", body, vdd), Isolbox.inside(f"{instance}.xshunt", island, vdd)]
+    boxes += [Isolbox.inside(f"{instance}.xtrim{k}", island, vdd) for k in range(TRIM_BITS)]
+    if kind(point) == "drop":
+        boxes.append(Isolbox.inside(f"{instance}.xdrop", rf, vdd))
+    if kind(point) == "replica":
+        boxes.append(Isolbox.inside(f"{instance}.xloop.xreplica", rf, vdd))
     return boxes
 
 
@@ -131,6 +166,12 @@ POINTS = 81  # 0.25 GHz steps from 5 to 25 GHz
 START, STOP = 5e9, 25e9
 TERMINALS = {"xseries": ("rfin", "rfout"), "xshunt": ("xbit.tap2", None),
              "xtrim0": ("xbit.island", "xbit.tap1"), "xtrim1": ("xbit.tap1", "xbit.tap2")}
+FOOT = {**TERMINALS, "xshunt": ("xbit.tap2", "xbit.foot")}  # M2 above the DC block, the island at the RF level
+
+
+def terminals(point):
+    """Drain and source node of each switch's MOS in the bench's xbit; None is ground."""
+    return TERMINALS if kind(point) == "divider" else FOOT
 
 
 def lines(state, code, vdd):
@@ -145,10 +186,10 @@ def lines(state, code, vdd):
             "trim": [vdd if on and code >> bit & 1 else 0.0 for bit in range(TRIM_BITS)]}
 
 
-def junctions(values, prefix):
+def junctions(values, prefix, point):
     """(name, anode, cathode) of every p-n junction of the bit's switches, from one run's operating point."""
     found = []
-    for instance, (drain, source) in TERMINALS.items():
+    for instance, (drain, source) in terminals(point).items():
         def volts(node):
             return 0.0 if node is None else values.get(f"{prefix}.{node}")
         well, nring = volts(f"xbit.{instance}.well"), volts(f"xbit.{instance}.nring")
@@ -164,6 +205,7 @@ def plan(point, corner, codes=CODES, states=STATES):
         for code in codes:
             boxes = isolboxes("xbit", state, point, corner.vdd)
             nodes = {"rfin", "rfout", *(f"xbit.{node}" for node in ("island", "tap1", "tap2"))}
+            nodes |= {node for pair in terminals(point).values() for node in pair if node}
             nodes |= {node for box in boxes for node in box.levels}
             runs.append({"name": f"{state}_{code}", "state": state, "code": code, "boxes": boxes,
                          "lines": lines(state, code, corner.vdd), "printed": sorted(nodes)})
@@ -203,6 +245,6 @@ def ac(point, corner, folder, codes=CODES, states=STATES, model=None, text=None)
         wells = {node: values[f"{prefix}.{node}"] for box in run["boxes"] for node in box.levels
                  if f"{prefix}.{node}" in values}
         checks.well_voltages(wells, [node for box in run["boxes"] for node in box.levels], corner.vdd)
-        checks.forward_bias(junctions(values, prefix))
+        checks.forward_bias(junctions(values, prefix, point))
         sweeps[run["state"], run["code"]] = sparams.read(folder, prefix)
     return sweeps

@@ -161,20 +161,20 @@ def worst(results):
 
 # STRESS
 
-def terminals(instance):
+def terminals(instance, point):
     """Drain, source, gate and body nodes of the MOS in switch INSTANCE of the bench's xbit; None is ground."""
-    drain, source = bit.TERMINALS[instance]
+    drain, source = bit.terminals(point)[instance]
     return {"drain": drain, "source": source, "gate": f"xbit.{instance}.gate", "body": f"xbit.{instance}.well"}
 
 
-def pair_maxima(waves):
+def pair_maxima(waves, point):
     """Largest |V| over the window of every terminal pair of every MOS, from node waveforms WAVES."""
     def wave(node):
         return 0.0 if node is None else waves[f"v({node})"]
 
     pairs = {}
     for instance in bit.TERMINALS:
-        nodes = terminals(instance)
+        nodes = terminals(instance, point)
         for first, second in OXIDE_PAIRS:
             pairs[f"{instance} {first}-{second}"] = float(np.max(np.abs(wave(nodes[first]) - wave(nodes[second]))))
     return pairs
@@ -190,20 +190,20 @@ def held(stress, limit=STRESS_LIMIT):
 
 # BENCH
 
-def nodes():
+def nodes(point):
     """The node voltages every drive writes: the two ports, then the MOS terminals."""
-    found = {node for instance in bit.TERMINALS for node in terminals(instance).values() if node is not None}
+    found = {node for instance in bit.TERMINALS for node in terminals(instance, point).values() if node is not None}
     return ["v(p1)", "v(p2)", *(f"v({node})" for node in sorted(found))]
 
 
-def dc_checks(values, run, vdd):
+def dc_checks(values, run, vdd, point):
     """Isolbox levels and junction bias of the bench's operating point; raises CheckError on a missing print."""
     from lodestep import checks
 
     declared = [node for box in run["boxes"] for node in box.levels]
     wells = {node: values[f"{run['name']}.{node}"] for node in declared if f"{run['name']}.{node}" in values}
     checks.well_voltages(wells, declared, vdd)
-    checks.forward_bias(bit.junctions(values, run["name"]))
+    checks.forward_bias(bit.junctions(values, run["name"], point))
 
 
 def measure(point, corner, state, code, folder, powers=POWERS, stress_dbm=STRESS_DBM, model=None):
@@ -223,11 +223,11 @@ def measure(point, corner, state, code, folder, powers=POWERS, stress_dbm=STRESS
     levels = sorted({*powers, float(stress_dbm)})
     drives = [{"name": f"drive_{index:02d}", "dbm": dbm, "emf": emf(dbm)} for index, dbm in enumerate(levels)]
     start, stop = window()
-    vectors = nodes()
+    vectors = nodes(point)
     deck = netlist.render("p1db_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(), run=run,
                           drives=drives, freq=FREQ, step=STEP, start=start, stop=stop, vectors=vectors)
     values = spice.run(deck, folder, f"p1db_{state}_{code}")
-    dc_checks(values, run, corner.vdd)
+    dc_checks(values, run, corner.vdd, point)
 
     gains, stress = {}, None
     for drive in drives:
@@ -237,7 +237,7 @@ def measure(point, corner, state, code, folder, powers=POWERS, stress_dbm=STRESS
             raise WaveformError(f"{folder}/{drive['name']}.txt: no output at {FREQ:g} Hz")
         gains[drive["dbm"]] = power_dbm(output) - drive["dbm"]
         if drive["dbm"] == stress_dbm:
-            stress = Stress(drive["dbm"], pair_maxima(waves))
+            stress = Stress(drive["dbm"], pair_maxima(waves, point))
 
     curve = tuple(gains[dbm] for dbm in powers)
     p1db, compressed = compression_point(powers, curve)

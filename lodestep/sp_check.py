@@ -72,7 +72,7 @@ def sp(point, corner, folder, codes=bit.CODES, states=bit.STATES, model=None):
         nodes = [node for box in run["boxes"] for node in box.levels]
         wells = {node: values[f"{prefix}.{node}"] for node in nodes if f"{prefix}.{node}" in values}
         checks.well_voltages(wells, nodes, corner.vdd)
-        checks.forward_bias(bit.junctions(values, prefix))
+        checks.forward_bias(bit.junctions(values, prefix, point))
         freq, s = read(folder / f"{prefix}_sp.txt")
         networks[run["state"], run["code"]] = network(freq, s, f"sp {prefix}")
     return networks

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lodestep import bit, corners, inductance, netlist, sizing, sparams
+from lodestep import bit, corners, drift, inductance, netlist, sizing, sparams
 from lodestep.primitives import ls_trace
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +25,7 @@ FIRST_POWER_ON = 1
 CLEARANCE = 15.0     # um of free space between the two loops, where their mutual stays under 2% of Ls
 CENTRE_RUNS = 4      # secant steps on Rp at tt
 LSB_RUNS = 3         # corrections of the trim segments to the measured LSB
+SPREAD_RUNS = 3      # measurements of the untrimmed spread that sets the LSB
 BIAS = {"unit_width": 0.5, "unit_length": 30.0, "decoupling": [30.0, 30.0], "feed_length": 6.1}
 LOOP_WIDTH = 3.0
 
@@ -105,12 +106,13 @@ def switch(width):
     return {"w": width, "ng": max(1, round(width / sizing.FINGER))}
 
 
-def build(level_name, w1, shunt_w, trim_w, rs, rp, segments, power_on, block, size):
+def build(level_name, w1, shunt_w, trim_w, rs, rp, segments, power_on, block, size, extra=None):
     top, bottom = LEVELS[level_name]
     side = round(math.sqrt(block / bit.CMIM_DENSITY), 1)
     return {
         "level_name": level_name,
         "bias": {"top": top, "bottom": bottom, **BIAS},
+        **(extra or {}),
         "series": switch(w1), "shunt": switch(shunt_w), "trim_switch": switch(trim_w),
         "rs": sizing.rppd(rs, *sizing.ROLE_WIDTHS["rs"]),
         "rp": sizing.rppd(rp, *sizing.ROLE_WIDTHS["rp"]),
@@ -127,8 +129,9 @@ def ohms(geometry):
 class Design:
     """One candidate at one RF level, sized by closed form and then held to the kit at tt."""
 
-    def __init__(self, level_name, table, w1, shunt_w, trim_w, folder):
+    def __init__(self, level_name, table, w1, shunt_w, trim_w, folder, extra=None):
         self.level_name = level_name
+        self.extra = extra or {}
         self.level = level_of(level_name)
         self.folder = Path(folder)
         self.shunt_w, self.trim_w = shunt_w, trim_w
@@ -141,8 +144,11 @@ class Design:
         self.w1 = w1
         ron1 = typical.ron_series / self.w1
         self.rs, self.rshunt = sizing.tee(sizing.STEP_DB, ron1)
-        self.ron2 = typical.ron_shunt / shunt_w
-        self.ron_trim = [typical.ron_shunt / trim_w] * bit.TRIM_BITS
+        # With the island at the RF level the shunt arm's switches have M1's gate drive.
+        shunt_ron = typical.ron_series if self.extra.get("bias", {}).get("kind", "divider") != "divider" \
+            else typical.ron_shunt
+        self.ron2 = shunt_ron / shunt_w
+        self.ron_trim = [shunt_ron / trim_w] * bit.TRIM_BITS
         self.network = sizing.Network(
             rs=self.rs, ls=40e-12, rshunt=self.rshunt, rp=self.rshunt - self.ron2, ron1=ron1,
             lon1=typical.lon_series / self.w1, coff1=typical.coff * self.w1, cblock=sizing.MIN_BLOCK,
@@ -175,7 +181,7 @@ class Design:
         if rp <= 0:
             raise sizing.SizingError(f"Rp of {rp:.3g} ohm: the trim segments and M2 leave no room in the shunt arm")
         return build(self.level_name, self.w1, self.shunt_w, self.trim_w, self.rs, rp, self.segments(),
-                     self.power_on, self.block, self.size)
+                     self.power_on, self.block, self.size, self.extra)
 
     def typical(self, point, tag, codes=None):
         codes = codes or (self.power_on,)
@@ -221,20 +227,26 @@ class Design:
 
 # ONE CANDIDATE
 
-def size(level_name, table, w1, shunt_w, trim_w, folder):
-    """Sizes one candidate; returns the Design with its final rows at every corner of the study."""
-    design = Design(level_name, table, w1, shunt_w, trim_w, folder)
+def size(level_name, table, w1, shunt_w, trim_w, folder, extra=None):
+    """Sizes one candidate; returns the Design with its final rows at every corner of the study. EXTRA replaces
+    tables of the design point, such as the RF level's bias."""
+    design = Design(level_name, table, w1, shunt_w, trim_w, folder, extra)
     design.centre("first")
 
     # TRIM FROM THE UNTRIMMED SPREAD
-    rows, _ = evaluate(design.point(), corners.study(), design.folder / "spread", (design.power_on,))
-    centres = {name: centre(by_code[design.power_on]) for name, by_code in rows.items()}
-    design.lsb_target = max(sizing.spread(centres) / sizing.SPREAD_LSBS * sizing.LSB_MARGIN, 0.02)
-    above = (max(centres.values()) - centres["tt"]) / design.lsb_target
-    design.power_on = min(max(round(above), 0), max(bit.CODES))
-    design.deltas = [design.lsb_target * 2 ** bit_ / abs(design.sensitivity) for bit_ in range(bit.TRIM_BITS)]
-    design.centre("trim")
-    design.hold_lsb("trim")
+    # The spread is measured again with the sized segments, since they move it when the LSB is small.
+    for round_ in range(SPREAD_RUNS):
+        rows, _ = evaluate(design.point(), corners.study(), design.folder / f"spread{round_}", (design.power_on,))
+        centres = {name: centre(by_code[design.power_on]) for name, by_code in rows.items()}
+        spread = sizing.spread(centres)
+        if round_ and spread <= sizing.SPREAD_LSBS * design.lsb:
+            break
+        design.lsb_target = max(spread / sizing.SPREAD_LSBS * sizing.LSB_MARGIN, 0.02)
+        above = (max(centres.values()) - centres["tt"]) / design.lsb_target
+        design.power_on = min(max(round(above), 0), max(bit.CODES))
+        design.deltas = [design.lsb_target * 2 ** bit_ / abs(design.sensitivity) for bit_ in range(bit.TRIM_BITS)]
+        design.centre(f"trim{round_}")
+        design.hold_lsb(f"trim{round_}")
 
     # LS AT THE KIT LEVEL, DC BLOCK AT CAP BCS
     scores = []
@@ -270,6 +282,8 @@ def corner_rows(final, power_on):
         figures["phase_25g_bcs_deg"] = final["bcs"][name][code]["phase_err_25g_max_deg"]
         figures["phase_err_25g_max_deg"] = max(figures["phase_err_25g_max_deg"], figures["phase_25g_bcs_deg"])
         figures["untrimmed_centre_db"] = centre(by_code[power_on])
+        figures["untrimmed_min_db"] = by_code[power_on]["step_min_db"]
+        figures["untrimmed_max_db"] = by_code[power_on]["step_max_db"]
         rows[name] = figures
     return rows, codes
 
@@ -300,9 +314,9 @@ def judge(design):
 
 
 def _candidate(arguments):
-    level_name, table, w1, shunt_w, trim_w, folder = arguments
+    level_name, table, w1, shunt_w, trim_w, folder, *extra = arguments
     try:
-        return judge(size(level_name, table, w1, shunt_w, trim_w, folder))
+        return judge(size(level_name, table, w1, shunt_w, trim_w, folder, *extra))
     except sizing.SizingError as error:
         return f"W1 {w1:g} um, W2 {shunt_w:g} um, trim switches {trim_w:g} um: {error}"
 
@@ -365,13 +379,26 @@ def drawn_boxes(point, folder):
                      width=values["width"], length=values["length"])
         boxes.append((f"trim segment {index}, {bit.resistor(values).ohms:.1f} ohm", 1, *size_))
     bias = point["bias"]
-    units = bias["top"] + bias["bottom"]
-    size_ = draw("segmented_resistor", "divider", connection="series", segments=units, width=bias["unit_width"],
-                 length=bias["unit_length"])
-    boxes.append(("RF level and M1 body dividers", 2, *size_))
-    size_ = draw("segmented_resistor", "island", connection="series", segments=2, width=bias["unit_width"],
-                 length=bias["unit_length"])
-    boxes.append(("island divider", 1, *size_))
+    if bit.kind(point) == "divider":
+        units = bias["top"] + bias["bottom"]
+        size_ = draw("segmented_resistor", "divider", connection="series", segments=units, width=bias["unit_width"],
+                     length=bias["unit_length"])
+        boxes.append(("RF level and M1 body dividers", 2, *size_))
+        size_ = draw("segmented_resistor", "island", connection="series", segments=2, width=bias["unit_width"],
+                     length=bias["unit_length"])
+        boxes.append(("island divider", 1, *size_))
+    if bit.kind(point) == "replica":
+        size_ = draw("rf_switch", "replica", w=bit.REPLICA["w"], ng=bit.REPLICA["ng"], bypass="false")
+        boxes.append(("replica switch", 1, *size_))
+        values = point["loop"]
+        size_ = draw("segmented_resistor", "reference", connection="series", segments=values["reference"],
+                     width=values["unit_width"], length=values["unit_length"])
+        boxes.append((f"reference, {values['reference']} rppd units", 1, *size_))
+        boxes.append(("loop amplifier, mirrors and Miller capacitor, four times the gate area (not drawn)", 1,
+                      *LOOP_DEVICES))
+    if bit.kind(point) == "drop":
+        size_ = draw("rf_switch", "drop", w=point["drop"]["w"], ng=point["drop"]["ng"], bypass="false")
+        boxes.append(("drop device", 1, *size_))
     x1, y1, x2, y2 = ls_trace.marker(point["ls"]["w"], point["ls"]["s"], point["ls"]["d"])
     boxes.append((f"Ls loop with leads and marker, d = {point['ls']['d']:g} um", 2, round(x2 - x1, 2), round(y2 - y1, 2)))
     boxes.append(("clearance between the loops", 1, CLEARANCE, round(y2 - y1, 2)))
@@ -382,6 +409,7 @@ def drawn_boxes(point, folder):
 
 
 MIM_MARGIN = 0.6  # um of Metal5 beyond the MIM on each side
+LOOP_DEVICES = (25.0, 25.0)  # um; the loop's MOS gates sum to about 124 um2 and its Miller capacitor is 5 x 5 um
 CORE = (200.0, 100.0)
 
 
@@ -455,13 +483,24 @@ def code_rows(design):
     return markdown(["corner"] + [f"code {code} (dB)" for code in bit.CODES], rows)
 
 
+def level_text(design):
+    point = design.point()
+    if bit.kind(point) == "replica":
+        loop_ = point["loop"]
+        return (f"replica loop: VDD less the gate drive at which one {bit.REPLICA['w']:g} um finger matches"
+                f" {loop_['reference']} rppd units of {loop_['unit_width']:g} x {loop_['unit_length']:g} um")
+    if bit.kind(point) == "drop":
+        return f"VDD less the drop of a diode-connected {point['drop']['w']:g} um switch finger"
+    return f"{design.level_name}, rppd divider {point['bias']['top']} : {point['bias']['bottom']}"
+
+
 def point_rows(design):
     point = design.point()
     loop = inductance.loop(*design.size)
     mutual, coupling = inductance.pair_coupling(*design.size, CLEARANCE)
     segments = [bit.resistor(values).ohms for values in point["trim"]["bit"]]
     rows = [
-        ("RF level", f"{design.level_name}, rppd divider {point['bias']['top']} : {point['bias']['bottom']}"),
+        ("RF level", level_text(design)),
         ("M1 (series)", f"W = {design.w1:g} um, {point['series']['ng']} fingers (least by the loss allocation: {design.w1_least:g} um)"),
         ("M2 (shunt)", f"W = {design.shunt_w:g} um, {point['shunt']['ng']} fingers"),
         ("trim switches", f"W = {design.trim_w:g} um, {point['trim_switch']['ng']} fingers each"),
@@ -493,7 +532,7 @@ def area_rows(boxes):
     return markdown(["block", "count", "drawn size (um)", "area (um2)"], rows), total
 
 
-def plot(design, path):
+def plot(design, path, label=None):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -515,7 +554,7 @@ def plot(design, path):
         axis.grid(True)
         axis.axvspan(20, 25, color="0.9")
     upper.legend(fontsize=6, ncol=2)
-    figure.suptitle(f"att4db_bit schematic at {design.level_name}: make study, commit {commit()}", fontsize=9)
+    figure.suptitle(f"att4db_bit schematic, {label or design.level_name}: make study, commit {commit()}", fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=90, metadata={"Software": "lodestep.study (make study)"})
@@ -562,6 +601,142 @@ def compression_rows(results):
                      "worst oxide pair at 5 dBm", "V", "within 1.32 V"], rows)
 
 
+# DRIFT INSIDE A PROCESS
+
+def drift_of(point, folder):
+    """(rows, {process: drift.Result}) of POINT over every process, temperature and supply."""
+    rows, _ = evaluate(point, drift.grid(), folder)
+    centres = {name: {code: centre(figures) for code, figures in by_code.items()} for name, by_code in rows.items()}
+    found = drift.rows_from(centres)
+    return found, drift.analyse(found)
+
+
+def drift_rows(results):
+    rows = [[result.process, result.code, f"{result.low_db:.3f} to {result.high_db:.3f}", f"{result.spread_db:.3f}",
+             f"{result.lsb_db:.3f}", f"{result.residue_db:.3f}"] for result in results.values()]
+    return markdown(["process", "code", "centre over temperature and supply (dB)", "spread (dB)",
+                     "largest step to a neighbouring code (dB)", "residue (dB)"], rows)
+
+
+def centre_rows(rows, results):
+    """Centre with each process's code at every temperature and supply."""
+    lines = []
+    for process, result in results.items():
+        for temp in drift.TEMPS:
+            cells = [f"{row.centre_db:.3f}" for vdd in drift.SUPPLIES for row in rows
+                     if (row.process, row.temp, row.vdd, row.code) == (process, temp, vdd, result.code)]
+            lines.append([process, result.code, f"{temp:g}", *cells])
+    return markdown(["process", "code", "C", *(f"{vdd:g} V (dB)" for vdd in drift.SUPPLIES)], lines)
+
+
+# LEVERS
+
+NEW_BIAS = {"decoupling": BIAS["decoupling"], "feed_length": BIAS["feed_length"]}
+WIDER_M1 = 1.5      # times the chosen W1
+DROP = {"w": 1.0, "ng": 1, "sink": 1, "unit_width": 0.5, "unit_length": 6.0}  # about 0.36 V at tt, 110 uA
+REFERENCE_UNITS = 7  # Rs-sized rppd units; about 0.78 V of gate drive at tt
+LOOP_BIAS_LENGTH = 30.0  # um of rhigh, about 4 uA into the loop's mirrors
+
+
+SHARED_SHUNT_WIDTHS = (40.0, 60.0, 80.0)  # M2 with M1's gate drive, which is less than the full VDD
+SHARED_TRIM_WIDTHS = (20.0, 40.0)
+
+
+def levers(base):
+    """(name, change, [(W1, W2, trim switch)], extra tables) of each lever of the plan, in order."""
+    wide = round(base.w1 * WIDER_M1 / sizing.FINGER) * sizing.FINGER
+    rs = base.point()["rs"]
+    shared = [(base.w1, shunt_w, trim_w) for shunt_w in SHARED_SHUNT_WIDTHS for trim_w in SHARED_TRIM_WIDTHS]
+    return [
+        ("wider M1", f"W1 from {base.w1:g} to {wide:g} um, RF level {base.level_name}",
+         [(wide, base.shunt_w, base.trim_w)], None),
+        ("RF level a drop below VDD",
+         f"RF level VDD less the gate drive of a diode-connected {DROP['w']:g} um finger fed by rppd. The DC block moves"
+         " under M2, so that the island sits at the RF level and every switch has the same gate drive", shared,
+         {"bias": {"kind": "drop", **NEW_BIAS}, "drop": DROP}),
+        ("replica loop",
+         f"RF level set by a loop that holds one {bit.REPLICA['w']:g} um switch finger at the resistance of"
+         f" {REFERENCE_UNITS} Rs-sized rppd units. The DC block under M2 as for the drop", shared,
+         {"bias": {"kind": "replica", **NEW_BIAS},
+          "loop": {"reference": REFERENCE_UNITS, "unit_width": rs["width"], "unit_length": rs["length"],
+                   "bias_length": LOOP_BIAS_LENGTH}}),
+    ]
+
+
+class Attempt:
+    def __init__(self, name, change, design=None, refused=None, rows=None, results=None, sized=0):
+        self.name, self.change, self.design, self.refused = name, change, design, refused
+        self.rows, self.results, self.sized = rows, results, sized
+
+    @property
+    def worst(self):
+        return drift.worst(self.results) if self.results else None
+
+    @property
+    def counts(self):
+        return (self.design is not None and not self.design.failures
+                and self.worst.residue_db <= drift.ALLOCATION_DB)
+
+
+def least_residue(measured):
+    """The (design, rows, results) whose worst residue is least; the first given on a tie."""
+    if not measured:
+        raise sizing.SizingError("no candidate of the lever was measured")
+    return min(measured, key=lambda entry: drift.worst(entry[2]).residue_db)
+
+
+def attempts(base, table, folder):
+    """Each lever sized and measured in order, up to the first that counts."""
+    folder = Path(folder)
+    done = []
+    for index, (name, change, widths, extra) in enumerate(levers(base), start=1):
+        where = folder / f"lever{index}"
+        found, refused = [], []
+        for w1, shunt_w, trim_w in widths:
+            result = _candidate((base.level_name, table, w1, shunt_w, trim_w, where / f"{w1:g}_{shunt_w:g}_{trim_w:g}",
+                                 extra))
+            (refused if isinstance(result, str) else found).append(result)
+        if not found:
+            done.append(Attempt(name, change, refused="; ".join(refused)))
+            print(f"lever {index}, {name}: refused, {refused}", flush=True)
+            continue
+
+        # Of the candidates that close every budget, the one with the least residue
+        closing = [design for design in found if not design.failures]
+        measured = [(design, *drift_of(design.point(), where / "drift" / f"{design.shunt_w:g}_{design.trim_w:g}"))
+                    for design in (closing or [best(found)])]
+        design, rows, results = least_residue(measured)
+        attempt = Attempt(name, change, design, rows=rows, results=results, sized=len(found))
+        attempt.change += f"; W2 {design.shunt_w:g} um and trim switches {design.trim_w:g} um" if len(widths) > 1 else ""
+        done.append(attempt)
+        print(f"lever {index}, {name}: residue {attempt.worst.residue_db:.3f} dB at {attempt.worst.process};"
+              f" failures: {design.failures or 'none'}", flush=True)
+        if attempt.counts:
+            break
+    return done
+
+
+def attempt_rows(found):
+    rows = []
+    for index, attempt in enumerate(found, start=1):
+        if attempt.design is None:
+            rows.append([index, attempt.name, attempt.change, "", "", "", "", "", f"refused: {attempt.refused}"])
+            continue
+        figures = attempt.design.rows.values()
+        worst = attempt.worst
+        verdict = "counts" if attempt.counts else "; ".join(
+            attempt.design.failures + ([f"residue {worst.residue_db:.3f} dB at {worst.process} is past"
+                                        f" {drift.ALLOCATION_DB:g} dB"] if worst.residue_db > drift.ALLOCATION_DB else []))
+        rows.append([index, attempt.name, attempt.change,
+                     f"{min(f['step_min_db'] for f in figures):.2f} to {max(f['step_max_db'] for f in figures):.2f}",
+                     f"{max(f['phase_err_max_deg'] for f in figures):.2f}",
+                     f"{max(f['il_ref_max_db'] for f in figures):.2f}",
+                     f"{attempt.design.lsb:.3f}",
+                     f"{worst.residue_db:.3f} at {worst.process} (spread {worst.spread_db:.3f})", verdict])
+    return markdown(["", "lever", "change", "step with corner's code (dB)", "phase (deg)", "reference loss (dB)",
+                     "LSB at tt (dB)", "worst residue (dB)", "result"], rows)
+
+
 # STUDY
 
 def shorted_loops(text):
@@ -603,7 +778,23 @@ def main(folder="build/study"):
     closing = [name for name in LEVELS if results[name]["best"] and not results[name]["best"].failures]
     level_name = closing[0] if closing else max(
         (name for name in LEVELS if results[name]["best"]), key=lambda name: results[name]["best"].margin)
-    chosen = results[level_name]["best"]
+    base = results[level_name]["best"]
+
+    # DRIFT AND LEVERS
+    base_rows, base_drift = drift_of(base.point(), folder / "drift")
+    tried = attempts(base, table, folder / "levers")
+    counting = [attempt for attempt in tried if attempt.counts]
+    chosen = counting[0].design if counting else base
+    final_rows, final_drift = (counting[0].rows, counting[0].results) if counting else (base_rows, base_drift)
+    drift_pictures = {}
+    for tag, rows_, results_, label in (("base", base_rows, base_drift, f"{level_name} candidate"),
+                                        ("chosen", final_rows, final_drift, "design point")):
+        if tag == "chosen" and not counting:
+            continue
+        path = ROOT / "doc" / "sizing" / f"drift_{tag}.png"
+        drift.plot(rows_, results_, path, f"att4db_bit step centre inside each process, {label}: make study,"
+                                          f" commit {made}")
+        drift_pictures[tag] = path.relative_to(ROOT / "doc")
 
     # DESIGN POINT AND SCHEMATIC
     point = chosen.point()
@@ -617,6 +808,10 @@ def main(folder="build/study"):
             path = ROOT / "doc" / "sizing" / f"step_phase_{name.replace('/', '').lower()}.png"
             plot(result["best"], path)
             pictures[name] = path.relative_to(ROOT / "doc")
+    if counting:
+        path = ROOT / "doc" / "sizing" / "step_phase_chosen.png"
+        plot(chosen, path, "design point")
+        pictures["design point"] = path.relative_to(ROOT / "doc")
     area, total = area_rows(drawn_boxes(point, folder / "area"))
     untrimmed = {name: figures["untrimmed_centre_db"] for name, figures in chosen.rows.items()}
     bare = uncompensated(chosen, folder / "uncompensated")
@@ -628,6 +823,13 @@ def main(folder="build/study"):
                                          "chosen" if name == level_name else "best at this level")
                     for name, result in results.items()},
         corners={name: corner_rows_table(result["best"]) for name, result in results.items() if result["best"]},
+        chosen_corners=corner_rows_table(chosen), level_text=level_text(chosen), base=base,
+        base_drift=drift_rows(base_drift), base_centres=centre_rows(base_rows, base_drift),
+        final_drift=drift_rows(final_drift), final_centres=centre_rows(final_rows, final_drift), tried=tried,
+        attempts=attempt_rows(tried), counting=counting[0] if counting else None, drift_pictures=drift_pictures,
+        worst_drift=drift.worst(final_drift), base_worst=drift.worst(base_drift), drift=drift,
+        shared_shunt=[f"{width:g}" for width in SHARED_SHUNT_WIDTHS],
+        shared_trim=[f"{width:g}" for width in SHARED_TRIM_WIDTHS],
         codes=code_rows(chosen), point=point_rows(chosen), ls=ls_rows(chosen), area=area, area_total=total,
         core=CORE, spread=sizing.spread(untrimmed), mutual_deg=mutual_effect(chosen), sizing=sizing, bare=bare,
         compression=compression_rows(compressed), compressed=compressed,

@@ -17,17 +17,32 @@ XR{{ name }}{{ index }} {{ nodes[index] }} {{ nodes[index + 1] }} VSS rppd w={{ 
 {{ series }}
 {{ shunt }}
 {{ trim_cell }}
+{{ bias_cell }}
 .subckt att4db_bit RFIN RFOUT ATT ATT_N TRIM0 TRIM1 VDD VSS
 
 * RF BIAS
+{% if kind == "divider" %}
 {{ chain("bias", "VDD", "rf_bias", "VSS", bias, bias) }}
+{% elif kind == "drop" %}
+Xdrop VDD rf_bias VDD rf_bias VDD VSS att4db_drop
+{% for index in range(drop.sink) %}
+XRsink{{ index }} {{ "rf_bias" if loop.first else "sink_" ~ index }} {{ "VSS" if loop.last else "sink_" ~ (index + 1) }} VSS rppd w={{ drop.unit_width }}u l={{ drop.unit_length }}u
+{% endfor %}
+{% else %}
+Xloop VDD VSS rf_bias att4db_loop
+{% endif %}
 XCbias rf_bias VSS cap_cmim w={{ bias.decoupling[0] }}u l={{ bias.decoupling[1] }}u
 XRfin rf_bias RFIN VSS rhigh w=0.5u l={{ bias.feed_length }}u
 XRfout rf_bias RFOUT VSS rhigh w=0.5u l={{ bias.feed_length }}u
 
 * SERIES SWITCH
 Xseries RFIN RFOUT ATT_N series_body VDD VSS att4db_series
+{% if kind == "divider" %}
 {{ chain("body", "ATT_N", "series_body", "VSS", bias, bias) }}
+{% else %}
+XMbody_on rf_bias ATT_N series_body VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMbody_off series_body ATT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+{% endif %}
 
 * T ARMS
 {{ rppd("s1", "RFIN", "arm_in", rs) }}
@@ -36,17 +51,28 @@ XL2 mid arm_out VSS inductor w={{ ls.w }}u s={{ ls.s }}u d={{ ls.d }}u nr_r=1
 {{ rppd("s2", "arm_out", "RFOUT", rs) }}
 
 * SHUNT ARM
+{% if kind == "divider" %}
 {{ rppd("p", "mid", "block", rp) }}
 XCblock block island cap_cmim w={{ dc_block.w }}u l={{ dc_block.l }}u
+{% else %}
+{{ rppd("p", "mid", "island", rp) }}
+{% endif %}
+{% set body = "VSS" if kind == "divider" else "rf_bias" %}
 {% for bit in trim.bits %}
 {% set above = "island" if loop.first else "tap" ~ loop.index0 %}
 {% set below = "tap" ~ loop.index %}
 {{ rppd("t" ~ loop.index0, above, below, bit) }}
-Xtrim{{ loop.index0 }} {{ above }} {{ below }} TRIM{{ loop.index0 }} VSS VDD VSS att4db_trim
+Xtrim{{ loop.index0 }} {{ above }} {{ below }} TRIM{{ loop.index0 }} {{ body }} VDD VSS att4db_trim
 {% endfor %}
+{% if kind == "divider" %}
 Xshunt tap{{ trim.bits | length }} VSS ATT VSS VDD VSS att4db_shunt
 
 * ISLAND BIAS
 {{ chain("island", "ATT_N", "island_bias", "VSS", {"top": 1, "bottom": 1}, bias) }}
 XRisland island_bias island VSS rhigh w=0.5u l={{ bias.feed_length }}u
+{% else %}
+Xshunt tap{{ trim.bits | length }} foot ATT rf_bias VDD VSS att4db_shunt
+XCblock foot VSS cap_cmim w={{ dc_block.w }}u l={{ dc_block.l }}u
+XRfoot rf_bias foot VSS rhigh w=0.5u l={{ bias.feed_length }}u
+{% endif %}
 .ends att4db_bit

@@ -20,6 +20,8 @@ vport2 source2 0 dc 0 ac 0
 rport2 source2 p2 50
 cport2 p2 rfout 1u
 
+* The default vntol of 1 uV left a well fed at 0 V at -0.7 uV in some runs, which the rails check refuses.
+.options vntol=1n
 {% for node, level in levels.items() %}
 .nodeset v({{ node }})={{ '%.6g' % level }}
 {% endfor %}

@@ -17,7 +17,7 @@ def test_schematic_holds_every_device():
     body = text[text.index(".subckt att4db_bit"):]
     assert len(re.findall(r"^XL\d \S+ \S+ VSS inductor ", body, re.M)) == 2
     assert len(re.findall(r"^X(series|shunt|trim\d) ", body, re.M)) == 4
-    assert text.count(" isolbox ") == 3  # one in each switch subckt
+    assert text.count(" isolbox ") == 4  # one in each switch subckt and in the loop's replica
     assert text.count(" rhigh ") >= 3 * 3 + 3  # gate, body and feed of three switch cells, bias feeds
     assert " m=" not in text
     # no node of the bit may take a port's name in another case, since ngspice folds case
@@ -76,12 +76,75 @@ def test_typical_run_holds_its_dc_checks_and_figures(tmp_path):
 
 
 def test_junctions_cover_every_switch():
-    # every well at 0.5 V puts the shunt switch's body 0.5 V above its source on VSS
+    # every well at 0.5 V puts the shunt switch's body 0.5 V above its source, on VSS with the divider
+    # and on the foot under M2 with the loop
     values = {f"reference_0.xbit.x{name}.{node}": 0.5 for name in ("series", "shunt", "trim0", "trim1")
               for node in ("well", "nring")}
     values.update({"reference_0.rfin": 0.4, "reference_0.rfout": 0.4, "reference_0.xbit.island": 0.6,
-                   "reference_0.xbit.tap1": 0.6, "reference_0.xbit.tap2": 0.6})
-    junctions = bit.junctions(values, "reference_0")
-    assert len(junctions) == 16
-    with pytest.raises(checks.CheckError, match="forward-biased"):
-        checks.forward_bias(junctions)
+                   "reference_0.xbit.tap1": 0.6, "reference_0.xbit.tap2": 0.6, "reference_0.xbit.foot": 0.0})
+    for kind in ("divider", "replica"):
+        junctions = bit.junctions(values, "reference_0", with_bias(kind))
+        assert len(junctions) == 16
+        with pytest.raises(checks.CheckError, match="xshunt body-source is forward-biased"):
+            checks.forward_bias(junctions)
+    values["reference_0.xbit.foot"] = 0.4
+    assert checks.forward_bias(bit.junctions(values, "reference_0", with_bias("replica")))[1] < 0.3
+
+
+# RF LEVEL KINDS
+
+DIVIDER = {"top": 2, "bottom": 1, "unit_width": 0.5, "unit_length": 30.0, "decoupling": [30.0, 30.0],
+           "feed_length": 6.1}
+DROP = {"w": 1.0, "ng": 1, "sink": 1, "unit_width": 0.5, "unit_length": 6.0}
+
+
+def with_bias(kind):
+    point = {key: value for key, value in bit.load().items() if key not in ("loop", "drop")}
+    if kind == "divider":
+        return {**point, "bias": DIVIDER}
+    loop = bit.load().get("loop", {"reference": 7, "unit_width": 5.0, "unit_length": 0.7, "bias_length": 30.0})
+    extra = {"loop": loop} if kind == "replica" else {"drop": DROP}
+    return {**point, "bias": {"kind": kind, "decoupling": [30.0, 30.0], "feed_length": 6.1}, **extra}
+
+
+def test_unknown_kind_fails():
+    point = with_bias("replica")
+    point["bias"]["kind"] = "ladder"
+    with pytest.raises(DesignPointError, match="kind 'ladder'"):
+        bit.check(point)
+
+
+@pytest.mark.parametrize("kind, table", [("replica", "loop"), ("drop", "drop")])
+def test_kind_needs_its_table(kind, table):
+    point = with_bias(kind)
+    point.pop(table)
+    with pytest.raises(DesignPointError, match=rf"no \[{table}\]"):
+        bit.check(point)
+
+
+def test_divider_keeps_the_block_above_the_island():
+    body = bit.schematic(with_bias("divider")).split(".subckt att4db_bit")[1]
+    assert re.search(r"^XCblock block island cap_cmim", body, re.M)
+    assert re.search(r"^Xshunt tap2 VSS ATT VSS ", body, re.M)
+    assert "att4db_loop" not in body and "foot" not in body
+
+
+@pytest.mark.parametrize("kind", ["drop", "replica"])
+def test_shared_gate_drive_puts_the_block_under_m2(kind):
+    point = with_bias(kind)
+    body = bit.schematic(point).split(".subckt att4db_bit")[1]
+    assert re.search(r"^XCblock foot VSS cap_cmim", body, re.M)
+    assert re.search(r"^Xshunt tap2 foot ATT rf_bias ", body, re.M)
+    assert re.search(r"^XRp_0 mid island ", body, re.M)
+    assert len(re.findall(r"^Xtrim\d \S+ \S+ TRIM\d rf_bias ", body, re.M)) == 2
+    assert re.search(r"^XMbody_on rf_bias ATT_N series_body ", body, re.M)
+    assert ("Xloop VDD VSS rf_bias att4db_loop" in body) == (kind == "replica")
+    assert ("Xdrop VDD rf_bias VDD rf_bias" in body) == (kind == "drop")
+    assert bit.terminals(point)["xshunt"] == ("xbit.tap2", "xbit.foot")
+
+
+def test_only_the_loop_gain_bench_splits_the_loop():
+    point = with_bias("replica")
+    assert not re.search(r"^[LCV]split|^Vinject", bit.schematic(point), re.M)
+    split = bit.schematic(point, split=True)
+    assert re.search(r"^Lsplit RF split ", split, re.M) and re.search(r"^Vinject inject 0 ", split, re.M)

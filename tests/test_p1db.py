@@ -149,11 +149,12 @@ def test_missing_print_fails():
     run = {"name": "reference_1", "boxes": bit.isolboxes("xbit", "reference", point, tt.vdd)}
     values = {f"reference_1.{node}": level for box in run["boxes"] for node, level in box.levels.items()}
     rf = bit.level(point) * tt.vdd
-    values |= {f"reference_1.{node}": rf for node in ("rfin", "rfout", "xbit.island", "xbit.tap1", "xbit.tap2")}
-    p1db.dc_checks(values, run, tt.vdd)
-    for node in ("reference_1.xbit.xshunt.well", "reference_1.xbit.tap2"):
+    values |= {f"reference_1.{node}": rf
+               for node in ("rfin", "rfout", "xbit.island", "xbit.tap1", "xbit.tap2", "xbit.foot")}
+    p1db.dc_checks(values, run, tt.vdd, point)
+    for node in ("reference_1.xbit.xshunt.well", "reference_1.xbit.tap2", "reference_1.xbit.foot"):
         with pytest.raises(CheckError):
-            p1db.dc_checks({key: value for key, value in values.items() if key != node}, run, tt.vdd)
+            p1db.dc_checks({key: value for key, value in values.items() if key != node}, run, tt.vdd, point)
 
 
 # STRESS
@@ -175,15 +176,27 @@ def test_stress_with_no_pair_fails():
 
 
 def test_pair_maxima_take_every_terminal():
-    waves = {name: np.zeros(4) for name in p1db.nodes()}
+    point = bit.load()
+    waves = {name: np.zeros(4) for name in p1db.nodes(point)}
     waves["v(xbit.xshunt.gate)"] = np.array([0.0, 0.7, -1.1, 0.2])
     waves["v(xbit.tap2)"] = np.array([0.0, -0.2, 0.3, 0.1])
-    pairs = p1db.pair_maxima(waves)
+    pairs = p1db.pair_maxima(waves, point)
     assert len(pairs) == 4 * len(bit.TERMINALS)
     assert pairs["xshunt gate-drain"] == pytest.approx(1.4)
     assert pairs["xshunt gate-source"] == pytest.approx(1.1)
     assert "xshunt drain-body" not in pairs
     assert Stress(5.0, pairs).worst == ("xshunt gate-drain", pytest.approx(1.4))
+
+
+def test_nring_above_the_oxide_limit_is_not_a_mos_pair():
+    # the n-ring follows the channel up to 1.66 V at ff and 5 dBm; it is a junction, not a thin-oxide pair
+    point = bit.load()
+    waves = {name: np.full(4, 0.5) for name in p1db.nodes(point)}
+    waves["v(xbit.xseries.nring)"] = np.full(4, 1.66)
+    waves["v(xbit.xshunt.gate)"] = np.full(4, 1.0)
+    pairs = p1db.pair_maxima(waves, point)
+    assert not any("nring" in name for name in pairs)
+    assert p1db.held(Stress(5.0, pairs))[1] == pytest.approx(0.5)
 
 
 # SIMULATION
@@ -200,7 +213,6 @@ def test_small_signal_gain_matches_the_ac_bench(tmp_path):
     assert found.stress.dbm == -10
 
 
-@pytest.mark.xfail(strict=True, reason="lodestep:miss:on_switch_stress: an on switch's gate sits at VDD, 1.32 V at ff")
 def test_every_oxide_pair_holds_at_ff_hot_and_5_dbm(tmp_path):
     point = bit.load()
     ff_hot = corners.by_name("ff_hot")

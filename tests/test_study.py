@@ -1,6 +1,6 @@
 import pytest
 
-from lodestep import bit, sizing, study
+from lodestep import bit, drift, sizing, study
 
 
 def figures(low, high, phase=1.0):
@@ -52,4 +52,38 @@ def test_shorted_loops_replace_both_loops():
 def test_levels_are_the_plans():
     assert study.level_of("VDD/2") == pytest.approx(0.5)
     assert study.level_of("VDD/3") == pytest.approx(1 / 3)
-    assert bit.level(bit.load()) == pytest.approx(1 / 3)
+    point = bit.load()
+    assert bit.level({**point, "bias": {"top": 2, "bottom": 1}}) == pytest.approx(1 / 3)
+    # the loop sets its own level, so the benches only start the solver there
+    assert bit.level({**point, "bias": {"kind": "replica"}}) == pytest.approx(bit.NODESET_LEVEL)
+
+
+# LEVERS
+
+def results(residue):
+    # one process whose residue is RESIDUE: LSB 0.06 dB and the rest from the spread
+    return {"ff": drift.Result("ff", 1, 4.0, 4.0 + 2 * residue - 0.06, 0.06)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_residue_in_either_order(reverse):
+    measured = [("a", [], results(0.12)), ("b", [], results(0.05)), ("c", [], results(0.3))]
+    assert study.least_residue(measured[::-1] if reverse else measured)[0] == "b"
+    with pytest.raises(sizing.SizingError):
+        study.least_residue([])
+
+
+@pytest.mark.parametrize("residue, failures, counts", [
+    (0.149, [], True),
+    (0.151, [], False),
+    (0.05, ["phase_err_max_deg 1.6 at ss_cold is past 1.5"], False),
+])
+def test_a_lever_counts_only_when_every_budget_and_the_residue_hold(residue, failures, counts):
+    design = Candidate(0.1, failures)
+    attempt = study.Attempt("replica loop", "", design, rows=[], results=results(residue))
+    assert attempt.worst.residue_db == pytest.approx(residue)
+    assert attempt.counts is counts
+
+
+def test_a_refused_lever_does_not_count():
+    assert not study.Attempt("drop", "", refused="Rp of -3 ohm").counts

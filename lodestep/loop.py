@@ -1,0 +1,120 @@
+"""Benches of the replica loop that sets the bit's RF level: operating point, loop gain and start-up from zero."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lodestep import bit, checks, netlist, spice
+
+PORT_BLOCK = 10e-12   # F, the next stage's coupling capacitor at each port
+PHASE_MARGIN_DEG = 45.0
+RAMP = 1e-6           # s, supply and lines from 0 V
+STARTUP_STOP = 20e-6
+STARTUP_STEP = 5e-9
+SETTLED = 0.01        # of VDD, the RF level's distance from its operating point at the end of the start-up run
+GAIN_START, GAIN_STOP, PER_DECADE = 1e3, 1e10, 40
+LOOP_NODES = ("rf_bias", "xloop.sense", "xloop.ref", "xloop.gate", "xloop.tail", "xloop.mirror", "xloop.pbias")
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Gain:
+    freq: np.ndarray
+    gain: np.ndarray  # complex loop gain, positive at DC for negative feedback
+
+    def margin(self):
+        """(unity-gain frequency, phase margin in deg) at the first fall of |T| through 1."""
+        magnitude = np.abs(self.gain)
+        if magnitude[0] <= 1:
+            raise LoopError(f"loop gain {magnitude[0]:.3g} at {self.freq[0]:.3g} Hz is not above 1")
+        phase = np.degrees(np.unwrap(np.angle(self.gain)))
+        if abs(phase[0]) > 45:
+            raise LoopError(f"loop gain phase {phase[0]:.1f} deg at {self.freq[0]:.3g} Hz: the feedback is not negative")
+        below = np.nonzero(magnitude < 1)[0]
+        if not len(below):
+            raise LoopError(f"loop gain stays above 1 up to {self.freq[-1]:.3g} Hz")
+        index = below[0]
+        low, high = math.log(magnitude[index - 1]), math.log(magnitude[index])
+        fraction = low / (low - high)
+        crossing = math.exp(math.log(self.freq[index - 1]) + fraction * math.log(self.freq[index] / self.freq[index - 1]))
+        at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+        return crossing, 180.0 + at
+
+
+def _check_replica(point):
+    if bit.kind(point) != "replica":
+        raise LoopError(f"the design point's RF level is a {bit.kind(point)}, not the replica loop")
+
+
+def _deck(point, corner, folder, state, mode, **extra):
+    _check_replica(point)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = folder / "att4db_bit.spice"
+    cell.write_text(bit.schematic(point, split=mode == "gain"))
+    model = (netlist.CELLS / "ls_trace_model.spice").resolve()
+    run, = bit.plan(point, corner, (point["trim"]["power_on"],), (state,))
+    run = {**run, "printed": sorted({*run["printed"], *(f"xbit.{node}" for node in LOOP_NODES)})}
+    deck = netlist.render("loop_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(), run=run,
+                          mode=mode, block=PORT_BLOCK, **extra)
+    return run, spice.run(deck, folder, mode)
+
+
+def operating_point(point, corner, folder, state="reference"):
+    """{node: V} of the loop at CORNER in STATE, after the well and junction checks."""
+    run, values = _deck(point, corner, folder, state, "op")
+    declared = [node for box in run["boxes"] for node in box.levels]
+    checks.well_voltages({node: values[node] for node in declared if node in values}, declared, corner.vdd)
+    checks.forward_bias(_junctions(values, point))
+    missing = [node for node in run["printed"] if node not in values]
+    if missing:
+        raise LoopError(f"no operating point for {', '.join(missing)}")
+    return values
+
+
+def _junctions(values, point):
+    prefixed = {f"run.{node}": value for node, value in values.items()}
+    return bit.junctions(prefixed, "run", point)
+
+
+def gain(point, corner, folder, state="reference"):
+    """The loop gain, broken where the replica and reference branches return to the RF level."""
+    _, values = _deck(point, corner, folder, state, "gain", start=GAIN_START, stop=GAIN_STOP, per_decade=PER_DECADE)
+    path = Path(folder) / "gain.txt"
+    rows = _read(path, 3)
+    return Gain(rows[:, 0], rows[:, 1] + 1j * rows[:, 2])
+
+
+def startup(point, corner, folder, state="reference"):
+    """(time, RF level) from a run in which the supply and lines rise from 0 V."""
+    _deck(point, corner, folder, state, "startup", ramp=RAMP, step=STARTUP_STEP, stop=STARTUP_STOP)
+    rows = _read(Path(folder) / "startup.txt", 5)
+    return rows[:, 0], rows[:, 1]
+
+
+def settled(times, level, target, vdd, fraction=SETTLED):
+    """The time after which LEVEL stays within FRACTION of VDD of TARGET; raises LoopError when it never does."""
+    off = np.abs(np.asarray(level) - target) > fraction * vdd
+    if off[-1]:
+        raise LoopError(f"the RF level ends at {level[-1]:.4g} V, {abs(level[-1] - target) * 1e3:.1f} mV from its"
+                        f" operating point of {target:.4g} V")
+    outside = np.nonzero(off)[0]
+    return float(times[outside[-1] + 1]) if len(outside) else float(times[0])
+
+
+def _read(path, columns):
+    if not path.is_file():
+        raise LoopError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        rows = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise LoopError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != columns or len(rows) < 2 or not np.all(np.isfinite(rows)):
+        raise LoopError(f"{path}: expected {columns} finite columns and at least two rows")
+    return rows

@@ -146,14 +146,24 @@ point in `lodestep/design_point.toml`. Its ports:
 
 | port | direction | description |
 |---|---|---|
-| RFIN, RFOUT | inout | 50 ohm ports, DC at the RF level (VDD/3) from an on-cell rppd divider through 20 kohm |
-| ATT | input | high selects the attenuating state (M2's gate) |
-| ATT_N | input | complement of ATT: M1's gate, and through rppd dividers M1's body and the shunt island |
+| RFIN, RFOUT | inout | 50 ohm ports, DC at the RF level from the on-cell replica loop through 20 kohm |
+| ATT | input | high selects the attenuating state: M2's gate, and the device that pulls M1's body to VSS |
+| ATT_N | input | complement of ATT: M1's gate, and the device that ties M1's body to the RF level |
 | TRIM0, TRIM1 | input | one line per trim segment; high shorts that segment |
 | VDD, VSS | supply | 1.2 V nominal; VSS is ground and substrate |
 
+Every switch has its gate at VDD when on and its channel at the RF level: the shunt arm's DC block sits
+under M2, so the island takes the RF level through Rp. The RF level comes from a replica loop
+(`templates/att4db_loop.spice.j2`). An error amplifier moves the RF level until one 5 um switch finger,
+gate at VDD and source at the RF level, drops the same voltage as a string of Rs-sized rppd units at
+equal current. Every on resistance then follows the rppd of Rs and Rp over process, temperature and
+supply, which holds the step inside one process to the residue that one trim code per die allows.
+`tests/test_loop.py` holds the loop's operating point, phase margin and start-up from 0 V at the five
+corners.
+
 `make study` sizes the bit and writes the design point, the schematic and `doc/sizing.md`, which gives the
-method, the device data, both RF levels and every corner. At commit 7bd479c it took 423 s on this machine's 8
+method, the device data, both divider RF levels, the step's drift inside each process, the levers tried
+against it and every corner. At commit 7bd479c it took 423 s on this machine's 8
 cores (`JOBS=N` sets the number of parallel ngspice runs). The figures there name the commit that made them.
 
 `lodestep.sizing` holds the closed form (the T pad against the reference loss, W1 from M1's share of the

@@ -3,8 +3,13 @@
 
 The bit is sized at the schematic level with the kit's models: rppd for Rs, Rp and the trim segments,
 every switch in its isolbox with its gate, body and nBuLay feed resistors, the Ls loop's segment model,
-and the cap_cmim DC block. The chosen RF level is VDD/3. Every table and plot below was made by
-`make study` at commit 7bd479c, with ngspice 45 and one thread per run.
+and the cap_cmim DC block. The RF level of the design point is replica loop: VDD less the gate drive at which one 5 um finger matches 7 rppd units of 5 x 0.7 um. Every table and plot below
+was made by `make study` at commit 537ce22 with uncommitted changes, with ngspice 45 and one thread per run.
+
+The candidates were first sized with the RF level from an rppd divider, of which VDD/3 is the better.
+A die is trimmed once, and at VDD/3 the step drifts by up to 0.87 dB inside one process over
+temperature and supply. The plan's levers were taken in order, and the replica loop (lever 3) is the first that
+counts, so it sets the design point.
 
 Mid-rail does not close. At VDD/2 M1 has only VDD/2 of gate drive, so at ss_cold it needs about
 840 um to hold its share of the reference loss, and no candidate at that level closes the
@@ -67,7 +72,8 @@ The closed form gives the first cut, and the kit's models then fix it at tt and 
 - The untrimmed spread over the five corners and the 9 crossings sets the LSB target
   (1.1 times a third of the spread, since the trim switches weaken at ss). Each segment drops by its
   weight of the LSB when its switch shorts it, and the drops are scaled until the codes step by the
-  target at tt.
+  target at tt. The spread is then measured again with the sized segments, and the LSB is set anew
+  while the spread exceeds three of them.
 - Ls is the loop size, of those the model carries, with the least worst phase error at every corner
   and crossing, each with its own code and the DC block at cap bcs.
 - Each candidate is then run at every corner and crossing, with every code, and with its own
@@ -146,6 +152,111 @@ Refused before simulation of every corner:
 
 ![step and phase at VDD/3](sizing/step_phase_vdd3.png)
 
+![step and phase at design point](sizing/step_phase_chosen.png)
+
+## Drift inside a process
+
+A die is trimmed once, with the one code of its process, so the trim cannot follow the step over
+temperature and supply. Each process (MOS, resistor and capacitor corner) is run at -40, 27, 125 C and
+1.08, 1.2, 1.32 V with every code. The process's code is the one that keeps every one of its points
+nearest 4 dB. The residue is half the largest step from that code to a neighbouring code plus half the
+spread of the centre, against the plan's 0.15 dB.
+
+At the VDD/3 candidate:
+
+| process | code | centre over temperature and supply (dB) | spread (dB) | largest step to a neighbouring code (dB) | residue (dB) |
+|---|---|---|---|---|---|
+| tt | 1 | 3.638 to 4.242 | 0.604 | 0.381 | 0.492 |
+| ss | 1 | 3.557 to 4.229 | 0.672 | 0.383 | 0.527 |
+| ff | 1 | 3.666 to 4.229 | 0.563 | 0.367 | 0.465 |
+| ss_resbcs | 2 | 3.640 to 4.505 | 0.865 | 0.661 | 0.763 |
+| ff_reswcs | 1 | 3.791 to 4.324 | 0.533 | 0.383 | 0.458 |
+| sf | 1 | 3.571 to 4.213 | 0.642 | 0.378 | 0.510 |
+| fs | 1 | 3.688 to 4.262 | 0.574 | 0.379 | 0.476 |
+
+| process | code | C | 1.08 V (dB) | 1.2 V (dB) | 1.32 V (dB) |
+|---|---|---|---|---|---|
+| tt | 1 | -40 | 3.794 | 4.063 | 4.242 |
+| tt | 1 | 27 | 3.767 | 3.998 | 4.157 |
+| tt | 1 | 125 | 3.638 | 3.836 | 3.981 |
+| ss | 1 | -40 | 3.666 | 4.009 | 4.229 |
+| ss | 1 | 27 | 3.659 | 3.953 | 4.148 |
+| ss | 1 | 125 | 3.557 | 3.803 | 3.977 |
+| ff | 1 | -40 | 3.889 | 4.091 | 4.229 |
+| ff | 1 | 27 | 3.828 | 4.005 | 4.129 |
+| ff | 1 | 125 | 3.666 | 3.824 | 3.941 |
+| ss_resbcs | 2 | -40 | 3.841 | 4.238 | 4.505 |
+| ss_resbcs | 2 | 27 | 3.803 | 4.145 | 4.381 |
+| ss_resbcs | 2 | 125 | 3.640 | 3.926 | 4.136 |
+| ff_reswcs | 1 | -40 | 3.992 | 4.190 | 4.324 |
+| ff_reswcs | 1 | 27 | 3.938 | 4.111 | 4.231 |
+| ff_reswcs | 1 | 125 | 3.791 | 3.945 | 4.058 |
+| sf | 1 | -40 | 3.711 | 4.014 | 4.213 |
+| sf | 1 | 27 | 3.691 | 3.952 | 4.128 |
+| sf | 1 | 125 | 3.571 | 3.792 | 3.951 |
+| fs | 1 | -40 | 3.874 | 4.106 | 4.262 |
+| fs | 1 | 27 | 3.831 | 4.032 | 4.171 |
+| fs | 1 | 125 | 3.688 | 3.863 | 3.992 |
+
+![step centre inside each process, VDD/3 candidate](sizing/drift_base.png)
+
+The residue reaches 0.763 dB at ss_resbcs. Supply moves the step most, since every switch's gate drive
+follows VDD. The shunt arm's switches (M2 and the trim switch that is on) have their channel at 0 V and
+their gate at VDD, and they make up much of the shunt resistance, so a lever on M1 alone leaves most
+of the drift.
+
+### Levers
+
+The plan's levers were sized in order, each with the candidate's M2 and trim switches and the same
+method, and each was measured over the drift grid. A lever counts only when every schematic budget
+holds at every corner and crossing and the residue fits.
+
+|  | lever | change | step with corner's code (dB) | phase (deg) | reference loss (dB) | LSB at tt (dB) | worst residue (dB) | result |
+|---|---|---|---|---|---|---|---|---|
+| 1 | wider M1 | W1 from 200 to 300 um, RF level VDD/3 | 3.77 to 4.18 | 1.54 | 1.02 | 0.273 | 0.634 at ss_resbcs (spread 0.735) | phase_err_max_deg 1.537 at ss_cold is past 1.5; residue 0.634 dB at ss_resbcs is past 0.15 dB |
+| 2 | RF level a drop below VDD | RF level VDD less the gate drive of a diode-connected 1 um finger fed by rppd. The DC block moves under M2, so that the island sits at the RF level and every switch has the same gate drive; W2 80 um and trim switches 20 um | 3.87 to 4.12 | 0.90 | 1.34 | 0.174 | 0.316 at ss_resbcs (spread 0.428) | residue 0.316 dB at ss_resbcs is past 0.15 dB |
+| 3 | replica loop | RF level set by a loop that holds one 5 um switch finger at the resistance of 7 Rs-sized rppd units. The DC block under M2 as for the drop; W2 60 um and trim switches 40 um | 3.91 to 4.10 | 1.20 | 1.37 | 0.061 | 0.056 at ff_reswcs (spread 0.048) | counts |
+
+### At the design point
+
+| process | code | centre over temperature and supply (dB) | spread (dB) | largest step to a neighbouring code (dB) | residue (dB) |
+|---|---|---|---|---|---|
+| tt | 2 | 3.987 to 4.024 | 0.038 | 0.066 | 0.052 |
+| ss | 3 | 4.002 to 4.045 | 0.043 | 0.063 | 0.053 |
+| ff | 1 | 3.983 to 4.020 | 0.038 | 0.064 | 0.051 |
+| ss_resbcs | 1 | 3.965 to 4.007 | 0.043 | 0.064 | 0.053 |
+| ff_reswcs | 2 | 3.966 to 4.014 | 0.048 | 0.065 | 0.056 |
+| sf | 2 | 3.986 to 4.025 | 0.039 | 0.066 | 0.053 |
+| fs | 2 | 3.988 to 4.025 | 0.037 | 0.066 | 0.051 |
+
+| process | code | C | 1.08 V (dB) | 1.2 V (dB) | 1.32 V (dB) |
+|---|---|---|---|---|---|
+| tt | 2 | -40 | 4.006 | 4.017 | 4.024 |
+| tt | 2 | 27 | 3.994 | 4.003 | 4.011 |
+| tt | 2 | 125 | 3.987 | 3.996 | 4.004 |
+| ss | 3 | -40 | 4.024 | 4.036 | 4.045 |
+| ss | 3 | 27 | 4.010 | 4.022 | 4.029 |
+| ss | 3 | 125 | 4.002 | 4.012 | 4.019 |
+| ff | 1 | -40 | 4.000 | 4.010 | 4.020 |
+| ff | 1 | 27 | 3.989 | 3.998 | 4.010 |
+| ff | 1 | 125 | 3.983 | 3.992 | 4.002 |
+| ss_resbcs | 1 | -40 | 3.985 | 3.998 | 4.007 |
+| ss_resbcs | 1 | 27 | 3.973 | 3.985 | 3.994 |
+| ss_resbcs | 1 | 125 | 3.965 | 3.978 | 3.986 |
+| ff_reswcs | 2 | -40 | 3.978 | 3.989 | 4.014 |
+| ff_reswcs | 2 | 27 | 3.967 | 3.984 | 4.013 |
+| ff_reswcs | 2 | 125 | 3.966 | 3.984 | 4.005 |
+| sf | 2 | -40 | 4.006 | 4.017 | 4.025 |
+| sf | 2 | 27 | 3.993 | 4.004 | 4.011 |
+| sf | 2 | 125 | 3.986 | 3.995 | 4.002 |
+| fs | 2 | -40 | 4.006 | 4.016 | 4.025 |
+| fs | 2 | 27 | 3.994 | 4.004 | 4.016 |
+| fs | 2 | 125 | 3.988 | 3.999 | 4.011 |
+
+![step centre inside each process, design point](sizing/drift_chosen.png)
+
+The worst residue is 0.056 dB at ff_reswcs.
+
 ## Design point
 
 The design point is written to `lodestep/design_point.toml`, and `cells/att4db_bit.spice` is rendered
@@ -153,84 +264,84 @@ from it.
 
 | item | value |
 |---|---|
-| RF level | VDD/3, rppd divider 2 : 1 |
+| RF level | replica loop: VDD less the gate drive at which one 5 um finger matches 7 rppd units of 5 x 0.7 um |
 | M1 (series) | W = 200 um, 40 fingers (least by the loss allocation: 120 um) |
-| M2 (shunt) | W = 30 um, 6 fingers |
-| trim switches | W = 20 um, 4 fingers each |
+| M2 (shunt) | W = 60 um, 12 fingers |
+| trim switches | W = 40 um, 8 fingers each |
 | Rs (each arm) | 12.60 ohm, 4 x 5 x 0.7 um rppd (closed form 12.56 ohm) |
-| Rp | 13.48 ohm, 2 x 8 x 0.56 um rppd |
-| trim segments | 30.80 ohm (1 x 7 x 0.56 um), 46.76 ohm (1 x 5 x 0.63 um) |
-| shunt arm at tt, closed form | 93.3 ohm with M2 at 20.7 ohm |
-| trim | LSB 0.310 dB at tt (target 0.313 dB), power-on code 1 |
-| Ls | w = 3 um, s = 2.1 um, d = 23 um: 44.5 pH, 0.382 ohm at DC |
-| arms' mutual | 0.60 pH (1.3% of Ls) at 15 um of clearance |
+| Rp | 38.65 ohm, 2 x 4 x 0.92 um rppd |
+| trim segments | 11.26 ohm (1 x 18 x 0.51 um), 16.67 ohm (1 x 12 x 0.5 um) |
+| shunt arm at tt, closed form | 93.3 ohm with M2 at 23.0 ohm |
+| trim | LSB 0.061 dB at tt (target 0.061 dB), power-on code 2 |
+| Ls | w = 3 um, s = 2.1 um, d = 30 um: 59.7 pH, 0.467 ohm at DC |
+| arms' mutual | 0.99 pH (1.7% of Ls) at 15 um of clearance |
 | series DC block | 5.87 pF, 62.5 x 62.5 um cap_cmim (closed form 5.86 pF) |
 
 Ls over the loop sizes:
 
 | d (um) | L (pH) | worst phase, corner's code, cap bcs (deg) |  |
 |---|---|---|---|
-| 19.59 | 37.6 | 1.89 |  |
-| 20 | 38.4 | 1.79 |  |
-| 21 | 40.4 | 1.53 |  |
-| 22 | 42.4 | 1.27 |  |
-| 23 | 44.5 | 1.08 | chosen |
-| 24 | 46.6 | 1.38 |  |
-| 26 | 50.9 | 2.02 |  |
-| 28 | 55.2 | 2.68 |  |
-| 30 | 59.7 | 3.37 |  |
+| 19.59 | 37.6 | 4.02 |  |
+| 20 | 38.4 | 3.91 |  |
+| 21 | 40.4 | 3.64 |  |
+| 22 | 42.4 | 3.37 |  |
+| 23 | 44.5 | 3.09 |  |
+| 24 | 46.6 | 2.81 |  |
+| 26 | 50.9 | 2.23 |  |
+| 28 | 55.2 | 1.67 |  |
+| 30 | 59.7 | 1.16 | chosen |
 
 The two loops are 15 um apart, where their mutual inductance stays under 2% of Ls, so it is kept
 out of the model. Adding or removing it in each arm of the ideal network moves the phase by at most
-0.09 deg over 5 to 20 GHz.
+0.15 deg over 5 to 20 GHz.
 
-## Corners at VDD/3
+## Corners of the design point
 
 | corner | untrimmed centre (dB) | code | step (dB) | reference loss (dB) | phase, own caps / cap bcs (deg) | phase to 25 GHz (deg) | RL ref in / out (dB) | RL att in / out (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.00 | 1 | 3.97 to 4.02 | 0.85 | 0.77 / 0.86 | 0.86 | 15.0 / 15.0 | 25.3 / 25.1 |
-| ss_cold | 3.67 | 2 | 3.94 to 3.96 | 1.16 | 1.06 / 1.01 | 1.19 | 15.0 / 14.9 | 24.4 / 24.3 |
-| ss_hot | 3.56 | 3 | 4.07 to 4.11 | 1.12 | 0.63 / 0.76 | 0.76 | 15.0 / 15.0 | 25.2 / 25.0 |
-| ff_cold | 4.23 | 0 | 3.84 to 3.90 | 0.69 | 0.89 / 0.89 | 1.19 | 15.4 / 15.3 | 26.7 / 26.6 |
-| ff_hot | 3.94 | 1 | 3.91 to 3.97 | 0.79 | 1.05 / 1.05 | 1.45 | 15.4 / 15.4 | 28.4 / 28.2 |
-| ss_resbcs_cold | 3.57 | 2 | 3.83 to 3.85 | 1.15 | 0.65 / 0.85 | 0.85 | 15.1 / 15.1 | 28.5 / 28.3 |
-| ss_resbcs_hot | 3.44 | 3 | 3.90 to 3.94 | 1.13 | 0.80 / 1.01 | 1.01 | 15.1 / 15.1 | 27.7 / 27.5 |
-| ff_reswcs_cold | 4.32 | 0 | 3.92 to 3.98 | 0.68 | 0.62 / 0.62 | 0.62 | 15.3 / 15.3 | 21.7 / 21.6 |
-| ff_reswcs_hot | 4.06 | 1 | 4.03 to 4.09 | 0.77 | 0.78 / 0.78 | 0.78 | 15.3 / 15.3 | 23.4 / 23.3 |
-| ff_hot_1v08 | 3.67 | 2 | 3.86 to 3.92 | 0.94 | 0.96 / 0.96 | 0.96 | 15.3 / 15.3 | 28.5 / 28.4 |
-| sf_cold | 3.71 | 2 | 3.98 to 4.02 | 1.08 | 0.67 / 0.78 | 0.78 | 15.1 / 15.1 | 26.9 / 26.7 |
-| sf_hot | 3.57 | 3 | 4.08 to 4.12 | 1.06 | 0.84 / 0.95 | 0.95 | 15.1 / 15.1 | 27.2 / 27.0 |
-| fs_cold | 4.26 | 0 | 3.86 to 3.92 | 0.70 | 0.67 / 0.74 | 0.74 | 15.3 / 15.3 | 23.9 / 23.8 |
-| fs_hot | 3.99 | 1 | 3.96 to 4.02 | 0.79 | 0.81 / 0.90 | 0.92 | 15.3 / 15.3 | 25.8 / 25.7 |
+| tt | 4.00 | 2 | 3.93 to 4.08 | 1.28 | 0.75 / 0.71 | 0.75 | 13.6 / 13.6 | 29.8 / 29.6 |
+| ss_cold | 3.96 | 3 | 3.95 to 4.10 | 1.33 | 1.14 / 1.08 | 1.14 | 13.8 / 13.8 | 24.9 / 24.8 |
+| ss_hot | 3.94 | 3 | 3.92 to 4.08 | 1.37 | 1.20 / 1.15 | 1.20 | 13.7 / 13.7 | 25.8 / 25.7 |
+| ff_cold | 4.08 | 1 | 3.96 to 4.08 | 1.19 | 0.71 / 0.71 | 0.97 | 13.9 / 13.8 | 33.5 / 33.4 |
+| ff_hot | 4.06 | 1 | 3.94 to 4.07 | 1.24 | 0.69 / 0.69 | 0.96 | 13.8 / 13.7 | 30.5 / 30.5 |
+| ss_resbcs_cold | 4.05 | 1 | 3.93 to 4.04 | 1.24 | 0.50 / 0.60 | 0.67 | 13.7 / 13.6 | 34.1 / 34.0 |
+| ss_resbcs_hot | 4.02 | 2 | 3.96 to 4.09 | 1.29 | 0.59 / 0.62 | 0.62 | 13.6 / 13.5 | 29.9 / 29.9 |
+| ff_reswcs_cold | 4.01 | 2 | 3.94 to 4.08 | 1.27 | 0.83 / 0.83 | 0.83 | 14.0 / 14.0 | 25.2 / 25.2 |
+| ff_reswcs_hot | 4.01 | 2 | 3.92 to 4.09 | 1.31 | 0.94 / 0.94 | 0.94 | 13.9 / 13.9 | 26.5 / 26.4 |
+| ff_hot_1v08 | 4.04 | 1 | 3.92 to 4.04 | 1.26 | 0.66 / 0.66 | 0.88 | 13.7 / 13.7 | 30.7 / 30.7 |
+| sf_cold | 4.01 | 2 | 3.94 to 4.07 | 1.27 | 0.80 / 0.76 | 0.80 | 13.8 / 13.7 | 28.5 / 28.3 |
+| sf_hot | 3.99 | 2 | 3.91 to 4.06 | 1.32 | 0.84 / 0.81 | 0.84 | 13.7 / 13.7 | 30.3 / 30.1 |
+| fs_cold | 4.03 | 2 | 3.96 to 4.09 | 1.24 | 0.62 / 0.58 | 0.62 | 13.9 / 13.9 | 29.5 / 29.4 |
+| fs_hot | 4.01 | 2 | 3.93 to 4.09 | 1.29 | 0.70 / 0.67 | 0.70 | 13.8 / 13.8 | 32.0 / 31.8 |
 
-The untrimmed spread of the step's centre is 0.887 dB, against 3 LSB of
-0.931 dB. The step with each code:
+The untrimmed spread of the step's centre is 0.143 dB, against 3 LSB of
+0.182 dB. The step with each code:
 
 | corner | code 0 (dB) | code 1 (dB) | code 2 (dB) | code 3 (dB) |
 |---|---|---|---|---|
-| tt | 3.68 to 3.71 | 3.97 to 4.02 | 4.29 to 4.34 | 4.80 to 4.87 |
-| ss_cold | 3.39 to 3.40 | 3.66 to 3.68 | 3.94 to 3.96 | 4.39 to 4.44 |
-| ss_hot | 3.34 to 3.36 | 3.55 to 3.57 | 3.77 to 3.79 | 4.07 to 4.11 |
-| ff_cold | 3.84 to 3.90 | 4.19 to 4.27 | 4.55 to 4.64 | 5.20 to 5.32 |
-| ff_hot | 3.65 to 3.71 | 3.91 to 3.97 | 4.18 to 4.25 | 4.59 to 4.68 |
-| ss_resbcs_cold | 3.31 to 3.32 | 3.56 to 3.58 | 3.83 to 3.85 | 4.23 to 4.28 |
-| ss_resbcs_hot | 3.24 to 3.25 | 3.43 to 3.45 | 3.63 to 3.65 | 3.90 to 3.94 |
-| ff_reswcs_cold | 3.92 to 3.98 | 4.29 to 4.36 | 4.67 to 4.75 | 5.37 to 5.49 |
-| ff_reswcs_hot | 3.75 to 3.81 | 4.03 to 4.09 | 4.32 to 4.39 | 4.78 to 4.87 |
-| ff_hot_1v08 | 3.43 to 3.47 | 3.64 to 3.69 | 3.86 to 3.92 | 4.17 to 4.24 |
-| sf_cold | 3.42 to 3.45 | 3.69 to 3.73 | 3.98 to 4.02 | 4.43 to 4.48 |
-| sf_hot | 3.35 to 3.38 | 3.56 to 3.59 | 3.77 to 3.81 | 4.08 to 4.12 |
-| fs_cold | 3.86 to 3.92 | 4.23 to 4.30 | 4.60 to 4.68 | 5.29 to 5.40 |
-| fs_hot | 3.69 to 3.74 | 3.96 to 4.02 | 4.25 to 4.31 | 4.69 to 4.77 |
+| tt | 3.81 to 3.96 | 3.87 to 4.02 | 3.93 to 4.08 | 3.99 to 4.14 |
+| ss_cold | 3.78 to 3.93 | 3.83 to 3.98 | 3.89 to 4.04 | 3.95 to 4.10 |
+| ss_hot | 3.75 to 3.92 | 3.80 to 3.97 | 3.86 to 4.02 | 3.92 to 4.08 |
+| ff_cold | 3.90 to 4.01 | 3.96 to 4.08 | 4.03 to 4.14 | 4.10 to 4.21 |
+| ff_hot | 3.87 to 4.01 | 3.94 to 4.07 | 4.00 to 4.13 | 4.07 to 4.20 |
+| ss_resbcs_cold | 3.86 to 3.98 | 3.93 to 4.04 | 3.99 to 4.10 | 4.06 to 4.17 |
+| ss_resbcs_hot | 3.84 to 3.97 | 3.90 to 4.03 | 3.96 to 4.09 | 4.03 to 4.15 |
+| ff_reswcs_cold | 3.82 to 3.97 | 3.88 to 4.03 | 3.94 to 4.08 | 4.01 to 4.15 |
+| ff_reswcs_hot | 3.80 to 3.97 | 3.86 to 4.03 | 3.92 to 4.09 | 3.99 to 4.15 |
+| ff_hot_1v08 | 3.86 to 3.98 | 3.92 to 4.04 | 3.99 to 4.10 | 4.05 to 4.17 |
+| sf_cold | 3.82 to 3.95 | 3.88 to 4.01 | 3.94 to 4.07 | 4.01 to 4.13 |
+| sf_hot | 3.80 to 3.94 | 3.86 to 4.00 | 3.91 to 4.06 | 3.98 to 4.12 |
+| fs_cold | 3.84 to 3.97 | 3.90 to 4.03 | 3.96 to 4.09 | 4.03 to 4.15 |
+| fs_hot | 3.81 to 3.97 | 3.87 to 4.03 | 3.93 to 4.09 | 4.00 to 4.15 |
 
 Every schematic budget closes at every corner and crossing.
 
-Two stretch rows are not met. The phase error over 5 to 25 GHz exceeds 1 deg at 4 of the
-14 corners and crossings (up to 1.45 deg at ff_hot). With the power-on code at
-every corner the step's centre runs from 3.44 to 4.32 dB, outside 3.75 to 4.25 dB.
+Two stretch rows are not met. The phase error over 5 to 25 GHz exceeds 1 deg at 2 of the
+14 corners and crossings (up to 1.20 deg at ss_hot). With the power-on code at
+every corner the step's centre runs from 3.94 to 4.08 dB, outside 3.75 to 4.25 dB.
 
 With both loops shorted and each corner's code, the phase error over 5 to 20 GHz at cap bcs is
-5.47 deg at tt, 6.34 deg at ss_cold, 6.09 deg at ss_hot, 5.18 deg at ff_cold, 5.07 deg at ff_hot.
+8.43 deg at tt, 8.52 deg at ss_cold, 8.64 deg at ss_hot, 8.09 deg at ff_cold, 8.24 deg at ff_hot.
 The phase row therefore catches a shorted Ls at every locked corner.
 
 ## Compression
@@ -243,25 +354,19 @@ isolbox's junction models at some corners, so the sweep ends there. Each corner 
 
 | corner | state | code | gain at -10 dBm (dB) | input P1dB (dBm) | worst oxide pair at 5 dBm | V | within 1.32 V |
 |---|---|---|---|---|---|---|---|
-| tt | reference | 1 | -0.62 | above 15 | xshunt drain-source | 1.14 | yes |
-| tt | attenuating | 1 | -4.61 | above 15 | xtrim0 gate-body | 1.36 | no |
-| ss_cold | reference | 2 | -0.91 | above 15 | xshunt drain-source | 1.09 | yes |
-| ss_cold | attenuating | 2 | -4.86 | above 15 | xtrim1 gate-body | 1.16 | yes |
-| ss_hot | reference | 3 | -0.87 | above 15 | xshunt drain-source | 1.08 | yes |
-| ss_hot | attenuating | 3 | -4.95 | above 15 | xtrim0 gate-body | 1.22 | yes |
-| ff_cold | reference | 0 | -0.49 | above 15 | xshunt drain-source | 1.20 | yes |
-| ff_cold | attenuating | 0 | -4.35 | above 15 | xshunt gate-drain | 1.36 | no |
-| ff_hot | reference | 1 | -0.59 | above 15 | xshunt drain-source | 1.18 | yes |
-| ff_hot | attenuating | 1 | -4.51 | above 15 | xtrim0 gate-body | 1.48 | no |
+| tt | reference | 2 | -0.79 | above 15 | xseries gate-body | 0.88 | yes |
+| tt | attenuating | 2 | -4.83 | above 15 | xshunt gate-source | 0.82 | yes |
+| ss_cold | reference | 3 | -0.83 | above 15 | xseries gate-body | 0.91 | yes |
+| ss_cold | attenuating | 3 | -4.88 | above 15 | xtrim0 gate-body | 0.88 | yes |
+| ss_hot | reference | 3 | -0.85 | above 15 | xseries gate-body | 0.90 | yes |
+| ss_hot | attenuating | 3 | -4.89 | above 15 | xtrim0 gate-body | 0.87 | yes |
+| ff_cold | reference | 1 | -0.75 | above 15 | xshunt gate-drain | 0.88 | yes |
+| ff_cold | attenuating | 1 | -4.79 | above 15 | xtrim0 gate-body | 0.82 | yes |
+| ff_hot | reference | 1 | -0.78 | above 15 | xseries gate-body | 0.86 | yes |
+| ff_hot | attenuating | 1 | -4.82 | above 15 | xtrim0 gate-body | 0.83 | yes |
 
 No corner compresses by 1 dB up to 15 dBm, so the 5 dBm row closes by at least 10 dB. Whether the
 18 dBm stretch rows close cannot be decided with this bench.
-The plan's P1dB budget also holds every gate-to-source, gate-to-drain, gate-to-body and drain-to-source
-voltage of a thin-oxide MOS at 1.32 V at 5 dBm. That fails in 3 of the 10 runs, at worst
-1.48 V, each time on a switch that is on in the attenuating state. Its gate sits at VDD
-through 20 kohm while its channel and body sit at 0 V, so its gate pairs start at VDD (1.32 V at ff), and
-the part of the island's RF swing that the gate and the body do not follow adds to that. This is open
-as `lodestep:review:overstress`, and the test case at ff_hot is listed as `lodestep:miss:on_switch_stress`.
 
 ## Corners at VDD/2, best candidate
 
@@ -282,6 +387,25 @@ as `lodestep:review:overstress`, and the test case at ff_hot is listed as `lodes
 | fs_cold | 4.40 | 0 | 3.74 to 3.78 | 1.26 | 1.15 / 1.17 | 1.88 | 14.3 / 14.3 | 22.0 / 22.0 |
 | fs_hot | 4.27 | 0 | 3.73 to 3.78 | 1.21 | 1.39 / 1.41 | 2.19 | 14.3 / 14.3 | 22.3 / 22.2 |
 
+## Corners at VDD/3, best candidate
+
+| corner | untrimmed centre (dB) | code | step (dB) | reference loss (dB) | phase, own caps / cap bcs (deg) | phase to 25 GHz (deg) | RL ref in / out (dB) | RL att in / out (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.00 | 1 | 3.97 to 4.02 | 0.85 | 0.77 / 0.86 | 0.86 | 15.0 / 15.0 | 25.3 / 25.1 |
+| ss_cold | 3.67 | 2 | 3.94 to 3.96 | 1.16 | 1.06 / 1.01 | 1.19 | 15.0 / 14.9 | 24.4 / 24.3 |
+| ss_hot | 3.56 | 3 | 4.07 to 4.11 | 1.12 | 0.63 / 0.76 | 0.76 | 15.0 / 15.0 | 25.2 / 25.0 |
+| ff_cold | 4.23 | 0 | 3.84 to 3.90 | 0.69 | 0.89 / 0.89 | 1.19 | 15.4 / 15.3 | 26.7 / 26.6 |
+| ff_hot | 3.94 | 1 | 3.91 to 3.97 | 0.79 | 1.05 / 1.05 | 1.45 | 15.4 / 15.4 | 28.4 / 28.2 |
+| ss_resbcs_cold | 3.57 | 2 | 3.83 to 3.85 | 1.15 | 0.65 / 0.85 | 0.85 | 15.1 / 15.1 | 28.5 / 28.3 |
+| ss_resbcs_hot | 3.44 | 3 | 3.90 to 3.94 | 1.13 | 0.80 / 1.01 | 1.01 | 15.1 / 15.1 | 27.7 / 27.5 |
+| ff_reswcs_cold | 4.32 | 0 | 3.92 to 3.98 | 0.68 | 0.62 / 0.62 | 0.62 | 15.3 / 15.3 | 21.7 / 21.6 |
+| ff_reswcs_hot | 4.06 | 1 | 4.03 to 4.09 | 0.77 | 0.78 / 0.78 | 0.78 | 15.3 / 15.3 | 23.4 / 23.3 |
+| ff_hot_1v08 | 3.67 | 2 | 3.86 to 3.92 | 0.94 | 0.96 / 0.96 | 0.96 | 15.3 / 15.3 | 28.5 / 28.4 |
+| sf_cold | 3.71 | 2 | 3.98 to 4.02 | 1.08 | 0.67 / 0.78 | 0.78 | 15.1 / 15.1 | 26.9 / 26.7 |
+| sf_hot | 3.57 | 3 | 4.08 to 4.12 | 1.06 | 0.84 / 0.95 | 0.95 | 15.1 / 15.1 | 27.2 / 27.0 |
+| fs_cold | 4.26 | 0 | 3.86 to 3.92 | 0.70 | 0.67 / 0.74 | 0.74 | 15.3 / 15.3 | 23.9 / 23.8 |
+| fs_hot | 3.99 | 1 | 3.96 to 4.02 | 0.79 | 0.81 / 0.90 | 0.92 | 15.3 / 15.3 | 25.8 / 25.7 |
+
 ## Area
 
 From the generators' own drawings of each block at the design point's sizes, and the drawn MIM and
@@ -290,19 +414,20 @@ loop markers. The guard ring is not drawn yet.
 | block | count | drawn size (um) | area (um2) |
 |---|---|---|---|
 | series switch, W = 200 um | 1 | 34.3 x 19.3 | 660 |
-| shunt switch, W = 30 um | 1 | 35.4 x 19.3 | 682 |
-| trim switch, W = 20 um | 2 | 35.7 x 19.3 | 1376 |
+| shunt switch, W = 60 um | 1 | 34.5 x 19.3 | 664 |
+| trim switch, W = 40 um | 2 | 35.1 x 19.3 | 1352 |
 | Rs, 12.6 ohm | 2 | 31.7 x 2.7 | 172 |
-| Rp, 13.5 ohm | 1 | 33.4 x 2.6 | 86 |
-| trim segment 0, 30.8 ohm | 1 | 22.2 x 2.6 | 57 |
-| trim segment 1, 46.8 ohm | 1 | 16.2 x 2.6 | 43 |
-| RF level and M1 body dividers | 2 | 4.0 x 32.0 | 259 |
-| island divider | 1 | 3.4 x 32.0 | 108 |
-| Ls loop with leads and marker, d = 23 um | 2 | 35.0 x 42.0 | 2940 |
-| clearance between the loops | 1 | 15.0 x 42.0 | 630 |
+| Rp, 38.7 ohm | 1 | 17.4 x 2.9 | 51 |
+| trim segment 0, 11.3 ohm | 1 | 55.2 x 2.5 | 139 |
+| trim segment 1, 16.7 ohm | 1 | 37.2 x 2.5 | 93 |
+| replica switch | 1 | 36.2 x 19.3 | 696 |
+| reference, 7 rppd units | 1 | 47.3 x 2.7 | 128 |
+| loop amplifier, mirrors and Miller capacitor, four times the gate area (not drawn) | 1 | 25.0 x 25.0 | 625 |
+| Ls loop with leads and marker, d = 30 um | 2 | 42.0 x 49.0 | 4116 |
+| clearance between the loops | 1 | 15.0 x 49.0 | 735 |
 | series DC block, cap_cmim | 1 | 63.7 x 63.7 | 4058 |
 | RF level decoupling, cap_cmim | 1 | 31.2 x 31.2 | 973 |
-| total |  |  | 12042 |
+| total |  |  | 14462 |
 
-The blocks cover 12042 um2 of the 20000 um2 core (60%),
+The blocks cover 14462 um2 of the 20000 um2 core (72%),
 before routing.
