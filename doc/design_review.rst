@@ -97,8 +97,8 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        divider bias a switch that was on in the attenuating state had its gate at VDD and its channel at
        0 V, and the RF swing took a gate pair to 1.36 V at tt and 1.48 V at ff_hot. The drift issue moved
        the DC block under M2, so the island now sits at the RF level in both states and every on switch
-       has its channel there. The worst oxide pair at 5 dBm is then 0.88 V over the five corners in both
-       states (``make study`` at COMMIT, ``doc/sizing.md``), and the case at ff_hot in
+       has its channel there. The worst oxide pair at 5 dBm is then 0.91 V over the five corners in both
+       states (``make study`` at 082c40f, ``doc/sizing.md``), and the case at ff_hot in
        ``tests/test_p1db.py`` passes. The decode holds the trim lines low in the reference state. Closed.
    * - 8
      - Ls missing from the schematic cannot survive LVS and extraction
@@ -228,7 +228,7 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        zero-temperature-coefficient lever is dropped, and a lever that holds M1's overdrive over supply
        takes its place.
      - ``doc/sizing.md`` gives the drift of every process over -40 to 125 C and 1.08 to 1.32 V
-       (``make study`` at COMMIT). At the VDD/3 divider candidate the residue with one code per process
+       (``make study`` at 082c40f). At the VDD/3 divider candidate the residue with one code per process
        reached 0.763 dB. The replica loop, the third lever, holds every switch's on resistance to the rppd of
        Rs and Rp, which brings the worst residue to 0.056 dB against 0.15 dB. Closed.
    * - 18
@@ -241,7 +241,7 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        study that stops at the first lever that closes the step would have taken this element.
      - The element is removed from the levers. A lever counts only when every binding row holds at every
        corner and crossing, not the step alone.
-     - ``doc/sizing.md`` records the three levers under that rule (``make study`` at COMMIT). A wider M1
+     - ``doc/sizing.md`` records the three levers under that rule (``make study`` at 082c40f). A wider M1
        (300 um) leaves 0.634 dB of residue and misses the phase budget, and a diode drop below VDD leaves
        0.316 dB. The replica loop closes every schematic budget at every corner and crossing with 0.056 dB.
        Closed.

@@ -167,11 +167,13 @@ START, STOP = 5e9, 25e9
 TERMINALS = {"xseries": ("rfin", "rfout"), "xshunt": ("xbit.tap2", None),
              "xtrim0": ("xbit.island", "xbit.tap1"), "xtrim1": ("xbit.tap1", "xbit.tap2")}
 FOOT = {**TERMINALS, "xshunt": ("xbit.tap2", "xbit.foot")}  # M2 above the DC block, the island at the RF level
+LEVEL_DEVICES = {"divider": {}, "drop": {"xdrop": ("vdd", "xbit.rf_bias")},
+                 "replica": {"xloop.xreplica": ("xbit.xloop.sense", "xbit.rf_bias")}}
 
 
 def terminals(point):
-    """Drain and source node of each switch's MOS in the bench's xbit; None is ground."""
-    return TERMINALS if kind(point) == "divider" else FOOT
+    """Drain and source node of the MOS of each isolbox device in the bench's xbit; None is ground."""
+    return {**(TERMINALS if kind(point) == "divider" else FOOT), **LEVEL_DEVICES[kind(point)]}
 
 
 def lines(state, code, vdd):
@@ -187,7 +189,7 @@ def lines(state, code, vdd):
 
 
 def junctions(values, prefix, point):
-    """(name, anode, cathode) of every p-n junction of the bit's switches, from one run's operating point."""
+    """(name, anode, cathode) of every p-n junction of the bit's isolbox devices, from one run's operating point."""
     found = []
     for instance, (drain, source) in terminals(point).items():
         def volts(node):

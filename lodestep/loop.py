@@ -15,6 +15,7 @@ STARTUP_STOP = 20e-6
 STARTUP_STEP = 5e-9
 SETTLED = 0.01        # of VDD, the RF level's distance from its operating point at the end of the start-up run
 GAIN_START, GAIN_STOP, PER_DECADE = 1e3, 1e10, 40
+STEP_RISE, STEP_AT, STEP_EDGE, STEP_STOP = 0.01, 100e-9, 0.1e-9, 400e-9  # V and s, the supply step
 LOOP_NODES = ("rf_bias", "xloop.sense", "xloop.ref", "xloop.gate", "xloop.tail", "xloop.mirror", "xloop.pbias")
 
 
@@ -95,6 +96,32 @@ def startup(point, corner, folder, state="reference"):
     _deck(point, corner, folder, state, "startup", ramp=RAMP, step=STARTUP_STEP, stop=STARTUP_STOP)
     rows = _read(Path(folder) / "startup.txt", 5)
     return rows[:, 0], rows[:, 1]
+
+
+def supply_step(point, corner, folder, state="reference", rise=STEP_RISE):
+    """(time, RF level, step time) from a run in which the supply steps up by RISE with the loop closed."""
+    _deck(point, corner, folder, state, "supply_step", rise=rise, at=STEP_AT, edge=STEP_EDGE, step=STEP_EDGE,
+          stop=STEP_STOP)
+    rows = _read(Path(folder) / "supply_step.txt", 3)
+    return rows[:, 0], rows[:, 1], STEP_AT
+
+
+def time_constant(times, level, at):
+    """Time from AT until LEVEL first covers 1 - 1/e of its move from its value at AT to its last value."""
+    times, level = np.asarray(times), np.asarray(level)
+    before = times <= at
+    if not before.any() or before.all():
+        raise LoopError(f"the run does not span the step at {at:g} s")
+    start, end = level[before][-1], level[-1]
+    if abs(end - start) < 1e-6:
+        raise LoopError(f"the level moves by {abs(end - start) * 1e3:.3g} mV, too little to time")
+    reached = np.nonzero(~before & ((level - start) / (end - start) >= 1 - math.exp(-1)))[0]
+    if not len(reached):
+        raise LoopError("the level never covers 1 - 1/e of its move")
+    index = reached[0]
+    low, high = (level[index - 1] - start) / (end - start), (level[index] - start) / (end - start)
+    fraction = (1 - math.exp(-1) - low) / (high - low)
+    return float(times[index - 1] + fraction * (times[index] - times[index - 1]) - at)
 
 
 def settled(times, level, target, vdd, fraction=SETTLED):

@@ -5,7 +5,14 @@
 .include {{ cell }}
 
 * SUPPLY AND LINES
-{% if mode == "startup" %}
+{% if mode == "supply_step" %}
+* The supply steps up by {{ '%g' % rise }} V at {{ '%g' % at }} s; the lines stay where they are.
+vdd vdd 0 pwl(0 {vdd} {{ '%g' % at }} {vdd} {{ '%g' % (at + edge) }} {{ '{vdd+%g}' % rise }})
+vatt att 0 {{ '%.6g' % run.lines.att }}
+vatt_n att_n 0 {{ '%.6g' % run.lines.att_n }}
+vtrim0 trim0 0 {{ '%.6g' % run.lines.trim[0] }}
+vtrim1 trim1 0 {{ '%.6g' % run.lines.trim[1] }}
+{% elif mode == "startup" %}
 * Every supply and line rises from 0 V to its level in {{ '%g' % ramp }} s.
 vdd vdd 0 pwl(0 0 {{ '%g' % ramp }} {vdd})
 vatt att 0 pwl(0 0 {{ '%g' % ramp }} {{ '%.6g' % run.lines.att }})
@@ -38,11 +45,15 @@ set wr_vecnames
 {% if mode == "startup" %}
 tran {{ '%g' % step }} {{ '%g' % stop }}
 wrdata startup.txt v(xbit.rf_bias) v(xbit.xloop.sense) v(xbit.xloop.ref) v(xbit.xloop.gate)
+{% elif mode == "supply_step" %}
+tran {{ '%g' % step }} {{ '%g' % stop }}
+wrdata supply_step.txt v(xbit.rf_bias) v(vdd)
 {% else %}
 op
 {% for node in run.printed %}
 echo "{{ node }} = $&v({{ node }})"
 {% endfor %}
+echo "supply_current = $&i(vdd)"
 {% if mode == "gain" %}
 ac dec {{ per_decade }} {{ '%g' % start }} {{ '%g' % stop }}
 let gain = -v(xbit.rf_bias) / v(xbit.xloop.split)

@@ -78,13 +78,14 @@ def test_typical_run_holds_its_dc_checks_and_figures(tmp_path):
 def test_junctions_cover_every_switch():
     # every well at 0.5 V puts the shunt switch's body 0.5 V above its source, on VSS with the divider
     # and on the foot under M2 with the loop
-    values = {f"reference_0.xbit.x{name}.{node}": 0.5 for name in ("series", "shunt", "trim0", "trim1")
+    values = {f"reference_0.xbit.x{name}.{node}": 0.5 for name in ("series", "shunt", "trim0", "trim1", "loop.xreplica")
               for node in ("well", "nring")}
     values.update({"reference_0.rfin": 0.4, "reference_0.rfout": 0.4, "reference_0.xbit.island": 0.6,
-                   "reference_0.xbit.tap1": 0.6, "reference_0.xbit.tap2": 0.6, "reference_0.xbit.foot": 0.0})
-    for kind in ("divider", "replica"):
+                   "reference_0.xbit.tap1": 0.6, "reference_0.xbit.tap2": 0.6, "reference_0.xbit.foot": 0.0,
+                   "reference_0.xbit.rf_bias": 0.5, "reference_0.xbit.xloop.sense": 0.53})
+    for kind, count in (("divider", 16), ("replica", 20)):
         junctions = bit.junctions(values, "reference_0", with_bias(kind))
-        assert len(junctions) == 16
+        assert len(junctions) == count
         with pytest.raises(checks.CheckError, match="xshunt body-source is forward-biased"):
             checks.forward_bias(junctions)
     values["reference_0.xbit.foot"] = 0.4

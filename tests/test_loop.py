@@ -53,6 +53,16 @@ def test_settled_time():
         loop.settled(times, level[::-1], 0.4, 1.2)
 
 
+def test_time_constant_of_a_first_order_step():
+    times = np.linspace(0, 100e-9, 100001)
+    level = 0.4 + 0.01 * (1 - np.exp(-np.clip(times - 10e-9, 0, None) / 12e-9))
+    assert loop.time_constant(times, level, 10e-9) == pytest.approx(12e-9, rel=1e-3)
+    with pytest.raises(LoopError, match="too little"):
+        loop.time_constant(times, np.full_like(times, 0.4), 10e-9)
+    with pytest.raises(LoopError, match="does not span"):
+        loop.time_constant(times, level, 200e-9)
+
+
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(LoopError, match="missing"):
         loop._read(tmp_path / "gain.txt", 3)
@@ -95,3 +105,15 @@ def test_startup_from_zero(tmp_path, name):
     target = loop.operating_point(point, corner, tmp_path / "op")["xbit.rf_bias"]
     times, level = loop.startup(point, corner, tmp_path / "startup")
     assert loop.settled(times, level, target, corner.vdd) < 5e-6
+
+
+def test_supply_step_settles_at_the_loop_gain_bandwidth(tmp_path):
+    """Second simulation of the loop gain: a closed loop with about 70 deg of margin answers a supply step
+    nearly as one pole at the unity-gain frequency, so its time constant is 1 / (2 pi f_u)."""
+    point, tt = bit.load(), corners.by_name("tt")
+    crossing, margin = loop.gain(point, tt, tmp_path / "gain").margin()
+    assert margin > 60
+    times, level, at = loop.supply_step(point, tt, tmp_path / "step")
+    # the RF level follows the supply, since the loop holds VDD less the RF level
+    assert level[-1] - level[times <= at][-1] == pytest.approx(loop.STEP_RISE, rel=0.1)
+    assert loop.time_constant(times, level, at) == pytest.approx(1 / (2 * math.pi * crossing), rel=0.3)

@@ -150,7 +150,8 @@ def test_missing_print_fails():
     values = {f"reference_1.{node}": level for box in run["boxes"] for node, level in box.levels.items()}
     rf = bit.level(point) * tt.vdd
     values |= {f"reference_1.{node}": rf
-               for node in ("rfin", "rfout", "xbit.island", "xbit.tap1", "xbit.tap2", "xbit.foot")}
+               for node in ("rfin", "rfout", "xbit.island", "xbit.tap1", "xbit.tap2", "xbit.foot", "xbit.rf_bias",
+                            "xbit.xloop.sense")}
     p1db.dc_checks(values, run, tt.vdd, point)
     for node in ("reference_1.xbit.xshunt.well", "reference_1.xbit.tap2", "reference_1.xbit.foot"):
         with pytest.raises(CheckError):

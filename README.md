@@ -158,12 +158,14 @@ under M2, so the island takes the RF level through Rp. The RF level comes from a
 gate at VDD and source at the RF level, drops the same voltage as a string of Rs-sized rppd units at
 equal current. Every on resistance then follows the rppd of Rs and Rp over process, temperature and
 supply, which holds the step inside one process to the residue that one trim code per die allows.
-`tests/test_loop.py` holds the loop's operating point, phase margin and start-up from 0 V at the five
-corners.
+The RF level runs from 0.29 V (ss, 1.08 V) to 0.59 V (ff_cold, 1.32 V), and the loop draws 72 to 251 uA
+from VDD over the five corners (`tests/test_loop.py` at 082c40f). That test holds the loop's operating
+point, phase margin and start-up from 0 V at the five corners, and times a supply step against the loop
+gain's unity-gain frequency.
 
 `make study` sizes the bit and writes the design point, the schematic and `doc/sizing.md`, which gives the
 method, the device data, both divider RF levels, the step's drift inside each process, the levers tried
-against it and every corner. At commit 7bd479c it took 423 s on this machine's 8
+against it and every corner. At commit 082c40f it took about 810 s on this machine's 8
 cores (`JOBS=N` sets the number of parallel ngspice runs). The figures there name the commit that made them.
 
 `lodestep.sizing` holds the closed form (the T pad against the reference loss, W1 from M1's share of the

@@ -4,7 +4,7 @@
 The bit is sized at the schematic level with the kit's models: rppd for Rs, Rp and the trim segments,
 every switch in its isolbox with its gate, body and nBuLay feed resistors, the Ls loop's segment model,
 and the cap_cmim DC block. The RF level of the design point is replica loop: VDD less the gate drive at which one 5 um finger matches 7 rppd units of 5 x 0.7 um. Every table and plot below
-was made by `make study` at commit 537ce22 with uncommitted changes, with ngspice 45 and one thread per run.
+was made by `make study` at commit 082c40f, with ngspice 45 and one thread per run.
 
 The candidates were first sized with the RF level from an rppd divider, of which VDD/3 is the better.
 A die is trimmed once, and at VDD/3 the step drifts by up to 0.87 dB inside one process over
@@ -207,9 +207,12 @@ of the drift.
 
 ### Levers
 
-The plan's levers were sized in order, each with the candidate's M2 and trim switches and the same
-method, and each was measured over the drift grid. A lever counts only when every schematic budget
-holds at every corner and crossing and the residue fits.
+The plan's levers were sized in order by the same method and measured over the drift grid. The wider
+M1 keeps the candidate's M2 and trim switches. The other two give the shunt arm's switches M1's gate
+drive, which is less than the full VDD, so each is sized with M2 at 40, 60, 80 um and trim
+switches at 20 and 40 um, and of the candidates that close every budget the one with the least
+residue is kept. A lever counts only when every schematic budget holds at every corner and crossing and
+the residue fits.
 
 |  | lever | change | step with corner's code (dB) | phase (deg) | reference loss (dB) | LSB at tt (dB) | worst residue (dB) | result |
 |---|---|---|---|---|---|---|---|---|
@@ -336,9 +339,9 @@ The untrimmed spread of the step's centre is 0.143 dB, against 3 LSB of
 
 Every schematic budget closes at every corner and crossing.
 
-Two stretch rows are not met. The phase error over 5 to 25 GHz exceeds 1 deg at 2 of the
-14 corners and crossings (up to 1.20 deg at ss_hot). With the power-on code at
-every corner the step's centre runs from 3.94 to 4.08 dB, outside 3.75 to 4.25 dB.
+Of the stretch rows, the phase error over 5 to 25 GHz exceeds 1 deg at 2 of the
+14 corners and crossings (up to 1.20 deg at ss_hot). With the
+power-on code at every corner the step runs from 3.86 to 4.14 dB over 5 to 20 GHz, inside 3.75 to 4.25 dB, at the schematic level and without mismatch.
 
 With both loops shorted and each corner's code, the phase error over 5 to 20 GHz at cap bcs is
 8.43 deg at tt, 8.52 deg at ss_cold, 8.64 deg at ss_hot, 8.09 deg at ff_cold, 8.24 deg at ff_hot.
@@ -367,6 +370,10 @@ isolbox's junction models at some corners, so the sweep ends there. Each corner 
 
 No corner compresses by 1 dB up to 15 dBm, so the 5 dBm row closes by at least 10 dB. Whether the
 18 dBm stretch rows close cannot be decided with this bench.
+The plan's P1dB budget also holds every gate-to-source, gate-to-drain, gate-to-body and drain-to-source
+voltage of a thin-oxide MOS at 1.32 V at 5 dBm.
+Every run holds it, with 0.91 V at worst. Every on switch has its channel at the RF level,
+so its gate pairs start at VDD less the RF level, not at VDD.
 
 ## Corners at VDD/2, best candidate
 
