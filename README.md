@@ -158,8 +158,8 @@ under M2, so the island takes the RF level through Rp. The RF level comes from a
 gate at VDD and source at the RF level, drops the same voltage as a string of Rs-sized rppd units at
 equal current. Every on resistance then follows the rppd of Rs and Rp over process, temperature and
 supply, which holds the step inside one process to the residue that one trim code per die allows.
-The RF level runs from 0.29 V (ss, 1.08 V) to 0.59 V (ff_cold, 1.32 V), and the loop draws 72 to 251 uA
-from VDD over the five corners (`tests/test_loop.py` at 082c40f). That test holds the loop's operating
+The RF level runs from 0.285 V (ss_hot) to 0.59 V (ff_cold), and the loop draws 72 to 251 uA
+from VDD over the five corners (`lodestep.loop.operating_point` at 5c18ebc). `tests/test_loop.py` holds the loop's operating
 point, phase margin and start-up from 0 V at the five corners, and times a supply step against the loop
 gain's unity-gain frequency.
 
