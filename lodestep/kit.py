@@ -1,5 +1,7 @@
-"""Kit paths and the layer table, read from the kit's own KLayout files."""
+"""Kit paths, the layer table and the design rules, read from the kit's own KLayout files."""
 
+import json
+import math
 import os
 import re
 import xml.etree.ElementTree as ElementTree
@@ -19,6 +21,7 @@ class Kit:
     root: Path
     layers: dict = field(repr=False)  # "Metal1.drawing" -> (8, 0)
     pins: dict = field(repr=False)    # "Metal1" -> (8, 2), from the stream map
+    rules: dict = field(repr=False, default_factory=dict)  # "Cnt_a" -> 0.16, from the DRC deck's values
 
     @property
     def tech(self):
@@ -47,6 +50,15 @@ class Kit:
             return self.layers[key]
         except KeyError:
             raise KitError(f"layer {key} is not in {self.name}'s layer table") from None
+
+    def rule(self, name):
+        """Value of the DRC rule NAME (um for lengths), as the kit's KLayout deck uses it."""
+        value = self.rules.get(name)
+        if value is None:
+            raise KitError(f"rule {name} is not in {self.name}'s DRC values")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise KitError(f"rule {name} of {self.name} has no number: {value!r}")
+        return value
 
     def pin(self, metal):
         try:
@@ -92,6 +104,16 @@ def read_pins(stream_map):
     return pins
 
 
+def read_rules(path):
+    try:
+        rules = json.loads(path.read_text())["drc_rules"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise KitError(f"{path}: no DRC values ({error})") from None
+    if not isinstance(rules, dict) or not rules:
+        raise KitError(f"{path} holds no DRC values")
+    return rules
+
+
 def kit(name=None, pdk_root=None):
     name = name or DEFAULT_KIT
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
@@ -102,10 +124,11 @@ def kit(name=None, pdk_root=None):
         raise KitError(f"kit {name} is not in {pdk_root}")
     tech = root / "libs.tech" / "klayout" / "tech"
     lyt, stream_map = tech / "sg13g2.lyt", tech / "sg13g2.map"
-    for path in (lyt, stream_map):
+    rules = tech / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    for path in (lyt, stream_map, rules):
         if not path.is_file():
-            raise KitError(f"kit {name} has no {path.name} in {tech}")
-    return Kit(name, root, read_layers(_layer_properties(lyt)), read_pins(stream_map))
+            raise KitError(f"kit {name} has no {path.name} in {path.parent}")
+    return Kit(name, root, read_layers(_layer_properties(lyt)), read_pins(stream_map), read_rules(rules))
 
 
 def main():

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from lodestep.kit import KitError, kit, read_layers, read_pins
+from lodestep.kit import KitError, kit, read_layers, read_pins, read_rules
 
 CASES = Path(__file__).parent / "cases" / "kit"
 
@@ -57,3 +57,22 @@ def test_missing_pdk_root_fails_in_one_line(monkeypatch):
     done = subprocess.run([sys.executable, "-m", "lodestep.kit"], capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin"})
     assert done.returncode != 0 and done.stderr.strip().count("\n") == 0
+
+
+def test_rules_come_from_the_kit_deck():
+    found = kit()
+    assert found.rule("Cnt_a") == pytest.approx(0.16)  # contact size
+    with pytest.raises(KitError, match="not in"):
+        found.rule("Cnt_zz")
+    with pytest.raises(KitError, match="no number"):
+        found.rule("LBE_h")
+
+
+def test_garbled_rule_file_fails(tmp_path):
+    path = tmp_path / "rules.json"
+    path.write_text('{"drc_rules": ')
+    with pytest.raises(KitError, match="no DRC values"):
+        read_rules(path)
+    path.write_text('{"other": {}}')
+    with pytest.raises(KitError, match="no DRC values"):
+        read_rules(path)
