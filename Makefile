@@ -7,7 +7,7 @@ export PDK_ROOT
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT = KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) PDK_ROOT=$(PDK_ROOT) klayout -zz
 
-CELLS = rf_switch segmented_resistor ls_trace
+CELLS = rf_switch segmented_resistor ls_trace gsg_stub
 # The design point's instances that a primitive's PARAMS is not (lodestep.variants)
 VARIANTS = rf_switch_shunt rf_switch_trim
 VARIANT_NETLISTS = $(VARIANTS:%=cells/%.spice) $(VARIANTS:%=cells/%_lvs.spice)
