@@ -7,10 +7,10 @@ export PDK_ROOT
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT = KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) PDK_ROOT=$(PDK_ROOT) klayout -zz
 
-CELLS = rf_switch segmented_resistor ls_trace gsg_stub
+CELLS = rf_switch segmented_resistor ls_trace gsg_stub guard_ring
 # The design point's instances that a primitive's PARAMS is not (lodestep.variants)
-VARIANTS = rf_switch_shunt rf_switch_trim
-VARIANT_NETLISTS = $(VARIANTS:%=cells/%.spice) $(VARIANTS:%=cells/%_lvs.spice)
+VARIANTS = rf_switch_shunt rf_switch_trim segmented_resistor_rp
+VARIANT_NETLISTS = $(VARIANTS:%=cells/%.spice) cells/rf_switch_shunt_lvs.spice cells/rf_switch_trim_lvs.spice
 NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_model.spice cells/att4db_bit.spice \
 	$(VARIANT_NETLISTS)
 LAYOUTS = $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds)
@@ -39,13 +39,16 @@ cells/ls_trace_model.spice: templates/ls_trace_model.spice.j2 lodestep/inductanc
 cells/att4db_bit.spice: lodestep/design_point.toml templates/att4db_bit.spice.j2 templates/rf_switch.spice.j2 lodestep/bit.py lodestep/primitives/rf_switch.py lodestep/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.bit $@
 
-$(VARIANT_NETLISTS) &: lodestep/design_point.toml lodestep/variants.py templates/rf_switch.spice.j2 lodestep/primitives/rf_switch.py lodestep/netlist.py | $(VENV_STAMP)
+VARIANT_SOURCES = lodestep/design_point.toml lodestep/variants.py lodestep/primitives/rf_switch.py \
+	lodestep/primitives/segmented_resistor.py
+
+$(VARIANT_NETLISTS) &: $(VARIANT_SOURCES) templates/rf_switch.spice.j2 templates/segmented_resistor.spice.j2 lodestep/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.variants netlists
 
 cells/%.spice: templates/%.spice.j2 lodestep/primitives/%.py lodestep/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.netlist $*
 
-$(VARIANTS:%=build/gds/%.gds): build/gds/%.gds: lodestep/design_point.toml lodestep/variants.py lodestep/primitives/rf_switch.py lodestep/layout/canvas.py lodestep/layout/build.py lodestep/kit.py | $(VENV_STAMP)
+$(VARIANTS:%=build/gds/%.gds): build/gds/%.gds: $(VARIANT_SOURCES) lodestep/layout/canvas.py lodestep/layout/build.py lodestep/kit.py | $(VENV_STAMP)
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r lodestep/layout/build.py $$($(PYTHON) -m lodestep.variants build $*) -rd out=$@
 

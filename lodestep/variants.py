@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from lodestep import bit, netlist
+from lodestep.primitives import segmented_resistor
 
 
 def table(point=None):
@@ -13,6 +14,8 @@ def table(point=None):
         "rf_switch_shunt": ("rf_switch", {"w": point["shunt"]["w"], "ng": point["shunt"]["ng"], "bypass": False}),
         "rf_switch_trim": ("rf_switch", {"w": point["trim_switch"]["w"], "ng": point["trim_switch"]["ng"],
                                          "bypass": False}),
+        "segmented_resistor_rp": ("segmented_resistor", {"connection": "chain",
+                                                         "groups": segmented_resistor.design_groups(point)}),
     }
 
 

@@ -1,8 +1,8 @@
-* segmented_resistor at {{ corner.name }}: resistance from A to B
+* segmented_resistor at {{ corner.name }}: resistance from {{ ends[0] }} to {{ ends[1] }}
 {% include "corner.spice.j2" %}
 .include {{ netlist }}
-xdut a 0 0 {{ taps | join(' ') }} segmented_resistor
-va a 0 1
+xdut {{ nodes | join(' ') }} segmented_resistor
+va drive 0 1
 
 .control
 op

@@ -32,9 +32,21 @@ def test_unknown_cell_fails():
 @pytest.mark.parametrize("name", list(variants.table()))
 def test_committed_netlists_are_the_generators(name):
     assert (CELLS / f"{name}.spice").read_text() == variants.schematic(name)
-    lvs = (CELLS / f"{name}_lvs.spice").read_text()
-    assert lvs == variants.schematic(name, isolbox=False) and " isolbox " not in lvs
-    assert f".subckt {name} D S G B VDD VSS" in lvs
+    if variants.find(name)[0] == "rf_switch":
+        lvs = (CELLS / f"{name}_lvs.spice").read_text()
+        assert lvs == variants.schematic(name, isolbox=False) and " isolbox " not in lvs
+        assert f".subckt {name} D S G B VDD VSS" in lvs
+
+
+def test_shunt_chain_is_rp_then_the_trim_segments():
+    point = bit.load()
+    primitive, values = variants.find("segmented_resistor_rp", point)
+    groups = values["groups"].split(";")
+    assert primitive == "segmented_resistor" and values["connection"] == "chain"
+    assert groups[0] == f"{point['rp']['width']:g}x{point['rp']['length']:g}x{point['rp']['segments']}"
+    assert len(groups) == 1 + len(point["trim"]["bit"])
+    text = (CELLS / "segmented_resistor_rp.spice").read_text()
+    assert ".subckt segmented_resistor_rp A B VSS T1 T2" in text
 
 
 def test_build_arguments():

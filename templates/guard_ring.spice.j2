@@ -1,0 +1,2 @@
+.subckt {{ cell }} {{ ports | join(' ') }}
+.ends {{ cell }}
