@@ -7,7 +7,8 @@ export PDK_ROOT
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT = KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) PDK_ROOT=$(PDK_ROOT) klayout -zz
 
-CELLS = rf_switch segmented_resistor ls_trace gsg_stub guard_ring
+CELLS = rf_switch segmented_resistor ls_trace gsg_stub guard_ring route_pair route_turns via_stack
+ROUTED = route_pair route_turns via_stack
 # The design point's instances that a primitive's PARAMS is not (lodestep.variants)
 VARIANTS = rf_switch_shunt rf_switch_trim segmented_resistor_rp
 VARIANT_NETLISTS = $(VARIANTS:%=cells/%.spice) cells/rf_switch_shunt_lvs.spice cells/rf_switch_trim_lvs.spice
@@ -51,6 +52,9 @@ cells/%.spice: templates/%.spice.j2 lodestep/primitives/%.py lodestep/netlist.py
 $(VARIANTS:%=build/gds/%.gds): build/gds/%.gds: $(VARIANT_SOURCES) lodestep/layout/canvas.py lodestep/layout/build.py lodestep/kit.py | $(VENV_STAMP)
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r lodestep/layout/build.py $$($(PYTHON) -m lodestep.variants build $*) -rd out=$@
+
+# The routed test cells place segmented_resistor and draw with the router
+$(ROUTED:%=build/gds/%.gds): lodestep/route.py lodestep/layout/place.py lodestep/primitives/segmented_resistor.py
 
 build/gds/%.gds: lodestep/primitives/%.py lodestep/layout/canvas.py lodestep/layout/build.py lodestep/kit.py
 	@mkdir -p $(@D)
