@@ -49,9 +49,9 @@ $(VARIANT_NETLISTS) &: $(VARIANT_SOURCES) templates/rf_switch.spice.j2 templates
 cells/%.spice: templates/%.spice.j2 lodestep/primitives/%.py lodestep/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.netlist $*
 
-$(VARIANTS:%=build/gds/%.gds): build/gds/%.gds: $(VARIANT_SOURCES) lodestep/layout/canvas.py lodestep/layout/build.py lodestep/kit.py | $(VENV_STAMP)
+$(VARIANTS:%=build/gds/%.gds): build/gds/%.gds: $(VARIANT_SOURCES) lodestep/layout/canvas.py lodestep/layout/build.py lodestep/kit.py
 	@mkdir -p $(@D)
-	$(KLAYOUT) -r lodestep/layout/build.py $$($(PYTHON) -m lodestep.variants build $*) -rd out=$@
+	$(KLAYOUT) -r lodestep/layout/build.py -rd cell=$* -rd out=$@
 
 # The routed test cells place segmented_resistor and draw with the router
 $(ROUTED:%=build/gds/%.gds): lodestep/route.py lodestep/layout/place.py lodestep/primitives/segmented_resistor.py

@@ -1,15 +1,23 @@
 """The primitives at the design point's sizes that are signoff cells of their own, and their views."""
 
 import sys
+import tomllib
 from pathlib import Path
 
-from lodestep import bit, netlist
 from lodestep.primitives import segmented_resistor
+
+# Read without lodestep.bit, whose netlist imports need jinja2, which KLayout's own Python lacks.
+DESIGN_POINT = Path(__file__).resolve().parent / "design_point.toml"
+
+
+def design_point():
+    with open(DESIGN_POINT, "rb") as handle:
+        return tomllib.load(handle)
 
 
 def table(point=None):
     """{cell name: (primitive, parameters)} of every design-point instance that its primitive's PARAMS is not."""
-    point = point or bit.load()
+    point = point or design_point()
     return {
         "rf_switch_shunt": ("rf_switch", {"w": point["shunt"]["w"], "ng": point["shunt"]["ng"], "bypass": False}),
         "rf_switch_trim": ("rf_switch", {"w": point["trim_switch"]["w"], "ng": point["trim_switch"]["ng"],
@@ -27,6 +35,8 @@ def find(name, point=None):
 
 
 def schematic(name, point=None, **overrides):
+    from lodestep import netlist
+
     primitive, values = find(name, point)
     text = netlist.schematic(primitive, **values, **overrides).split("\n", 1)[1]
     text = text.replace(f".subckt {primitive} ", f".subckt {name} ").replace(f".ends {primitive}", f".ends {name}")
@@ -34,16 +44,11 @@ def schematic(name, point=None, **overrides):
             + text)
 
 
-def build_arguments(name, point=None):
-    """The klayout -rd arguments of lodestep/layout/build.py that draw NAME."""
-    primitive, values = find(name, point)
-    text = ",".join(f"{key}={str(value).lower() if isinstance(value, bool) else value}" for key, value in values.items())
-    return ["-rd", f"cell={primitive}", "-rd", f"top={name}", "-rd", f"params={text}"]
-
-
-def write(folder=netlist.CELLS):
+def write(folder=None):
     """cells/NAME.spice of every cell, and NAME_lvs.spice without the isolbox line for the rf_switch ones."""
-    folder = Path(folder)
+    from lodestep import netlist
+
+    folder = Path(folder or netlist.CELLS)
     written = []
     for name, (primitive, _) in table().items():
         written.append(folder / f"{name}.spice")
@@ -58,12 +63,10 @@ def main(arguments):
     if arguments[:1] == ["netlists"]:
         for path in write():
             print(path)
-    elif arguments[:1] == ["build"] and len(arguments) == 2:
-        print(" ".join(build_arguments(arguments[1])))
     elif arguments[:1] == ["names"]:
         print(" ".join(table()))
     else:
-        sys.exit("usage: python -m lodestep.variants netlists | build NAME | names")
+        sys.exit("usage: python -m lodestep.variants netlists | names")
 
 
 if __name__ == "__main__":

@@ -49,18 +49,18 @@ def test_shunt_chain_is_rp_then_the_trim_segments():
     assert ".subckt segmented_resistor_rp A B VSS T1 T2" in text
 
 
-def test_build_arguments():
-    point = bit.load()
-    found = variants.build_arguments("rf_switch_trim")
-    assert found[:4] == ["-rd", "cell=rf_switch", "-rd", "top=rf_switch_trim"]
-    assert found[5] == f"params=w={point['trim_switch']['w']},ng={point['trim_switch']['ng']},bypass=false"
+def test_design_point_is_read_without_the_netlist_modules():
+    # build.py runs in KLayout's own Python, which has no jinja2
+    assert variants.design_point() == bit.load()
+    source = (ROOT / "lodestep" / "variants.py").read_text()
+    assert "\nfrom lodestep import bit" not in source and "\nfrom lodestep import netlist" not in source
 
 
 def test_shunt_cell_is_drawn_with_its_pins(tmp_path):
     out = tmp_path / "rf_switch_shunt.gds"
     environment = {**os.environ, "KLAYOUT_PATH": str(kit().klayout_path), "KLAYOUT_PYTHONPATH": str(ROOT)}
     subprocess.run(["klayout", "-zz", "-r", str(ROOT / "lodestep" / "layout" / "build.py"),
-                    *variants.build_arguments("rf_switch_shunt"), "-rd", f"out={out}"],
+                    "-rd", "cell=rf_switch_shunt", "-rd", f"out={out}"],
                    check=True, capture_output=True, env=environment, timeout=120)
     layout = db.Layout()
     layout.read(str(out))

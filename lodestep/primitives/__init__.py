@@ -2,8 +2,8 @@
 and schematic(**params), the context of its netlist template."""
 
 
-def parameters(module, overrides=""):
-    values = dict(module.PARAMS)
+def parameters(module, overrides="", base=None):
+    values = {**module.PARAMS, **(base or {})}
     for item in filter(None, overrides.split(",")):
         key, _, value = item.partition("=")
         if key not in values:

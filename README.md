@@ -48,9 +48,26 @@ that everything that failed stands on `signoff/pending`, the list of what is not
 
 | cell | contents | sign-off |
 |---|---|---|
-| `rf_switch` | sg13_lv_nmos, W = 200 um in 40 fingers, L = 0.13 um, in an isolbox, with 20 kohm rhigh gate, body and drain-source resistors, a 100 kohm rhigh nBuLay feed from VDD, and its own p-taps | drc, lvs, pex |
-| `segmented_resistor` | N equal rppd segments between two dummies, in series with trim taps or in parallel; the default is Rs, four 5 x 0.6 um segments in parallel (11.3 ohm) | drc, lvs, pex |
+| `rf_switch` | M1: sg13_lv_nmos, W = 200 um in 40 fingers, L = 0.13 um, in an isolbox, with 20 kohm rhigh gate, body and drain-source resistors, a 100 kohm rhigh nBuLay feed from VDD, and its own p-taps | drc, lvs, pex |
+| `rf_switch_shunt` | `rf_switch` at M2 of the design point: W = 60 um in 12 fingers, no drain-source resistor | drc, lvs, pex |
+| `rf_switch_trim` | `rf_switch` at the trim switches' size: W = 40 um in 8 fingers, no drain-source resistor | drc, lvs, pex |
+| `segmented_resistor` | rppd segments between two dummies: equal segments in series with taps or in parallel, or a chain of groups (`groups="WxLxN;..."`, each its own width, length and count in parallel) with a tap between groups; the default is Rs, four 5 x 0.7 um segments in parallel (12.6 ohm) | drc, lvs, pex; the planted spacing fault |
+| `segmented_resistor_rp` | the shunt chain of the design point: Rp (2 x 4 x 0.92 um), trim segment 0 (18 x 0.51 um) and trim segment 1 (12 x 0.5 um), with the taps T1 (the island) and T2 | drc, lvs, pex |
 | `ls_trace` | one-turn octagonal TopMetal2 loop in the kit's inductor2 geometry, w = 3 um, s = 2.1 um, d = 21 um, with 10 um leads and a compact IND marker, and its segment model (40.4 pH) | drc, lvs; the own IND XOR check |
+| `guard_ring` | p+ substrate ring (Activ, pSD, contacts, Metal1) on VSS around a box; parameters: the box's width and height, the ring's width (at least one contact's), and a gap's width, side and centre; the default rings a 40 x 20 um box, 1 um wide, with a 3 um gap on top | drc; lvs is a tool row, and `lodestep.ring_check` stands in |
+| `gsg_stub` | G S G probe pads on TopMetal2 at 100 um pitch for the test view, 34.2 um pads with 30 um openings (Pad.aR), ground pads joined behind the row, 6 um leads to S_OUT and G_OUT | drc; lvs is a tool row |
+| `route_pair` | two single-segment rppd joined in series by a Metal2 route, their outer ends led to A and B on Metal3 | drc, lvs, pex |
+| `route_turns` | one rppd with A led out by a route that turns twice and B by one that turns once, on Metal2 | drc, lvs, pex |
+| `via_stack` | a via stack from Metal1 to TopMetal2 on one head of an rppd, led to B on TopMetal2; A on Metal1 | drc, lvs, pex |
+
+`lodestep.route` draws Manhattan routes between the pins of cells placed with `lodestep.layout.place`, via
+stacks between any two metals from the kit's via rules, and widths from the DC and RF (RMS) current at the
+kit's current-density limits, which it reads from the kit's technology LEF. `lodestep.variants` lists the
+design-point cells, and `lodestep/layout/build.py` draws them by name. `python -m lodestep.ring_check GDS`
+finds a closed p+ ring on VSS around each isolbox of a layout and fails where one is missing, cut wider than
+the allowed route gap, or not on VSS. The planted faults: a gate of `rf_switch` shorted to its source
+(caught by lvs), a spacing cut in `segmented_resistor` (caught by drc), and a bar across the Ls loop
+inside its marker (caught by the IND XOR check).
 
 The generators are parametric: `klayout -zz -r lodestep/layout/build.py -rd cell=rf_switch -rd out=X.gds -rd
 params=w=96,ng=32` draws another instance, and `lodestep.netlist.schematic("rf_switch", w=96, ng=32)` gives its
