@@ -128,6 +128,17 @@ def current(name, value):
     return float(value)
 
 
+def size(cell, name, value, least):
+    """VALUE, the length in um of CELL's parameter NAME, checked to be a number on the grid and at least LEAST."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{cell} {name} must be a number of um, not {value!r}")
+    if value < least:
+        raise ValueError(f"{cell} {name} {value} um is under its minimum of {least} um")
+    if abs(value / rule("grid") - round(value / rule("grid"))) > 1e-6:
+        raise ValueError(f"{cell} {name} {value} um is off the {rule('grid')} um grid")
+    return float(value)
+
+
 def total_current(dc_current=0.0, rf_current=0.0):
     """RMS of DC_CURRENT plus an RF current of RMS RF_CURRENT (mA); wires and cuts are rated on this."""
     return math.hypot(current("dc_current", dc_current), current("rf_current", rf_current))

@@ -1,7 +1,5 @@
 """Two single-segment rppd resistors in series, joined on Metal2, with their outer ends led out on Metal3."""
 
-import math
-
 from lodestep.primitives import segmented_resistor
 
 PORTS = ("A", "B", "VSS")  # subckt order
@@ -19,15 +17,10 @@ PARAMS = {
 
 
 def check(width, length, dc_current, rf_current):
-    from lodestep.route import current, rule
+    from lodestep.route import current, rule, size
 
     for name, value, least in (("width", width, rule("Rppd_a")), ("length", length, rule("Rppd_e"))):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"route_pair {name} must be a number of um, not {value!r}")
-        if value < least:
-            raise ValueError(f"route_pair {name} {value} um is under the rppd minimum of {least} um")
-        if abs(value / rule("grid") - round(value / rule("grid"))) > 1e-6:
-            raise ValueError(f"route_pair {name} {value} um is off the {rule('grid')} um grid")
+        size("route_pair", name, value, least)
     current("dc_current", dc_current)
     current("rf_current", rf_current)
 

@@ -1,7 +1,5 @@
 """One single-segment rppd whose ends are led to ports offset in x and y, by a two-turn and a one-turn route."""
 
-import math
-
 from lodestep.primitives import segmented_resistor
 
 PORTS = ("A", "B", "VSS")  # subckt order
@@ -18,17 +16,11 @@ PARAMS = {
 
 
 def check(width, length, offset, dc_current, rf_current):
-    from lodestep.route import current, rule
+    from lodestep.route import current, rule, size
 
-    grid = rule("grid")
     for name, value, least in (("width", width, rule("Rppd_a")), ("length", length, rule("Rppd_e")),
-                               ("offset", offset, grid)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"route_turns {name} must be a number of um, not {value!r}")
-        if value < least:
-            raise ValueError(f"route_turns {name} {value} um is under its minimum of {least} um")
-        if abs(value / grid - round(value / grid)) > 1e-6:
-            raise ValueError(f"route_turns {name} {value} um is off the {grid} um grid")
+                               ("offset", offset, rule("grid"))):
+        size("route_turns", name, value, least)
     current("dc_current", dc_current)
     current("rf_current", rf_current)
 

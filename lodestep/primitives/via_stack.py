@@ -1,8 +1,6 @@
 """A via stack from Metal1 to TopMetal2 on one head of a single-segment rppd, so that LVS sees the stack as the
 only path from the TopMetal2 port to the resistor."""
 
-import math
-
 from lodestep.primitives import segmented_resistor
 
 PORTS = ("A", "B", "VSS")  # subckt order; A on Metal1, B on TopMetal2
@@ -19,16 +17,10 @@ PARAMS = {
 
 
 def check(width, length, dc_current, rf_current):
-    from lodestep.route import current, rule
+    from lodestep.route import current, rule, size
 
-    grid = rule("grid")
     for name, value, least in (("width", width, rule("Rppd_a")), ("length", length, rule("Rppd_e"))):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"via_stack {name} must be a number of um, not {value!r}")
-        if value < least:
-            raise ValueError(f"via_stack {name} {value} um is under its minimum of {least} um")
-        if abs(value / grid - round(value / grid)) > 1e-6:
-            raise ValueError(f"via_stack {name} {value} um is off the {grid} um grid")
+        size("via_stack", name, value, least)
     current("dc_current", dc_current)
     current("rf_current", rf_current)
 
