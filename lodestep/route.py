@@ -139,6 +139,14 @@ def size(cell, name, value, least):
     return float(value)
 
 
+def resistor_cell(cell, width, length, dc_current, rf_current):
+    """The parameters of a routed test cell around a single-segment rppd, checked."""
+    size(cell, "width", width, rule("Rppd_a"))
+    size(cell, "length", length, rule("Rppd_e"))
+    current("dc_current", dc_current)
+    current("rf_current", rf_current)
+
+
 def total_current(dc_current=0.0, rf_current=0.0):
     """RMS of DC_CURRENT plus an RF current of RMS RF_CURRENT (mA); wires and cuts are rated on this."""
     return math.hypot(current("dc_current", dc_current), current("rf_current", rf_current))

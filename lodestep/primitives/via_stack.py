@@ -17,12 +17,9 @@ PARAMS = {
 
 
 def check(width, length, dc_current, rf_current):
-    from lodestep.route import current, rule, size
+    from lodestep.route import resistor_cell
 
-    for name, value, least in (("width", width, rule("Rppd_a")), ("length", length, rule("Rppd_e"))):
-        size("via_stack", name, value, least)
-    current("dc_current", dc_current)
-    current("rf_current", rf_current)
+    resistor_cell("via_stack", width, length, dc_current, rf_current)
 
 
 def schematic(width, length, dc_current, rf_current, cdl=False):
