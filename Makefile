@@ -16,7 +16,7 @@ NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_mod
 	$(VARIANT_NETLISTS)
 LAYOUTS = $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor study
+.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor study calibrate
 
 all: netlists layouts
 
@@ -81,6 +81,10 @@ clean:
 # Sizing study: device data, both RF levels, the design point, cells/att4db_bit.spice and doc/sizing.md
 study: cells/rf_switch.spice cells/ls_trace_model.spice | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.study build/study
+
+# Trim codes of every corner and process from the sp bench: calibration/trim_codes.csv
+calibrate: cells/att4db_bit.spice cells/ls_trace_model.spice | $(VENV_STAMP)
+	$(PYTHON) -m lodestep.calibrate build/calibrate
 
 review-cases: | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.review build/review
