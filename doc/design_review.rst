@@ -185,8 +185,11 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        budget now gives 0.15 dB to slope and 0.15 dB to residue. The plan lists the levers against the
        drift in the order they are tried: a wider M1, an RF level that holds M1's overdrive over supply,
        and a replica-biased gate.
-     - Follows case S2 below. Waits for the trim issue's calibrate gate, with a case just past it and the
-       calibrate run at the five corners and the crossings. Open: ``lodestep:review:trim_residue``.
+     - ``make calibrate`` (``lodestep.calibrate``, tests in ``tests/test_calibrate.py`` with a spread just
+       past 3 LSB and a shared code 0.01 dB outside the widened window, both failing). At d4b472b it runs the
+       five corners and the nine crossings: the untrimmed spread is 0.143 dB (2.4 LSB), every corner's step
+       with its process's code lies within 3.90 to 4.10 dB, and the residue is at most 0.049 dB. Over the
+       drift grid of ``doc/sizing.md`` it is 0.056 dB. Closed.
    * - 15
      - Junction stand-ins in the signed netlist defeat signoff's capacitance floor
      - medium
@@ -274,7 +277,10 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        (``make review-cases``).
      - Rule for calibration: ``make calibrate`` chooses one code per process, shared by ss_cold and ss_hot
        and by ff_cold and ff_hot, and the sign-off bench runs with that shared code.
-     - Not built yet. Open: ``lodestep:miss:shared_trim_code``.
+     - ``make calibrate`` at d4b472b gives each process one code (ss_cold and ss_hot code 3; ff_cold,
+       ff_hot and ff_hot_1v08 code 1) and writes them to ``calibration/trim_codes.csv``, and
+       ``lodestep.calibrate.code`` hands a corner its process's code. The sign-off S-parameter bench is not
+       built yet (its spec rows are open), and it must take its code from there. Closed for calibration.
 
 The reviewers of the second and third rounds also worked the following items and found no fault. These are
 the reviewers' figures, and the project has not rerun them.

@@ -180,6 +180,45 @@ from VDD over the five corners (`lodestep.loop.operating_point` at 5c18ebc). `te
 point, phase margin and start-up from 0 V at the five corners, and times a supply step against the loop
 gain's unity-gain frequency.
 
+### Trim
+
+Rp is trimmed by two binary-weighted rppd segments in the shunt arm (11.3 and 16.7 ohm), each shorted by an
+`rf_switch` of 40 um with no drain-source resistor, driven from TRIM0 and TRIM1 through 20 kohm, in the
+island that M2 sits in. A high line shorts its segment, so code 3 gives the largest step. The power-on code
+is 2, and the decode holds both lines low in the reference state. Every bench runs the trim switches with
+their on resistance and off capacitance in the netlist. The LSB is 0.059 dB at tt (`make calibrate`, below).
+
+A die is trimmed once, so `make calibrate` gives each process one code, the one that keeps every corner of
+that process best centred on 4 dB (ss_cold and ss_hot share one, as do ff_cold, ff_hot and ff_hot_1v08). It
+writes `calibration/trim_codes.csv`, and `lodestep.calibrate.code(corner)` gives the code that a sign-off
+bench runs. The run fails when the untrimmed spread exceeds 3 LSB, or when the step with the process's
+code, widened by 0.15 dB of mismatch on each side, leaves 4.0 +- 0.5 dB at any corner or crossing of that
+process. At the schematic level (`make calibrate` at d4b472b) the untrimmed spread is 0.143 dB (2.4 LSB),
+and the residue, half the LSB plus half the spread of the centre inside a process, is at most 0.049 dB
+(ff), against the plan's 0.15 dB. The drift study in `doc/sizing.md` gives the fuller residue over
+-40 to 125 C and 1.08 to 1.32 V, 0.056 dB at worst.
+
+| corner | process | own code | step with it (dB) | process's code | step with it (dB) |
+|---|---|---|---|---|---|
+| tt | tt | 2 | 3.93 to 4.08 | 2 | 3.93 to 4.08 |
+| ss_cold | ss | 3 | 3.95 to 4.10 | 3 | 3.95 to 4.10 |
+| ss_hot | ss | 3 | 3.92 to 4.08 | 3 | 3.92 to 4.08 |
+| ff_cold | ff | 1 | 3.96 to 4.08 | 1 | 3.96 to 4.08 |
+| ff_hot | ff | 1 | 3.94 to 4.07 | 1 | 3.94 to 4.07 |
+| ss_resbcs_cold | ss_resbcs | 1 | 3.93 to 4.04 | 1 | 3.93 to 4.04 |
+| ss_resbcs_hot | ss_resbcs | 2 | 3.96 to 4.09 | 1 | 3.90 to 4.03 |
+| ff_reswcs_cold | ff_reswcs | 2 | 3.94 to 4.08 | 2 | 3.94 to 4.08 |
+| ff_reswcs_hot | ff_reswcs | 2 | 3.92 to 4.09 | 2 | 3.92 to 4.09 |
+| ff_hot_1v08 | ff | 1 | 3.92 to 4.04 | 1 | 3.92 to 4.04 |
+| sf_cold | sf | 2 | 3.94 to 4.07 | 2 | 3.94 to 4.07 |
+| sf_hot | sf | 2 | 3.91 to 4.06 | 2 | 3.91 to 4.06 |
+| fs_cold | fs | 2 | 3.96 to 4.09 | 2 | 3.96 to 4.09 |
+| fs_hot | fs | 2 | 3.93 to 4.09 | 2 | 3.93 to 4.09 |
+
+With the process's code every corner's step lies within 3.90 to 4.10 dB, which leaves 0.40 dB on each side
+of the specification's window for slope after extraction, mismatch and the rest. Mismatch is not simulated
+yet (the Monte Carlo rows stay open).
+
 `make study` sizes the bit and writes the design point, the schematic and `doc/sizing.md`, which gives the
 method, the device data, both divider RF levels, the step's drift inside each process, the levers tried
 against it and every corner. At commit 082c40f it took about 810 s on this machine's 8
