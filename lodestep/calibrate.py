@@ -84,6 +84,9 @@ def calibrate(steps, processes, power_on, typical="tt"):
         raise CalibrationError(f"no run at {typical}, where the LSB is taken")
 
     # UNTRIMMED SPREAD
+    for name in processes:
+        if power_on not in steps[name]:
+            raise CalibrationError(f"{name} has no run with the power-on code {power_on}")
     step_lsb = lsb(steps, typical)
     if step_lsb <= 0:
         raise CalibrationError(f"the codes do not raise the step at {typical} (LSB {step_lsb:.4f} dB)")

@@ -80,6 +80,10 @@ def test_missing_corner_or_code_fails():
     del steps["ff_hot"][3]
     with pytest.raises(CalibrationError, match="ff_hot has codes"):
         calibrate.calibrate(steps, processes, power_on=1)
+    steps, processes = table()
+    del steps["sf_cold"][1]
+    with pytest.raises(CalibrationError, match="sf_cold has no run with the power-on code 1"):
+        calibrate.calibrate(steps, processes, power_on=1)
 
 
 def test_every_study_corner_has_a_process():
