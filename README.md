@@ -239,5 +239,6 @@ states.
 | `templates/` | Jinja2 templates of netlists and benches |
 | `cells/` | generated schematics, each naming its generator on its first line |
 | `signoff/` | configuration, copy of the locked limits, pending list |
-| `doc/` | design review table and notes |
+| `calibration/` | the trim code table that `make calibrate` writes |
+| `doc/` | design review table, the sizing report and notes |
 | `tests/` | pytest; `tests/cases` holds own inputs |
