@@ -7,7 +7,6 @@ XMbias pbias pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 * REPLICA AND REFERENCE BRANCHES
 XMsrc_rep sense pbias VDD VDD sg13_lv_pmos w=32u l=1u ng=8
 XMsrc_ref ref pbias VDD VDD sg13_lv_pmos w=32u l=1u ng=8
-{% set split = split is defined and split %}
 {% set bottom = "split" if split else "RF" %}
 Xreplica sense {{ bottom }} VDD {{ bottom }} VDD VSS att4db_replica
 {% for index in range(params.reference) %}
