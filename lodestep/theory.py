@@ -5,6 +5,7 @@ import sys
 from functools import lru_cache
 from pathlib import Path
 
+import lcapy
 import sympy
 
 from lodestep import netlist, spice
@@ -20,48 +21,55 @@ LEADS = (20e-12, 60e-12)
 omega, ls, rs, rp, ron2, z0 = sympy.symbols("omega L_s R_s R_p R_on2 Z_0", positive=True)
 ratio = sympy.Symbol("K", positive=True)  # U_in / U_out of the pad, above 1 for a loss
 
+# CIRCUIT ALGEBRA
+# lcapy makes its own symbols from the names in a netlist, so they are mapped back onto these by name.
+SYMBOLS = {symbol.name: symbol for symbol in (ls, rs, rp, ron2, z0)}
 
-def node_voltages(branches):
-    """Node voltages of BRANCHES [(node, node, impedance)] by nodal analysis, 'source' held at 1 V, '0' grounded."""
-    fixed = {"source": sympy.Integer(1), "0": sympy.Integer(0)}
-    nodes = sorted({name for a, b, _ in branches for name in (a, b)} - set(fixed))
-    unknowns = {name: sympy.Symbol(f"v_{name}") for name in nodes}
-    voltage = {**fixed, **unknowns}
 
-    equations = []
-    for node in nodes:
-        leaving = 0
-        for a, b, impedance in branches:
-            if node == a:
-                leaving += (voltage[a] - voltage[b]) / impedance
-            elif node == b:
-                leaving += (voltage[b] - voltage[a]) / impedance
-        equations.append(leaving)
+def netlist_of(branches):
+    """lcapy netlist of BRANCHES [(name, node, node, value)], driven by a unit source at 'source'."""
+    return "\n".join(["Vsource source 0 s 1"] + [" ".join(branch) for branch in branches])
 
-    solution = sympy.solve(equations, list(unknowns.values()), dict=True)[0]
-    return {name: sympy.cancel(solution[symbol]) for name, symbol in unknowns.items()}
+
+def node_voltage(branches, node):
+    """V(NODE) of BRANCHES from lcapy's circuit algebra, with s = j omega."""
+    expression = lcapy.Circuit(netlist_of(branches))[node].V.laplace().sympy
+    mapping = {}
+    for symbol in expression.free_symbols:
+        if symbol.name == "s":
+            mapping[symbol] = sympy.I * omega
+        elif symbol.name in SYMBOLS:
+            mapping[symbol] = SYMBOLS[symbol.name]
+        else:
+            raise ValueError(f"lcapy gave V({node}) in an unknown symbol {symbol.name}")
+    return sympy.cancel(expression.subs(mapping))
 
 
 # COMPENSATION NETWORK
-def network():
-    """Fig. 1(e): source Z0, arm Rs + Ls, shunt Ron2 + Rp at mid, arm Ls + Rs, load Z0; s = j omega."""
-    s = sympy.I * omega
-    return [
-        ("source", "in", z0),
-        ("in", "a", rs),
-        ("a", "mid", s * ls),
-        ("mid", "shunt", ron2),
-        ("shunt", "0", rp),
-        ("mid", "b", s * ls),
-        ("b", "out", rs),
-        ("out", "0", z0),
-    ]
+# Fig. 1(e): source Z0, arm Rs + Ls, shunt Ron2 + Rp at mid, arm Ls + Rs, load Z0
+NETWORK = (
+    ("Rsource", "source", "in", "Z_0"),
+    ("Rs1", "in", "a", "R_s"),
+    ("Ls1", "a", "mid", "L_s"),
+    ("Ron2", "mid", "shunt", "R_on2"),
+    ("Rp", "shunt", "0", "R_p"),
+    ("Ls2", "mid", "b", "L_s"),
+    ("Rs2", "b", "out", "R_s"),
+    ("Rload", "out", "0", "Z_0"),
+)
+PAD = (
+    ("Rsource", "source", "in", "Z_0"),
+    ("Rs1", "in", "mid", "R_s"),
+    ("Rp", "mid", "0", "R_p"),
+    ("Rs2", "mid", "out", "R_s"),
+    ("Rload", "out", "0", "Z_0"),
+)
 
 
 @lru_cache(maxsize=None)
 def transfer():
     """V(load) / E of the network."""
-    return node_voltages(network())["out"]
+    return node_voltage(NETWORK, "out")
 
 
 @lru_cache(maxsize=None)
@@ -154,9 +162,8 @@ PI_SERIES = z0 * (ratio ** 2 - 1) / (2 * ratio)  # R_ser of the Pi pad
 @lru_cache(maxsize=None)
 def tee_from_network():
     """(Rs, Rp) of the T pad from its own network: matched input (V(in) = E/2) and V(in) / V(out) = K."""
-    pad = [("source", "in", z0), ("in", "mid", rs), ("mid", "0", rp), ("mid", "out", rs), ("out", "0", z0)]
-    volts = node_voltages(pad)
-    conditions = [volts["in"] - sympy.Rational(1, 2), volts["in"] - ratio * volts["out"]]
+    entry, load = node_voltage(PAD, "in"), node_voltage(PAD, "out")
+    conditions = [entry - sympy.Rational(1, 2), entry - ratio * load]
     solutions = sympy.solve(conditions, [rs, rp], dict=True)
     if len(solutions) != 1:
         raise ArithmeticError(f"expected one T pad, sympy gave {solutions}")

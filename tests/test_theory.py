@@ -44,6 +44,33 @@ def test_one_point_by_hand():
     assert hand_phase(20e9, 80e-12) == pytest.approx(theory.phase_deg(20e9, 80e-12, RS, RP, RON2), abs=1e-9)
 
 
+def test_lcapy_transfer_at_one_point():
+    # 20 GHz, 40 pH: omega Ls = 5.0265 ohm, right arm 61.3 + j5.0265 ohm, shunt 103 ohm
+    # shunt || right arm = 38.489 + j1.974 ohm, V(mid) / E = 0.38520 - j0.00724, V(out) / E = 0.31161 - j0.03146
+    values = {theory.omega: 2 * math.pi * 20e9, theory.ls: 40e-12, theory.rs: RS, theory.rp: RP,
+              theory.ron2: RON2, theory.z0: 50.0}
+    value = complex(theory.transfer().subs(values).evalf())
+    assert value.real == pytest.approx(0.31161, abs=1e-4)
+    assert value.imag == pytest.approx(-0.03146, abs=1e-4)
+    assert abs(value) == pytest.approx(0.31320, abs=1e-4)
+
+
+def test_lcapy_pad_voltages():
+    # 4 dB pad between 50 ohm ports: matched, so V(in) = E / 2, and V(in) / V(out) = 10 ** 0.2
+    series, shunt = theory.tee_pad(4.0)
+    values = {theory.rs: series, theory.rp: shunt, theory.z0: 50.0}
+    entry = float(theory.node_voltage(theory.PAD, "in").subs(values))
+    load = float(theory.node_voltage(theory.PAD, "out").subs(values))
+    assert entry == pytest.approx(0.5, abs=1e-9)
+    assert entry / load == pytest.approx(1.58489, abs=1e-5)
+
+
+def test_unknown_symbol_in_a_network_is_refused():
+    branches = theory.PAD[:-1] + (("Rload", "out", "0", "R_x"),)
+    with pytest.raises(ValueError, match="unknown symbol R_x"):
+        theory.node_voltage(branches, "out")
+
+
 def test_tee_pad_at_4_db():
     gain = 10 ** (4 / 20)
     series, shunt = theory.tee_pad(4.0)

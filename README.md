@@ -38,7 +38,8 @@ system's Python 3.13 and passed in 100 s.
 | KLayout 0.30 (`klayout -zz -r`) | layout generation from SG13_dev PCells, and the kit's LVS deck where signoff cannot serve a cell |
 | ngspice 45 | benches, with the kit's `.spiceinit` and `PDK=ihp-sg13g2` |
 | Magic and netgen | run by signoff for extraction and LVS |
-| Python 3.11 | numpy, scipy, sympy, lcapy, scikit-rf, jinja2, pytest, klayout, matplotlib (all from PyPI) |
+| Python 3.11 | numpy, scipy, sympy, scikit-rf, jinja2, pytest, klayout, matplotlib (all from PyPI) |
+| lcapy 1.26 | the circuit algebra of Fig. 1(e) and of the T pad in `lodestep.theory` (V(load) of each network) |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
 
 The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means

@@ -18,8 +18,8 @@ budgets below. Both levels' tables are given.
 ## Eq. (1)
 
 `lodestep.theory` writes the compensation network of Fig. 1(e) of "Ultra wideband CMOS digital T-type
-attenuator with low phase errors" (section 2) as branches, solves the node equations with sympy, and
-shows that the phase of V(load)/E equals the letter's Eq. (1) (the derived numerator and denominator are
+attenuator with low phase errors" (section 2) as an lcapy netlist, takes V(load) from lcapy's circuit algebra, and
+shows with sympy that the phase of V(load)/E equals the letter's Eq. (1) (the derived numerator and denominator are
 the letter's times Z0 (Ron2 + Rp)). The same ideal network, rendered from `templates/eq1_ac.sp.j2`, was run
 in ngspice at Rs = 11.3 ohm, Rp = 95 ohm, Ron2 = 8 ohm:
 
