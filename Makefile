@@ -16,7 +16,7 @@ NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_mod
 	$(VARIANT_NETLISTS)
 LAYOUTS = $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor study calibrate
+.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor study calibrate mc
 
 all: netlists layouts
 
@@ -85,6 +85,11 @@ study: cells/rf_switch.spice cells/ls_trace_model.spice | $(VENV_STAMP)
 # Trim codes of every corner and process from the sp bench: calibration/trim_codes.csv
 calibrate: cells/att4db_bit.spice cells/ls_trace_model.spice | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.calibrate build/calibrate
+
+# Monte Carlo of the sp bench through signoff sim at tt: doc/mc.md and its histogram
+SAMPLES ?= 300
+mc: cells/att4db_bit.spice cells/ls_trace_model.spice | $(VENV_STAMP)
+	$(PYTHON) -m lodestep.mc $(SAMPLES)
 
 review-cases: | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.review build/review

@@ -164,6 +164,9 @@ STATES = ("reference", "attenuating")
 CODES = tuple(range(2 ** TRIM_BITS))
 POINTS = 81  # 0.25 GHz steps from 5 to 25 GHz
 START, STOP = 5e9, 25e9
+RAMP, SETTLE_STEP, SETTLE_STOP = 1e-6, 5e-9, 5e-6  # s, the start-up that gives each bench its nodesets
+SETTLE_WINDOW = 1e-6  # s before the end of the start-up
+SETTLE_VOLTS = 1e-3   # largest move of a node over that window, and from the start-up's end to a bench's op
 TERMINALS = {"xseries": ("rfin", "rfout"), "xshunt": ("xbit.tap2", None),
              "xtrim0": ("xbit.island", "xbit.tap1"), "xtrim1": ("xbit.tap1", "xbit.tap2")}
 FOOT = {**TERMINALS, "xshunt": ("xbit.tap2", "xbit.foot")}  # M2 above the DC block, the island at the RF level
@@ -206,7 +209,7 @@ def plan(point, corner, codes=CODES, states=STATES):
     for state in states:
         for code in codes:
             boxes = isolboxes("xbit", state, point, corner.vdd)
-            nodes = {"rfin", "rfout", *(f"xbit.{node}" for node in ("island", "tap1", "tap2"))}
+            nodes = {"rfin", "rfout", *(f"xbit.{node}" for node in ("rf_bias", "island", "tap1", "tap2"))}
             nodes |= {node for pair in terminals(point).values() for node in pair if node}
             nodes |= {node for box in boxes for node in box.levels}
             runs.append({"name": f"{state}_{code}", "state": state, "code": code, "boxes": boxes,
@@ -225,20 +228,76 @@ def nodeset_levels(runs):
     return levels
 
 
-def ac(point, corner, folder, codes=CODES, states=STATES, model=None, text=None):
+# FIRST OPERATING POINT
+
+def settled(run, corner, folder, cell=None, model=None, signoff=None):
+    """{node: V} of every isolbox node and the RF level at the end of a start-up from 0 V in RUN's state and code.
+
+    A fixed nodeset guess let a Monte Carlo sample at ss_cold settle on the isolbox's false point (design
+    review row 23), so every bench takes its nodesets from where this corner and sample settle."""
+    from lodestep import checks, spice
+
+    declared = [node for box in run["boxes"] for node in box.levels]
+    nodes = [*declared, "xbit.rf_bias"]
+    deck = netlist.render("startup_att4db_bit.sp.j2", corner=corner, run=run, nodes=nodes, model=model, cell=cell,
+                          signoff=signoff, ramp=RAMP, step=SETTLE_STEP, stop=SETTLE_STOP,
+                          early=SETTLE_STOP - SETTLE_WINDOW)
+    values = spice.run(deck, folder, "startup")
+
+    levels = {}
+    for node in nodes:
+        if f"end.{node}" not in values or f"early.{node}" not in values:
+            raise checks.CheckError(f"start-up at {corner.name}: no level for {node}")
+        levels[node] = values[f"end.{node}"]
+        moved = abs(levels[node] - values[f"early.{node}"])
+        if moved > SETTLE_VOLTS:
+            raise checks.CheckError(f"start-up at {corner.name}: {node} still moves by {moved * 1e3:.3g} mV in the"
+                                    f" last {SETTLE_WINDOW * 1e6:g} us")
+    checks.well_voltages(levels, declared, corner.vdd)
+    return levels
+
+
+def agrees(values, prefix, levels, corner):
+    """Raises CheckError when a bench's operating point under PREFIX lies away from the start-up's LEVELS."""
+    from lodestep import checks
+
+    for node, level in levels.items():
+        found = values.get(f"{prefix}.{node}")
+        if found is None:
+            raise checks.CheckError(f"{prefix} at {corner.name}: no operating point for {node}")
+        if abs(found - level) > SETTLE_VOLTS:
+            raise checks.CheckError(f"{prefix} at {corner.name}: {node} = {found:.4g} V, {abs(found - level) * 1e3:.3g} mV"
+                                    f" from the start-up's {level:.4g} V")
+
+
+def settled_boxes(boxes, levels):
+    """BOXES with the levels of a start-up in place of the bias's own guess."""
+    return [Isolbox(box.well, box.nring, levels[box.well], levels[box.nring]) for box in boxes]
+
+
+def ac(point, corner, folder, codes=CODES, states=STATES, model=None, text=None, signoff=None):
     """Runs the two-port bench of POINT at CORNER in FOLDER; returns {(state, code): Sweep} after the DC checks.
-    TEXT, when given, is the schematic to run in place of the design point's."""
+    TEXT, when given, is the schematic to run in place of the design point's. SIGNOFF, a {header, netlist}
+    of paths, takes the models and cells from signoff in place of the corner's own and the schematic."""
+    return sp(point, corner, folder, codes, states, model, text, signoff)[0]
+
+
+def sp(point, corner, folder, codes=CODES, states=STATES, model=None, text=None, signoff=None):
+    """As ac, and the operating point's {name: V} of every run."""
     from lodestep import checks, spice, sparams
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "att4db_bit.spice"
-    cell.write_text(text or schematic(point))
+    if signoff is None:
+        cell.write_text(text or schematic(point))
     model = Path(model or netlist.CELLS / "ls_trace_model.spice").resolve()
 
     runs = plan(point, corner, codes, states)
+    levels = settled(runs[0], corner, folder, cell.resolve(), model, signoff)
+    nodesets = {node: levels[node] for node in nodeset_levels(runs)}
     deck = netlist.render("sp_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(), runs=runs,
-                          levels=nodeset_levels(runs), points=POINTS, start=START, stop=STOP)
+                          levels=nodesets, points=POINTS, start=START, stop=STOP, signoff=signoff)
     values = spice.run(deck, folder, "sp")
 
     sweeps = {}
@@ -248,5 +307,7 @@ def ac(point, corner, folder, codes=CODES, states=STATES, model=None, text=None)
                  if f"{prefix}.{node}" in values}
         checks.well_voltages(wells, [node for box in run["boxes"] for node in box.levels], corner.vdd)
         checks.forward_bias(junctions(values, prefix, point))
+        if run["state"] == runs[0]["state"]:
+            agrees(values, prefix, levels, corner)
         sweeps[run["state"], run["code"]] = sparams.read(folder, prefix)
-    return sweeps
+    return sweeps, values

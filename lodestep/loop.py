@@ -57,10 +57,16 @@ def _deck(point, corner, folder, state, mode, **extra):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "att4db_bit.spice"
-    cell.write_text(bit.schematic(point, split=mode == "gain"))
+    cell.write_text(bit.schematic(point))
     model = (netlist.CELLS / "ls_trace_model.spice").resolve()
     run, = bit.plan(point, corner, (point["trim"]["power_on"],), (state,))
     run = {**run, "printed": sorted({*run["printed"], *(f"xbit.{node}" for node in LOOP_NODES)})}
+    if mode != "startup":
+        # The start-up runs the closed loop; the loop-gain bench opens it only for AC.
+        settled = bit.settled(run, corner, folder, cell.resolve(), model)
+        run = {**run, "boxes": bit.settled_boxes(run["boxes"], settled)}
+        if mode == "gain":
+            cell.write_text(bit.schematic(point, split=True))
     deck = netlist.render("loop_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(), run=run,
                           mode=mode, block=PORT_BLOCK, **extra)
     return run, spice.run(deck, folder, mode)

@@ -3,7 +3,7 @@
 import math
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -39,9 +39,11 @@ class StressError(RuntimeError):
 
 @dataclass(frozen=True)
 class Stress:
-    """Largest instantaneous voltage of every MOS terminal pair over the settled window, at one drive."""
+    """Largest instantaneous voltage of every MOS terminal pair over the settled window, at one drive, and the
+    rated figures of the other devices."""
     dbm: float
-    pairs: dict  # "xseries gate-drain" -> V
+    pairs: dict  # "xbit.xseries.xm1 gate-drain" -> V
+    rated: dict = field(default_factory=dict)  # rating -> {device: value}
 
     @property
     def worst(self):
@@ -161,23 +163,71 @@ def worst(results):
 
 # STRESS
 
-def terminals(instance, point):
-    """Drain, source, gate and body nodes of the MOS in switch INSTANCE of the bench's xbit; None is ground."""
-    drain, source = bit.terminals(point)[instance]
-    return {"drain": drain, "source": source, "gate": f"xbit.{instance}.gate", "body": f"xbit.{instance}.well"}
+# The kit states no operating limit for its junctions, resistors or MIM, only breakdown figures (Process
+# Specification Rev. 1.2 and the diode models), and a lifetime current density for the resistors.
+RATINGS = {
+    "mos_junction_v": 12.0,         # BVNPW, source or drain to body, Process Specification section 2.1
+    "isolbox_well_v": 9.7,          # bv of the isolated p-well to nBuLay diode in diodes.lib
+    "isolbox_substrate_v": 13.54,   # bv of nBuLay to substrate at the edge, xd = 0, in diodes.lib
+    "mim_v": 15.0,                  # BVMIM minimum, section 2.12
+    "rppd_ma_per_um": 1.2,          # section 2.8
+    "rhigh_ma_per_um": 0.6,         # section 2.9
+}
+SHEET = {"rppd": 260.0, "rhigh": 1360.0}  # ohm/sq at res_typ; contacts are left out, which overstates the current
+MOS = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}  # sign of a reverse-biased source or drain junction
+PORTS = ("rfin", "rfout", "att", "att_n", "trim0", "trim1", "vdd", "0")  # the bench's nodes on xbit
 
 
-def pair_maxima(waves, point):
-    """Largest |V| over the window of every terminal pair of every MOS, from node waveforms WAVES."""
+def devices(path):
+    """The kit devices of the bench's xbit, from the netlist at PATH."""
+    from lodestep import flat
+
+    return flat.of_file(path, "att4db_bit", "xbit", PORTS)
+
+
+def pair_maxima(waves, found):
+    """Largest |V| over the window of every thin-oxide terminal pair of every MOS in FOUND."""
     def wave(node):
-        return 0.0 if node is None else waves[f"v({node})"]
+        return 0.0 if node == "0" else waves[f"v({node})"]
 
     pairs = {}
-    for instance in bit.TERMINALS:
-        nodes = terminals(instance, point)
-        for first, second in OXIDE_PAIRS:
-            pairs[f"{instance} {first}-{second}"] = float(np.max(np.abs(wave(nodes[first]) - wave(nodes[second]))))
+    for device in found:
+        if device.model in MOS:
+            for first, second in OXIDE_PAIRS:
+                volts = wave(device.nodes[first]) - wave(device.nodes[second])
+                pairs[f"{device.path} {first}-{second}"] = float(np.max(np.abs(volts)))
     return pairs
+
+
+def rated_maxima(waves, found):
+    """{rating: {name: value}}: the largest reverse bias of every junction, voltage across every MIM and current
+    density of every resistor over the window."""
+    def wave(node):
+        return 0.0 if node == "0" else waves[f"v({node})"]
+
+    def reverse(cathode, anode):
+        return max(0.0, float(np.max(wave(cathode) - wave(anode))))
+
+    rated = {name: {} for name in RATINGS}
+    for device in found:
+        nodes = device.nodes
+        if device.model in MOS:
+            sign = MOS[device.model]
+            for terminal in ("drain", "source"):
+                pair = (nodes[terminal], nodes["body"]) if sign > 0 else (nodes["body"], nodes[terminal])
+                rated["mos_junction_v"][f"{device.path} body-{terminal}"] = reverse(*pair)
+        elif device.model == "isolbox":
+            rated["isolbox_well_v"][f"{device.path} well-nbl"] = reverse(nodes["nbl"], nodes["well"])
+            rated["isolbox_substrate_v"][f"{device.path} substrate-nbl"] = reverse(nodes["nbl"], nodes["substrate"])
+        elif device.model == "cap_cmim":
+            rated["mim_v"][device.path] = float(np.max(np.abs(wave(nodes["plus"]) - wave(nodes["minus"]))))
+        elif device.model in SHEET:
+            volts = float(np.max(np.abs(wave(nodes["plus"]) - wave(nodes["minus"]))))
+            length_um = device.params["l"] * 1e6
+            rated[f"{device.model}_ma_per_um"][device.path] = 1e3 * volts / (SHEET[device.model] * length_um)
+        elif device.model != "inductor":
+            raise StressError(f"{device.path}: no rating for a {device.model}")
+    return rated
 
 
 def held(stress, limit=STRESS_LIMIT):
@@ -188,12 +238,29 @@ def held(stress, limit=STRESS_LIMIT):
     return name, volts
 
 
+def within_ratings(stress, ratings=RATINGS):
+    """{rating: (name, value)} of the worst device of each rating; raises StressError when one is past it."""
+    worst = {}
+    for rating, limit in ratings.items():
+        values = stress.rated.get(rating)
+        if not values:
+            raise StressError(f"no {rating} recorded at {stress.dbm:g} dBm")
+        for name, value in values.items():
+            if not math.isfinite(value):
+                raise StressError(f"{name} at {stress.dbm:g} dBm is {value}")
+        name = max(values, key=values.get)
+        if values[name] > limit:
+            raise StressError(f"{name} reaches {values[name]:.4g} ({rating}) at {stress.dbm:g} dBm, over {limit:.4g}")
+        worst[rating] = (name, values[name])
+    return worst
+
+
 # BENCH
 
-def nodes(point):
-    """The node voltages every drive writes: the two ports, then the MOS terminals."""
-    found = {node for instance in bit.TERMINALS for node in terminals(instance, point).values() if node is not None}
-    return ["v(p1)", "v(p2)", *(f"v({node})" for node in sorted(found))]
+def nodes(found):
+    """The node voltages every drive writes: the two ports, then every terminal of FOUND."""
+    named = {node for device in found for node in device.nodes.values() if node != "0"}
+    return ["v(p1)", "v(p2)", *(f"v({node})" for node in sorted(named))]
 
 
 def dc_checks(values, run, vdd, point):
@@ -206,8 +273,9 @@ def dc_checks(values, run, vdd, point):
     checks.forward_bias(bit.junctions(values, run["name"], point))
 
 
-def measure(point, corner, state, code, folder, powers=POWERS, stress_dbm=STRESS_DBM, model=None):
-    """Compression of POINT at CORNER in STATE with trim CODE, from one ngspice run in FOLDER."""
+def measure(point, corner, state, code, folder, powers=POWERS, stress_dbm=STRESS_DBM, model=None, signoff=None):
+    """Compression of POINT at CORNER in STATE with trim CODE, from one ngspice run in FOLDER. SIGNOFF, a
+    {header, netlist} of paths, takes the models and cells from signoff in place of the corner's own."""
     from lodestep import spice
 
     powers = tuple(float(dbm) for dbm in powers)
@@ -216,18 +284,23 @@ def measure(point, corner, state, code, folder, powers=POWERS, stress_dbm=STRESS
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "att4db_bit.spice"
-    cell.write_text(bit.schematic(point))
+    if signoff is None:
+        cell.write_text(bit.schematic(point))
     model = Path(model or netlist.CELLS / "ls_trace_model.spice").resolve()
 
     run, = bit.plan(point, corner, (code,), (state,))
+    settled = bit.settled(run, corner, folder, cell.resolve(), model, signoff)
+    run = {**run, "boxes": bit.settled_boxes(run["boxes"], settled)}
     levels = sorted({*powers, float(stress_dbm)})
     drives = [{"name": f"drive_{index:02d}", "dbm": dbm, "emf": emf(dbm)} for index, dbm in enumerate(levels)]
     start, stop = window()
-    vectors = nodes(point)
+    parts = devices(signoff["netlist"] if signoff else cell)
+    vectors = nodes(parts)
     deck = netlist.render("p1db_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(), run=run,
-                          drives=drives, freq=FREQ, step=STEP, start=start, stop=stop, vectors=vectors)
+                          drives=drives, freq=FREQ, step=STEP, start=start, stop=stop, vectors=vectors, signoff=signoff)
     values = spice.run(deck, folder, f"p1db_{state}_{code}")
     dc_checks(values, run, corner.vdd, point)
+    bit.agrees(values, run["name"], settled, corner)
 
     gains, stress = {}, None
     for drive in drives:
@@ -237,7 +310,7 @@ def measure(point, corner, state, code, folder, powers=POWERS, stress_dbm=STRESS
             raise WaveformError(f"{folder}/{drive['name']}.txt: no output at {FREQ:g} Hz")
         gains[drive["dbm"]] = power_dbm(output) - drive["dbm"]
         if drive["dbm"] == stress_dbm:
-            stress = Stress(drive["dbm"], pair_maxima(waves, point))
+            stress = Stress(drive["dbm"], pair_maxima(waves, parts), rated_maxima(waves, parts))
 
     curve = tuple(gains[dbm] for dbm in powers)
     p1db, compressed = compression_point(powers, curve)

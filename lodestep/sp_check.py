@@ -61,9 +61,10 @@ def sp(point, corner, folder, codes=bit.CODES, states=bit.STATES, model=None):
     model = Path(model or netlist.CELLS / "ls_trace_model.spice").resolve()
 
     planned = bit.plan(point, corner, codes, states)
+    settled = bit.settled(planned[0], corner, folder, cell.resolve(), model)
+    levels = {node: settled[node] for node in bit.nodeset_levels(planned)}
     deck = netlist.render("sp_check_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(),
-                          runs=planned, levels=bit.nodeset_levels(planned), points=bit.POINTS, start=bit.START,
-                          stop=bit.STOP)
+                          runs=planned, levels=levels, points=bit.POINTS, start=bit.START, stop=bit.STOP)
     values = spice.run(deck, folder, "sp_check")
 
     networks = {}
@@ -73,6 +74,8 @@ def sp(point, corner, folder, codes=bit.CODES, states=bit.STATES, model=None):
         wells = {node: values[f"{prefix}.{node}"] for node in nodes if f"{prefix}.{node}" in values}
         checks.well_voltages(wells, nodes, corner.vdd)
         checks.forward_bias(bit.junctions(values, prefix, point))
+        if run["state"] == planned[0]["state"]:
+            bit.agrees(values, prefix, settled, corner)
         freq, s = read(folder / f"{prefix}_sp.txt")
         networks[run["state"], run["code"]] = network(freq, s, f"sp {prefix}")
     return networks

@@ -1,8 +1,14 @@
 * att4db_bit at {{ corner.name }}: compression at {{ '%g' % (freq / 1e9) }} GHz, {{ run.state }} state, trim code {{ run.code }}
 {% from "nodesets.j2" import nodesets %}
+{% if signoff %}
+* MODELS AND CELLS FROM SIGNOFF
+.include {{ signoff.header }}
+.include {{ signoff.netlist }}
+{% else %}
 {% include "corner.spice.j2" %}
 .include {{ model }}
 .include {{ cell }}
+{% endif %}
 
 * SUPPLY AND LINES
 vdd vdd 0 {vdd}

@@ -1,7 +1,13 @@
 * att4db_bit at {{ corner.name }}: two-port AC from 50 ohm ports, both states, every trim code
+{% if signoff %}
+* MODELS AND CELLS FROM SIGNOFF
+.include {{ signoff.header }}
+.include {{ signoff.netlist }}
+{% else %}
 {% include "corner.spice.j2" %}
 .include {{ model }}
 .include {{ cell }}
+{% endif %}
 
 * SUPPLY AND LINES
 vdd vdd 0 {vdd}

@@ -139,6 +139,7 @@ def test_shared_gate_drive_puts_the_block_under_m2(kind):
     assert re.search(r"^XRp_0 mid island ", body, re.M)
     assert len(re.findall(r"^Xtrim\d \S+ \S+ TRIM\d rf_bias ", body, re.M)) == 2
     assert re.search(r"^XMbody_on rf_bias ATT_N series_body ", body, re.M)
+    assert re.search(r"^XRbody_off series_body VSS VSS rhigh ", body, re.M)
     assert ("Xloop VDD VSS rf_bias att4db_loop" in body) == (kind == "replica")
     assert ("Xdrop VDD rf_bias VDD rf_bias" in body) == (kind == "drop")
     assert bit.terminals(point)["xshunt"] == ("xbit.tap2", "xbit.foot")

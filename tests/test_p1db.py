@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from lodestep import bit, corners, p1db, sparams
+from lodestep import bit, corners, netlist, p1db, sparams
 from lodestep.checks import CheckError
 from lodestep.p1db import Compression, Stress, StressError, WaveformError
 
@@ -176,28 +176,73 @@ def test_stress_with_no_pair_fails():
         p1db.held(Stress(5.0, {}))
 
 
+def bit_devices():
+    return p1db.devices(netlist.CELLS / "att4db_bit.spice")
+
+
 def test_pair_maxima_take_every_terminal():
-    point = bit.load()
-    waves = {name: np.zeros(4) for name in p1db.nodes(point)}
+    found = bit_devices()
+    waves = {name: np.zeros(4) for name in p1db.nodes(found)}
     waves["v(xbit.xshunt.gate)"] = np.array([0.0, 0.7, -1.1, 0.2])
     waves["v(xbit.tap2)"] = np.array([0.0, -0.2, 0.3, 0.1])
-    pairs = p1db.pair_maxima(waves, point)
-    assert len(pairs) == 4 * len(bit.TERMINALS)
-    assert pairs["xshunt gate-drain"] == pytest.approx(1.4)
-    assert pairs["xshunt gate-source"] == pytest.approx(1.1)
-    assert "xshunt drain-body" not in pairs
-    assert Stress(5.0, pairs).worst == ("xshunt gate-drain", pytest.approx(1.4))
+    pairs = p1db.pair_maxima(waves, found)
+    mos = [device for device in found if device.model in p1db.MOS]
+    assert len(mos) == 17
+    assert len(pairs) == 4 * len(mos)
+    assert pairs["xbit.xshunt.xm1 gate-drain"] == pytest.approx(1.4)
+    assert pairs["xbit.xshunt.xm1 gate-source"] == pytest.approx(1.1)
+    assert "xbit.xshunt.xm1 drain-body" not in pairs
+    assert Stress(5.0, pairs).worst == ("xbit.xshunt.xm1 gate-drain", pytest.approx(1.4))
 
 
 def test_nring_above_the_oxide_limit_is_not_a_mos_pair():
     # the n-ring follows the channel up to 1.66 V at ff and 5 dBm; it is a junction, not a thin-oxide pair
-    point = bit.load()
-    waves = {name: np.full(4, 0.5) for name in p1db.nodes(point)}
+    found = bit_devices()
+    waves = {name: np.full(4, 0.5) for name in p1db.nodes(found)}
     waves["v(xbit.xseries.nring)"] = np.full(4, 1.66)
     waves["v(xbit.xshunt.gate)"] = np.full(4, 1.0)
-    pairs = p1db.pair_maxima(waves, point)
+    pairs = p1db.pair_maxima(waves, found)
     assert not any("nring" in name for name in pairs)
     assert p1db.held(Stress(5.0, pairs))[1] == pytest.approx(0.5)
+    rated = p1db.rated_maxima(waves, found)
+    assert rated["isolbox_well_v"]["xbit.xseries.xd1 well-nbl"] == pytest.approx(1.16)
+    assert rated["isolbox_substrate_v"]["xbit.xseries.xd1 substrate-nbl"] == pytest.approx(1.66)
+
+
+def rated_stress(values):
+    return Stress(5.0, {"xbit.xseries.xm1 gate-body": 0.9},
+                  {rating: {"xbit.a": 0.1, "xbit.b": values.get(rating, 0.2)} for rating in p1db.RATINGS})
+
+
+@pytest.mark.parametrize("rating", sorted(p1db.RATINGS))
+def test_a_rating_just_met_passes_and_just_past_fails(rating):
+    limit = p1db.RATINGS[rating]
+    assert p1db.within_ratings(rated_stress({rating: limit}))[rating] == ("xbit.b", limit)
+    with pytest.raises(StressError, match=rating):
+        p1db.within_ratings(rated_stress({rating: limit + 0.01}))
+
+
+def test_a_missing_or_unreadable_rating_fails():
+    stress = rated_stress({})
+    del stress.rated["mim_v"]
+    with pytest.raises(StressError, match="no mim_v"):
+        p1db.within_ratings(stress)
+    with pytest.raises(StressError):
+        p1db.within_ratings(rated_stress({"rppd_ma_per_um": math.nan}))
+
+
+def test_reverse_bias_of_each_junction_against_worked_arithmetic():
+    # an NMOS body at 0.3 V under a drain at 1.0 V: 0.7 V reverse; the PMOS body at VDD over a drain at 0.2 V
+    found = bit_devices()
+    waves = {name: np.full(4, 0.3) for name in p1db.nodes(found)}
+    waves["v(rfin)"] = np.array([0.3, 1.0, 0.3, -0.1])
+    waves["v(vdd)"] = np.full(4, 1.2)
+    waves["v(xbit.xloop.pbias)"] = np.full(4, 0.2)
+    rated = p1db.rated_maxima(waves, found)
+    assert rated["mos_junction_v"]["xbit.xseries.xm1 body-drain"] == pytest.approx(0.7)
+    assert rated["mos_junction_v"]["xbit.xloop.xmbias body-drain"] == pytest.approx(1.0)
+    # rppd of the series arm, 0.7 um long: 0.7 V across 260 ohm/sq gives 1e3 * 0.7 / (260 * 0.7) mA/um
+    assert rated["rppd_ma_per_um"]["xbit.xrs1_0"] == pytest.approx(1e3 / 260, rel=1e-6)
 
 
 # SIMULATION

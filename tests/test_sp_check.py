@@ -3,7 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from lodestep import bit, corners, sp_check
+from lodestep import bit, calibrate, corners, sp_check
 from lodestep.sp_check import SpCheckError
 
 # Both benches solve the same linearised circuit, so they agree to wrdata's nine digits and these limits only
@@ -19,14 +19,15 @@ def agrees(found):
 
 # BENCHES
 
-@pytest.fixture(scope="module")
-def benches(tmp_path_factory):
+@pytest.fixture(scope="module", params=["tt", "ss_cold"])
+def benches(request, tmp_path_factory):
+    # tt and the slowest corner, each with its process's trim code as the sign-off bench runs it
     point = bit.load()
-    tt = corners.by_name("tt")
-    code = point["trim"]["power_on"]
-    folder = tmp_path_factory.mktemp("sp_check")
-    sweeps = bit.ac(point, tt, folder / "ac", codes=(code,))
-    networks = sp_check.sp(point, tt, folder / "sp", codes=(code,))
+    corner = corners.by_name(request.param)
+    code = calibrate.code(corner.name)
+    folder = tmp_path_factory.mktemp(f"sp_check_{corner.name}")
+    sweeps = bit.ac(point, corner, folder / "ac", codes=(code,))
+    networks = sp_check.sp(point, corner, folder / "sp", codes=(code,))
     return sweeps, networks, code
 
 

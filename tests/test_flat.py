@@ -1,0 +1,64 @@
+import collections
+
+import pytest
+
+from lodestep import flat, netlist, p1db
+from lodestep.flat import NetlistError
+
+CASE = """* two levels
+.subckt inner A B VSS
+XM1 A gate B well sg13_lv_nmos w=2.0u l=0.13u ng=1
+XR1 A gate VSS rhigh w=0.5u l=6.1u
+.ends inner
+.subckt outer IN OUT VSS
+X1 IN mid VSS inner
+X2 mid OUT VSS inner
+XC1 mid VSS cap_cmim w=5u l=5u
+.ends outer
+"""
+
+
+def test_nodes_take_the_benches_names():
+    found = flat.devices(CASE, "outer", "xdut", ["p1", "p2", "0"])
+    assert [device.path for device in found] == ["xdut.x1.xm1", "xdut.x1.xr1", "xdut.x2.xm1", "xdut.x2.xr1",
+                                                 "xdut.xc1"]
+    first = found[0]
+    assert first.nodes == {"drain": "p1", "gate": "xdut.x1.gate", "source": "xdut.mid", "body": "xdut.x1.well"}
+    assert found[3].nodes == {"plus": "xdut.mid", "minus": "xdut.x2.gate", "substrate": "0"}
+    assert first.params == {"w": pytest.approx(2e-6), "l": pytest.approx(0.13e-6), "ng": 1.0}
+
+
+@pytest.mark.parametrize("text, value", [("5.0u", 5e-6), ("20k", 2e4), ("1meg", 1e6), ("3", 3.0), ("2.5f", 2.5e-15)])
+def test_scaled_numbers(text, value):
+    assert flat.scaled(text) == pytest.approx(value)
+
+
+def test_the_bits_schematic_holds_every_device():
+    found = flat.of_file(netlist.CELLS / "att4db_bit.spice", "att4db_bit", "xbit", p1db.PORTS)
+    kinds = collections.Counter(device.model for device in found)
+    # M1, M2, two trim switches, the replica, two body switches and ten loop devices
+    assert kinds["sg13_lv_nmos"] + kinds["sg13_lv_pmos"] == 17
+    assert kinds["isolbox"] == 5
+    assert kinds["inductor"] == 2
+    assert kinds["cap_cmim"] == 3
+    series = next(device for device in found if device.path == "xbit.xseries.xm1")
+    assert series.nodes == {"drain": "rfin", "gate": "xbit.xseries.gate", "source": "rfout",
+                            "body": "xbit.xseries.well"}
+
+
+@pytest.mark.parametrize("text", [
+    CASE.replace(".ends inner\n", ""),                          # no .ends
+    CASE.replace("X1 IN mid VSS inner", "X1 IN mid inner"),     # too few ports
+    CASE.replace("inner\nXC1", "nothing\nXC1"),                 # no such subckt
+    CASE.replace("XC1 mid VSS", "XC1 mid VSS VSS"),             # a kit device with a node too many
+    CASE.replace("w=5u l=5u", "w=5x l=5u"),                     # garbled size
+    CASE.replace("XC1", "C1"),                                  # an element that is no instance
+])
+def test_garbled_netlist_fails(text):
+    with pytest.raises(NetlistError):
+        flat.devices(text, "outer", "xdut", ["p1", "p2", "0"])
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError):
+        flat.of_file(tmp_path / "none.spice", "outer", "xdut", ["p1", "p2", "0"])
