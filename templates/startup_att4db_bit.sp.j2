@@ -20,7 +20,8 @@ xbit rfin rfout att att_n trim0 trim1 vdd 0 att4db_bit
 
 .control
 set num_threads=1
-tran {{ '%g' % step }} {{ '%g' % stop }}
+* The run goes one step past the last measure, since a measure at the very end can fall outside the run.
+tran {{ '%g' % step }} {{ '%g' % (stop + step) }}
 {% for node in nodes %}
 meas tran end_{{ loop.index }} find v({{ node }}) at={{ '%g' % stop }}
 meas tran early_{{ loop.index }} find v({{ node }}) at={{ '%g' % early }}

@@ -1,5 +1,6 @@
 import io
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -231,3 +232,15 @@ def test_sample_12_at_ss_cold_from_a_fixed_guess_lands_on_the_false_point(tmp_pa
     nodes = [node for box in runs[0]["boxes"] for node in box.levels]
     with pytest.raises(CheckError, match="xreplica.well"):
         checks.well_voltages({node: values[f"reference_3.{node}"] for node in nodes}, nodes, corner.vdd)
+
+
+def test_start_up_runs_past_its_last_measure():
+    # tt sample 62 ended its run a hair before 5 us, so a measure at the very end found nothing
+    point, corner = bit.load(), corners.by_name("tt")
+    run, = bit.plan(point, corner, (2,), ("reference",))
+    deck = netlist.render("startup_att4db_bit.sp.j2", corner=corner, run=run, nodes=["xbit.rf_bias"], model="m",
+                          cell="c", signoff=None, ramp=bit.RAMP, step=bit.SETTLE_STEP, stop=bit.SETTLE_STOP,
+                          early=bit.SETTLE_STOP - bit.SETTLE_WINDOW)
+    tran = re.search(r"^tran (\S+) (\S+)$", deck, re.M)
+    measures = [float(value) for value in re.findall(r"at=(\S+)$", deck, re.M)]
+    assert float(tran[2]) > max(measures) == pytest.approx(bit.SETTLE_STOP)
