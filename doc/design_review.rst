@@ -1,13 +1,14 @@
 Design review table
 ===================
 
-The plan was reviewed in three rounds. The first came before design work started. The second followed
+The plan was reviewed in four rounds. The first came before design work started. The second followed
 the change of Ls to a one-turn loop and the sign-off route written for what signoff cannot carry. The third
 took up the drift inside a process, the levers against it, and the elements that the command benches add to
-signoff's netlist. In the first round each finding was worked through with small ngspice runs on the kit's
-models. In the second round the reviewer worked the cases by arithmetic, and in the third the reviewer ran
-short ngspice cases with the kit's models. Where a figure in rows 12 to 19 was rerun by the project, the row
-says so. Every other figure in those rows is the reviewer's.
+signoff's netlist. The fourth took up the replica loop and its mismatch. In the first round each finding was
+worked through with small ngspice runs on the kit's models. In the second round the reviewer worked the
+cases by arithmetic, and in the third and fourth the reviewer ran short ngspice cases with the kit's models.
+Where a figure in rows 12 to 24 was rerun by the project, the row says so. Every other figure in those rows
+is the reviewer's.
 
 This table holds every finding with its failing case, its severity, the fix taken into the design and what
 covers it now. A row whose cover is a later step of the plan names that step, and its item stays on
@@ -258,7 +259,66 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - The 1.32 V limit applies to the thin-oxide MOS pairs (gate to source, drain and body, and drain to
        source). Junctions, resistor bodies and MIM capacitors are held to their own kit ratings.
      - ``tests/test_p1db.py`` holds a MOS pair at 1.33 V failing and an n-ring at 1.66 V passing, since the
-       check reads only the MOS terminals. The check holds at the design point (row 7). Closed.
+       oxide check reads only the MOS terminals. The p1db sign-off bench prints the worst oxide pair of every
+       MOS in the netlist and the junctions, MIM and resistors against the kit's own figures at every corner
+       (README, Stress at 5 dBm). Taken over every MOS, the check found the body pull-down NMOS at 1.339 V
+       at ff_hot, which a 100 kohm rhigh replaced. Closed.
+   * - 20
+     - The first mismatch figures came from a lucky seed set
+     - high
+     - Four sets of 30 seeds at tt (schematic, code 2) gave a step centre sigma of 0.130, 0.187, 0.203 and
+       0.199 dB, and only seeds 1 to 30 held both 3 sigma edges (by 0.003 dB). Pooled over 120 samples the
+       sigma is 0.183 dB and the RF level's 39 mV, and 2 samples leave 3.5 to 4.5 dB. With MOS mismatch
+       alone the RF level's sigma divides among the mirror loads (37 mV), the input pair (18 mV), the replica
+       (6.5 mV), the branch sources (1.5 mV) and the output device (0.3 mV).
+     - The loop is sized from at least 120 pooled samples at tt and from its breakdown by device group,
+       mirror loads first. The plan's figures are the pooled ones.
+     - MC_ROW20
+   * - 21
+     - Monte Carlo judged only at tt, where the loop is least sensitive
+     - high
+     - The branch current is VDD less a PMOS Vsg across rhigh, so the replica's drop runs from 11.3 mV
+       (ss_cold) to 33.4 mV (ff_hot), and a mV of offset moves the step by 0.106 dB at ss_cold against
+       0.061 dB at tt. Seeds 1001 to 1030 at ss_cold (code 3) gave a centre sigma of 0.363 dB and 4 of 30
+       samples outside the window. The locked Monte Carlo rows ran at tt only.
+     - The locked step rows with 30 samples list all five corners. The first lever sets the branch current
+       by a fraction of VDD across rppd, so that the drop is a resistor ratio, sized at ss_cold.
+     - MC_ROW21
+   * - 22
+     - The listed levers cannot reach the 0.03 dB goal, and one makes it worse
+     - medium
+     - The replica finger alone gives 6.5 mV of RF level sigma at tt and 6.7 mV at ss_cold (0.032 and
+       0.040 dB of step), because the kit draws each instance's own length variation, about 1.5% of its on
+       resistance at any width. A narrower replica raises its share to 9.25 mV (0.045 dB). Common
+       centroid acts on gradients, which the kit's Monte Carlo does not model.
+     - The narrow replica is dropped. The replica becomes N separate 5 um instances with the current and
+       reference scaled, and common centroid is drawn in the layout but counts for nothing in the
+       simulated sigma.
+     - Not built yet: the mismatch issue records each lever with the breakdown after it. Open:
+       ``lodestep:review:loop_mismatch``.
+   * - 23
+     - A fixed nodeset guess lands a Monte Carlo sample on the isolbox's false point
+     - medium
+     - Every well's nodeset was 0.4 VDD, 0.432 V at ss_cold, while the loop sits at 0.289 V. Sample 12 at
+       ss_cold settled with the replica's well at -1.124 V and the RF level at 0.132 V (reproduced here).
+       The well check failed the run, so nothing passed silently, but a Monte Carlo at ss would lose
+       samples.
+     - Every bench takes its nodesets from the end of a start-up from 0 V of its own corner and sample
+       (``lodestep.bit.settled``), and fails when a node still moves by more than 1 mV over its last 1 us
+       or when the bench's operating point lies more than 1 mV from it. The replica's well is tied to its
+       source in the mismatch issue.
+     - MC_ROW23
+   * - 24
+     - The area table leaves out the loops' keep-out and the guard rings
+     - low
+     - The table counts the loops at their markers (4851 um2). With 10 um of free metal around each loop
+       the pair's keep-out is about 113 x 56 um (1477 um2 more), and the five guard rings add about
+       1170 um2, which brings the blocks to about 17100 um2 (86%) before routing. The 63.7 um DC block
+       cannot sit in the keep-out.
+     - The area budget holds the keep-out and the rings, and the bit's layout starts with a floorplan
+       that puts the MIM over devices where the rules allow, before any lever grows the loop's amplifier.
+     - Not built yet: the bit's layout issue (floorplan and the core rows). Open:
+       ``att4db_bit:spec:core_width`` and ``core_height``.
    * - S1
      - Wiring inductance outside Ls is missing from the signed-off netlist
      - high
@@ -279,8 +339,9 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        and by ff_cold and ff_hot, and the sign-off bench runs with that shared code.
      - ``make calibrate`` at d4b472b gives each process one code (ss_cold and ss_hot code 3; ff_cold,
        ff_hot and ff_hot_1v08 code 1) and writes them to ``calibration/trim_codes.csv``, and
-       ``lodestep.calibrate.code`` hands a corner its process's code. The sign-off S-parameter bench is not
-       built yet (its spec rows are open), and it must take its code from there. Closed for calibration.
+       ``lodestep.calibrate.code`` hands a corner its process's code. The sign-off sp and p1db benches run
+       that code at every corner, and a corner missing from the table fails with its name
+       (``tests/test_command.py``). Closed.
 
 The reviewers of the second and third rounds also worked the following items and found no fault. These are
 the reviewers' figures, and the project has not rerun them.

@@ -21,8 +21,6 @@ SP_FIGURES = ("step_min_db", "step_max_db", "il_ref_max_db", "phase_err_max_deg"
               "step_untrimmed_min_db", "step_untrimmed_max_db", "rf_level_v", "trim_code")
 P1DB_FIGURES = ("p1db_ref_dbm", "p1db_att_dbm", "p1db_ref_compressed", "p1db_att_compressed", "p1db_min_dbm",
                 "oxide_max_v", *p1db.RATINGS, "trim_code")
-# Sweep of the compression bench, past the 18 dBm stretch rows
-POWERS = tuple(float(dbm) for dbm in range(-10, 21))
 
 
 class BenchError(RuntimeError):
@@ -126,7 +124,7 @@ def p1db_figures(results, code):
     return figures
 
 
-def compression(run, powers=POWERS, table=None):
+def compression(run, powers=p1db.POWERS, table=None):
     point = bit.load()
     code = calibrate.code(run.corner.name, table or calibrate.TABLE)
     results = [p1db.measure(point, run.corner, state, code, run.folder / "p1db" / state, powers=powers,

@@ -43,7 +43,9 @@ def samples(folder, corner, count):
             if not math.isfinite(values[name]):
                 raise McError(f"{log}: {name} is {values[name]}")
             found[name].append(values[name])
-    return {name: np.array(values) for name, values in found.items()}
+    arrays = {name: np.array(values) for name, values in found.items()}
+    arrays["step_centre_db"] = (arrays["step_min_db"] + arrays["step_max_db"]) / 2
+    return arrays
 
 
 def statistics(values):
@@ -132,7 +134,7 @@ def main(count="300", corner="tt"):
     try:
         simulate(corner, count)
         values = samples(RUNS, corner, count)
-        stats = {name: statistics(values[name]) for name in FIGURES}
+        stats = {name: statistics(values[name]) for name in values}
         held(stats, signoff_table(RUNS, corner))
     except McError as error:
         sys.exit(f"make mc: {error}")
@@ -140,9 +142,11 @@ def main(count="300", corner="tt"):
 
     label = commit()
     plot(values, stats, corner, count, label)
+    lowest = int(np.argmin(values["rf_level_v"])) + 1
     REPORT.write_text(netlist.render("mc.md.j2", stats=stats, corner=corner, count=count, commit=label,
-                                     window=WINDOW, picture=HISTOGRAM.relative_to(REPORT.parent)))
-    for name in FIGURES:
+                                     window=WINDOW, picture=HISTOGRAM.relative_to(REPORT.parent), lowest=lowest,
+                                     lowest_values={name: values[name][lowest - 1] for name in values}))
+    for name in values:
         print(f"{name}: mean {stats[name]['mean']:.4f}, sigma {stats[name]['sigma']:.4f}, "
               f"3 sigma edges {stats[name]['low']:.4f} to {stats[name]['high']:.4f}")
     print(f"wrote {REPORT.relative_to(ROOT)} and {HISTOGRAM.relative_to(ROOT)}")

@@ -24,9 +24,12 @@ CORNERS = ("ss_cold", "ff_hot")
 # 0.1 dB high, and 10 ns came within 0.04 dB of 100 ns from 10 to 17 dBm.
 STOP = 10e-9
 
-# ngspice stops on a time step too small in the reference state at 17 dBm at ss_hot and 18 dBm at ss_cold,
-# with the series isolbox's nBuLay pulled below the substrate. The sweep ends 2 dB short of that.
-POWERS = tuple(float(dbm) for dbm in range(-10, 16))
+# Above 16 dBm ngspice stops on a time step too small, from 17 dBm at ss_hot, whatever integration method, step
+# or tolerance is set: the series isolbox's nBuLay swings below the substrate to where the sidewall charge of
+# the kit's diode cards jumps (README, Compression). The sweep ends at 16 dBm, and a state that does not
+# compress reads as at least that.
+# The gain moves by at most 0.1 dB up to 10 dBm (ss_hot and ff_hot), so the steps are 5 dB up to the stress drive.
+POWERS = (-10.0, -5.0, 0.0, 5.0, *(float(dbm) for dbm in range(6, 17)))
 
 
 class WaveformError(ValueError):

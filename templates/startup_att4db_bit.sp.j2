@@ -18,6 +18,10 @@ vtrim0 trim0 0 pwl(0 0 {{ '%g' % ramp }} {{ '%.6g' % run.lines.trim[0] }})
 vtrim1 trim1 0 pwl(0 0 {{ '%g' % ramp }} {{ '%.6g' % run.lines.trim[1] }})
 xbit rfin rfout att att_n trim0 trim1 vdd 0 att4db_bit
 
+* With the default abstol of 1 pA three Monte Carlo samples at ff_cold went on at steps of tens of ps after the
+* ramp and ran past the time limit. The start-up only places the nodesets, and each bench solves its own
+* operating point at the default tolerances.
+.options abstol=1e-10
 .control
 set num_threads=1
 * The run goes one step past the last measure, since a measure at the very end can fall outside the run.

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lodestep import bit, calibrate, command, corners, kit, netlist, p1db, sparams
+from lodestep import bit, calibrate, command, corners, kit, netlist, p1db, sparams, spice
 from lodestep.calibrate import CalibrationError
 from lodestep.checks import CheckError
 from lodestep.command import BenchError
@@ -209,9 +209,23 @@ def test_garbled_sweep_exits_non_zero(tmp_path, monkeypatch, capsys):
 
 # SAMPLE 12 AT SS_COLD
 
-def test_sample_12_at_ss_cold_settles_inside_the_rails(tmp_path, capsys):
+def earlier_schematic(tmp_path):
+    """The bit as it was when sample 12 at ss_cold was found on the false point, with M1's body pulled down by
+    an NMOS on ATT in place of the rhigh."""
+    text = bit.schematic()
+    rhigh = "XRbody_off series_body VSS VSS rhigh w=0.5u l=30.8u"
+    assert rhigh in text
+    path = tmp_path / "earlier.spice"
+    path.write_text(text.replace(rhigh, "XMbody_off series_body ATT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1"))
+    return path
+
+
+@pytest.mark.parametrize("earlier", [False, True], ids=["present", "earlier"])
+def test_sample_12_at_ss_cold_settles_inside_the_rails(tmp_path, capsys, earlier):
     header = signoff_header(tmp_path, "ss_cold", 12)
-    assert command.main(["sp"], environment(tmp_path, "ss_cold", header=header, SIGNOFF_SEED="12")) == 0
+    cells = earlier_schematic(tmp_path) if earlier else None
+    run = environment(tmp_path, "ss_cold", header=header, netlist_path=cells, SIGNOFF_SEED="12")
+    assert command.main(["sp"], run) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == set(command.SP_FIGURES)
     assert float(printed["trim_code"]) == 3
@@ -219,14 +233,14 @@ def test_sample_12_at_ss_cold_settles_inside_the_rails(tmp_path, capsys):
 
 
 def test_sample_12_at_ss_cold_from_a_fixed_guess_lands_on_the_false_point(tmp_path):
-    # the bench deck with every well guessed at 0.4 VDD, as before the start-up run
+    # the bench deck with every well guessed at 0.4 VDD, as before the start-up run, on the earlier bit
     header = signoff_header(tmp_path, "ss_cold", 12)
     point, corner = bit.load(), corners.by_name("ss_cold")
     runs = bit.plan(point, corner, (3,), ("reference",))
     deck = netlist.render("sp_att4db_bit.sp.j2", corner=corner, model=None, cell=None, runs=runs,
                           levels=bit.nodeset_levels(runs), points=bit.POINTS, start=bit.START, stop=bit.STOP,
-                          signoff={"header": header, "netlist": netlist.CELLS / "att4db_bit.spice"})
-    from lodestep import checks, spice
+                          signoff={"header": header, "netlist": earlier_schematic(tmp_path)})
+    from lodestep import checks
 
     values = spice.run(deck, tmp_path / "guess", "sp")
     nodes = [node for box in runs[0]["boxes"] for node in box.levels]
@@ -244,3 +258,12 @@ def test_start_up_runs_past_its_last_measure():
     tran = re.search(r"^tran (\S+) (\S+)$", deck, re.M)
     measures = [float(value) for value in re.findall(r"at=(\S+)$", deck, re.M)]
     assert float(tran[2]) > max(measures) == pytest.approx(bit.SETTLE_STOP)
+
+
+def test_sample_7_at_ff_cold_starts_up_within_its_limit(tmp_path, capsys, monkeypatch):
+    # with the default abstol its start-up went on at steps of tens of ps and ran past 600 s
+    monkeypatch.setattr(spice, "TIMESTEP", 60)
+    header = signoff_header(tmp_path, "ff_cold", 7)
+    assert command.main(["sp"], environment(tmp_path, "ff_cold", header=header, SIGNOFF_SEED="7")) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["trim_code"]) == 1

@@ -36,8 +36,8 @@ def test_scaled_numbers(text, value):
 def test_the_bits_schematic_holds_every_device():
     found = flat.of_file(netlist.CELLS / "att4db_bit.spice", "att4db_bit", "xbit", p1db.PORTS)
     kinds = collections.Counter(device.model for device in found)
-    # M1, M2, two trim switches, the replica, two body switches and ten loop devices
-    assert kinds["sg13_lv_nmos"] + kinds["sg13_lv_pmos"] == 17
+    # M1, M2, two trim switches, the replica, the body switch and ten loop devices
+    assert kinds["sg13_lv_nmos"] + kinds["sg13_lv_pmos"] == 16
     assert kinds["isolbox"] == 5
     assert kinds["inductor"] == 2
     assert kinds["cap_cmim"] == 3

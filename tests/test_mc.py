@@ -74,6 +74,11 @@ def stats_of(rows):
     return {name: mc.statistics([row[index] for row in rows]) for index, name in enumerate(mc.FIGURES)}
 
 
+def test_centre_is_the_mean_of_both_edges(tmp_path):
+    write_samples(tmp_path, ROWS)
+    assert list(mc.samples(tmp_path, "tt", 3)["step_centre_db"]) == pytest.approx([4.0, 4.1, 4.2])
+
+
 def test_table_holds_the_report():
     stats = stats_of(ROWS)
     table = {"step_mc_min": (stats["step_min_db"]["low"], stats["step_min_db"]["high"]),
@@ -116,7 +121,7 @@ def test_missing_table_fails(tmp_path):
 def test_three_samples_agree_with_signoffs_table():
     mc.simulate("tt", 3)
     values = mc.samples(mc.RUNS, "tt", 3)
-    stats = {name: mc.statistics(values[name]) for name in mc.FIGURES}
+    stats = {name: mc.statistics(values[name]) for name in values}
     mc.held(stats, mc.signoff_table(mc.RUNS, "tt"))
     assert stats["step_min_db"]["sigma"] > 0
     assert all(math.isfinite(value) for value in np.concatenate(list(values.values())))

@@ -38,7 +38,7 @@ def test_matched_load_takes_the_available_power(dbm):
 
 
 def test_sweep_is_fixed_and_holds_the_stress_drive():
-    assert p1db.POWERS == tuple(float(dbm) for dbm in range(-10, 16))
+    assert p1db.POWERS == (-10.0, -5.0, 0.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0, 13.0, 14.0, 15.0, 16.0)
     assert p1db.STRESS_DBM in p1db.POWERS
 
 
@@ -47,6 +47,14 @@ def test_sweep_is_fixed_and_holds_the_stress_drive():
 def test_compression_between_two_points():
     # target -2.0 dB lies 0.5 / 0.8 of the way from 2 dBm (-1.5 dB) to 3 dBm (-2.3 dB)
     assert p1db.compression_point([0, 1, 2, 3, 4], [-1.0, -1.1, -1.5, -2.3, -3.0]) == (pytest.approx(2.625), True)
+
+
+def test_a_curve_just_past_1_db_compresses():
+    assert p1db.compression_point([-10, 10, 16], [-1.0, -1.5, -2.001]) == (pytest.approx(10 + 6 * 0.5 / 0.501), True)
+
+
+def test_a_curve_just_short_of_1_db_does_not():
+    assert p1db.compression_point([-10, 10, 16], [-1.0, -1.5, -1.999]) == (16.0, False)
 
 
 def test_compression_on_a_point():
@@ -187,7 +195,7 @@ def test_pair_maxima_take_every_terminal():
     waves["v(xbit.tap2)"] = np.array([0.0, -0.2, 0.3, 0.1])
     pairs = p1db.pair_maxima(waves, found)
     mos = [device for device in found if device.model in p1db.MOS]
-    assert len(mos) == 17
+    assert len(mos) == 16
     assert len(pairs) == 4 * len(mos)
     assert pairs["xbit.xshunt.xm1 gate-drain"] == pytest.approx(1.4)
     assert pairs["xbit.xshunt.xm1 gate-source"] == pytest.approx(1.1)

@@ -165,8 +165,8 @@ point in `lodestep/design_point.toml`. Its ports:
 | port | direction | description |
 |---|---|---|
 | RFIN, RFOUT | inout | 50 ohm ports, DC at the RF level from the on-cell replica loop through 20 kohm |
-| ATT | input | high selects the attenuating state: M2's gate, and the device that pulls M1's body to VSS |
-| ATT_N | input | complement of ATT: M1's gate, and the device that ties M1's body to the RF level |
+| ATT | input | high selects the attenuating state: M2's gate |
+| ATT_N | input | complement of ATT: M1's gate, and the device that ties M1's body to the RF level; with it low, 100 kohm of rhigh holds the body at VSS |
 | TRIM0, TRIM1 | input | one line per trim segment; high shorts that segment |
 | VDD, VSS | supply | 1.2 V nominal; VSS is ground and substrate |
 
@@ -194,8 +194,8 @@ that process best centred on 4 dB (ss_cold and ss_hot share one, as do ff_cold, 
 writes `calibration/trim_codes.csv`, and `lodestep.calibrate.code(corner)` gives the code that a sign-off
 bench runs. The run fails when the untrimmed spread exceeds 3 LSB, or when the step with the process's
 code, widened by 0.15 dB of mismatch on each side, leaves 4.0 +- 0.5 dB at any corner or crossing of that
-process. At the schematic level (`make calibrate` at d4b472b) the untrimmed spread is 0.143 dB (2.4 LSB),
-and the residue, half the LSB plus half the spread of the centre inside a process, is at most 0.049 dB
+process. At the schematic level (`make calibrate` at 2fa2e63) the untrimmed spread is 0.138 dB (2.3 LSB),
+and the residue, half the LSB plus half the spread of the centre inside a process, is at most 0.047 dB
 (ff), against the plan's 0.15 dB. The drift study in `doc/sizing.md` gives the fuller residue over
 -40 to 125 C and 1.08 to 1.32 V, 0.056 dB at worst.
 
@@ -204,21 +204,21 @@ and the residue, half the LSB plus half the spread of the centre inside a proces
 | tt | tt | 2 | 3.93 to 4.08 | 2 | 3.93 to 4.08 |
 | ss_cold | ss | 3 | 3.95 to 4.10 | 3 | 3.95 to 4.10 |
 | ss_hot | ss | 3 | 3.92 to 4.08 | 3 | 3.92 to 4.08 |
-| ff_cold | ff | 1 | 3.96 to 4.08 | 1 | 3.96 to 4.08 |
-| ff_hot | ff | 1 | 3.94 to 4.07 | 1 | 3.94 to 4.07 |
+| ff_cold | ff | 1 | 3.96 to 4.07 | 1 | 3.96 to 4.07 |
+| ff_hot | ff | 1 | 3.94 to 4.06 | 1 | 3.94 to 4.06 |
 | ss_resbcs_cold | ss_resbcs | 1 | 3.93 to 4.04 | 1 | 3.93 to 4.04 |
-| ss_resbcs_hot | ss_resbcs | 2 | 3.96 to 4.09 | 1 | 3.90 to 4.03 |
+| ss_resbcs_hot | ss_resbcs | 2 | 3.96 to 4.08 | 1 | 3.90 to 4.03 |
 | ff_reswcs_cold | ff_reswcs | 2 | 3.94 to 4.08 | 2 | 3.94 to 4.08 |
 | ff_reswcs_hot | ff_reswcs | 2 | 3.92 to 4.09 | 2 | 3.92 to 4.09 |
 | ff_hot_1v08 | ff | 1 | 3.92 to 4.04 | 1 | 3.92 to 4.04 |
 | sf_cold | sf | 2 | 3.94 to 4.07 | 2 | 3.94 to 4.07 |
-| sf_hot | sf | 2 | 3.91 to 4.06 | 2 | 3.91 to 4.06 |
+| sf_hot | sf | 2 | 3.92 to 4.06 | 2 | 3.92 to 4.06 |
 | fs_cold | fs | 2 | 3.96 to 4.09 | 2 | 3.96 to 4.09 |
-| fs_hot | fs | 2 | 3.93 to 4.09 | 2 | 3.93 to 4.09 |
+| fs_hot | fs | 2 | 3.94 to 4.09 | 2 | 3.94 to 4.09 |
 
 With the process's code every corner's step lies within 3.90 to 4.10 dB, which leaves 0.40 dB on each side
-of the specification's window for slope after extraction, mismatch and the rest. Mismatch is not simulated
-yet (the Monte Carlo rows stay open).
+of the specification's window for slope after extraction, mismatch and the rest. Mismatch takes far more
+than its 0.15 dB share (section Sign-off benches).
 
 `make study` sizes the bit and writes the design point, the schematic and `doc/sizing.md`, which gives the
 method, the device data, both divider RF levels, the step's drift inside each process, the levers tried
@@ -229,8 +229,147 @@ cores (`JOBS=N` sets the number of parallel ngspice runs). The figures there nam
 loss, the DC block from its 5 GHz lag, the trim segments), the ideal network of the bit, the budgets and
 the worst-corner picks. `lodestep.theory` derives Eq. (1) of the letter from its network. The AC bench
 (`templates/sp_att4db_bit.sp.j2`) gives S-parameters by voltage ratio between ideal 50 ohm ports, and
-`tests/test_sp_check.py` holds them against ngspice's own `sp` analysis with scikit-rf at tt in both
-states.
+`tests/test_sp_check.py` holds them against ngspice's own `sp` analysis with scikit-rf at tt and ss_cold
+in both states, each with its process's code.
+
+## Sign-off benches
+
+The bit has no layout yet, so the configuration lists `att4db_bit` with `layout = ""`, and signoff judges
+every row of the specification on its schematic (the items ROW/schematic). The rows themselves stay on
+`signoff/pending` until the layout and its extraction exist.
+
+signoff runs two command benches, `benches/sp.py` and `benches/p1db.py`, once for each corner and mismatch
+sample, each in its own folder. Both call `lodestep.command`. A bench reads its corner from the SIGNOFF_
+variables and refuses a corner that the specification does not list, or whose supply, temperature or
+process corners differ from it. It runs the process's trim code from `calibration/trim_codes.csv`
+(`lodestep.calibrate.code`), and a corner missing from that table fails with its name. The decks are the
+ones that the study and `make calibrate` run (`templates/sp_att4db_bit.sp.j2` and
+`templates/p1db_att4db_bit.sp.j2`). Under signoff they include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in
+place of the corner's libraries, the Ls model and the schematic, and nothing else in them differs.
+
+| bench | figure | meaning |
+|---|---|---|
+| sp | `step_min_db`, `step_max_db` | least and greatest step over 5 to 20 GHz, process's code |
+| sp | `il_ref_max_db` | reference-state insertion loss, highest over 5 to 20 GHz |
+| sp | `phase_err_max_deg`, `phase_err_25g_max_deg` | phase of S21 attenuating less reference, to 20 and to 25 GHz |
+| sp | `rl_in_ref_min_db`, `rl_out_ref_min_db` | return loss of both ports, reference state |
+| sp | `rl_in_att_min_db`, `rl_out_att_min_db` | the same in the attenuating state, the worse of the process's and the power-on code |
+| sp | `step_untrimmed_min_db`, `step_untrimmed_max_db` | step with the power-on code |
+| sp | `rf_level_v`, `trim_code` | RF level at the operating point, and the code run |
+| p1db | `p1db_ref_dbm`, `p1db_att_dbm` | input P1dB at 10 GHz; the highest power swept where the state does not compress |
+| p1db | `p1db_ref_compressed`, `p1db_att_compressed` | 1 where the gain fell by 1 dB inside the sweep |
+| p1db | `p1db_min_dbm` | the lower of the two states |
+| p1db | `oxide_max_v` and the rated figures | stress at 5 dBm, below |
+
+The sp bench drives ideal 50 ohm ports behind ideal DC blocks and takes the S-parameters by voltage ratio
+from two AC runs in each state. `tests/test_sp_check.py` holds them against ngspice's own `sp` analysis of
+the same bit by scikit-rf, at tt and ss_cold in both states with each corner's code, within 0.001 dB and
+0.01 deg. A bench exits 1, and signoff takes no figure from it, when ngspice fails, a sweep or waveform
+file is missing or garbled, a figure is missing or not finite, an isolbox node lies outside 0 to VDD, a
+junction is forward-biased by more than 0.3 V, or its start-up does not settle.
+
+### Operating point
+
+The kit's isolbox has a false DC point that ngspice reaches without an error, so every deck sets a
+`.nodeset` on each p-well and nBuLay node. A fixed guess of 0.4 VDD put sample 12 at ss_cold (seed 12,
+code 3) on that point, with the replica's well at -1.124 V and the RF level at 0.132 V. Each bench of the
+bit therefore first runs a start-up of its own corner and sample (`templates/startup_att4db_bit.sp.j2`):
+the supply and the lines rise from 0 V in 1 us and the run goes on to 5 us. The nodesets are the levels at
+its end (`lodestep.bit.settled`). The bench fails when a node still moves by more than 1 mV over the last
+1 us, and when its own operating point lies more than 1 mV from the start-up's. On the bit as it was then,
+with M1's body pulled down by an NMOS, sample 12 at ss_cold now settles with the RF level at 0.301 V, and
+on the present bit at 0.300 V (`tests/test_command.py`, which also shows the fixed guess failing on the
+earlier bit). Two details of the start-up came from the Monte Carlo runs. Its last measure lies one step
+inside its run, because tt sample 62 ended its run a hair before 5 us and the measure at the very end found
+nothing. It runs at an abstol of 0.1 nA, because with the default 1 pA samples 7, 25 and 26 at ff_cold
+went on at steps of tens of ps after the ramp and ran past the 600 s limit.
+
+### Stress at 5 dBm
+
+The p1db bench records, at 5 dBm and over the last ten periods, the largest voltage of every thin-oxide
+pair (gate to source, drain and body, drain to source) of every MOS in the netlist that it simulates,
+found by flattening that netlist (`lodestep.flat`). It also records the largest reverse bias of every
+junction, the largest voltage across every MIM and the peak current density of every resistor. The kit
+states no operating limit for junctions, resistors or MIM. The limits below are what it does state,
+read from "SG13G2 Process Specification" Rev. 1.2 and the kit's diode models.
+
+| figure | limit | source |
+|---|---|---|
+| `oxide_max_v` | 1.32 V | the specification's P1dB budget for every thin-oxide pair |
+| `mos_junction_v` | 12 V | BVNPW, section 2.1 |
+| `isolbox_well_v` | 9.7 V | bv of the isolated p-well to nBuLay diode (`diodes.lib`) |
+| `isolbox_substrate_v` | 13.54 V | bv of the nBuLay to substrate edge diode at xd = 0 (`diodes.lib`) |
+| `mim_v` | 15 V | BVMIM minimum, section 2.12 |
+| `rppd_ma_per_um` | 1.2 mA/um | section 2.8; the contacts are left out, which overstates the current |
+| `rhigh_ma_per_um` | 0.6 mA/um | section 2.9 |
+
+The configuration holds each figure with a `[[goal]]`, but signoff 1.6c's goals see only the figures of
+spec rows, so they cannot read these (pending row `att4db_bit:goals:*`). The bench itself therefore exits 1
+after printing its figures when one lies past its limit.
+
+The first full check found M1's body pull-down overstressed. An NMOS with its gate on ATT pulled
+`series_body` to VSS, and at ff_hot in the attenuating state its drain swung 19 mV below VSS, which put
+1.339 V across its gate and drain. A 100 kohm rhigh now holds the body at VSS with ATT_N low, and XMbody_on
+still ties it to the RF level with ATT_N high. The step moved by at most 0.005 dB at tt, ss_cold and
+ff_hot, and every corner keeps its trim code. At ff the supply is itself 1.32 V, so XMbody_on, with its
+gate at VDD and its body at VSS, sits at exactly the oxide limit in the reference state.
+
+### Compression
+
+A 10 GHz sine from a 50 ohm port is swept from -10 to 5 dBm in 5 dB steps and on to 16 dBm in 1 dB steps,
+10 ns at each power, with the fundamental taken over the last ten periods. In a 1 dB sweep at ss_hot and
+ff_hot the gain moved by at most 0.1 dB up to 10 dBm, so the coarse steps lose nothing.
+
+Above 16 dBm ngspice stops with a time step too small, or runs for minutes without an end. We tried what
+the simulator offers, each setting alone and in combinations, on the design before the body pull-down
+change at ss_hot (17 and 18 dBm, both states), and on the present design at tt (19 dBm, reference state):
+
+| setting | result |
+|---|---|
+| the bench as it is (trap, largest step 1 ps) | ss_hot reference stops at 17 dBm, 72.7 ps into the drive; tt reference at 19 dBm, 70 ps, node rfin |
+| `method=gear`, with maxord 1 or 2 | stops within 0.2 ps of the same time; at tt after 83 ps and 360 s |
+| largest step 0.5 ps or 0.25 ps | the same |
+| `trtol=1`, `trtol=3`, `itl4=100`, `itl4=1000` | the same |
+| `gmin=1e-15`, `gmin=1e-10`, `rshunt=1e9`, `rshunt=1e12` | the same at ss_hot; at tt rshunt reaches 182 ps and gmin 170 ps |
+| `reltol=1e-4`, `abstol=1e-14` to `1e-9`, `vntol=1e-7` | the same |
+| the KLU solver | the same |
+| the drive ramped in over 1 ns | stops at 0.97 ns, node rfin |
+
+No setting moves the failure, and gear, the smaller steps, trtol and reltol each shift the gain at low
+power by 2 to 4 mdB. The cause lies in the models. At the failure the series switch's nBuLay swings below
+the substrate by exactly fcs times php of the `doutcapcorner` card in the kit's `diodes.lib` (0.127 V at
+125 C, 0.338 V at -40 C), where the sidewall charge of ngspice's level 1 diode jumps, because above that
+voltage it is computed from the bottom junction's vj and mj. On the earlier design, a copy of the model
+cards with that term made continuous ran every corner and state to 21 dBm with the gain unchanged within 4e-9 dB up to 15 dBm, and
+nothing compressed by 1 dB (the largest drop was 0.78 dB at ss_hot, reference, 21 dBm). That copy was a
+probe only: signoff supplies the kit's models, and no bench runs a changed kit model.
+
+The sweep therefore ends at 16 dBm, the last power at which every corner and state runs. A state that does
+not compress prints 16 dBm, which is a lower bound: P1dB is at least 16 dBm, and the 18 dBm stretch rows
+are not decided by this bench.
+
+### Monte Carlo
+
+The step's two Monte Carlo rows run the sp bench with signoff's 30 samples (seeds 1 to 30) at each of the
+five corners, 150 runs, with the kit's `_mismatch` sections. `make mc SAMPLES=300` runs `signoff sim` on the
+sp bench with that many samples at tt and writes `doc/mc.md` and its histogram. It computes the mean, the
+sigma (of a sample, N - 1) and the 3 sigma edges from each sample's printed figures, and fails unless its
+edges equal those in signoff's `values.csv` of the same run. A test does the same with 3 samples.
+
+MC_TABLE
+
+### Faults
+
+| fault | planted as | caught by |
+|---|---|---|
+| `rp_missized` | `tests/faults/rp_missized.patch`: Rp drawn as one segment of the design point's two, twice its value | spec step_min |
+| `ls_shorted` | `tests/faults/ls_shorted.patch`: 1 mohm across the ports of the Ls model, which shorts both loops | spec phase_err |
+
+FAULTS_TEXT
+
+### Figures
+
+RESULTS_TABLE
 
 ## Layout
 
@@ -241,5 +380,6 @@ states.
 | `cells/` | generated schematics, each naming its generator on its first line |
 | `signoff/` | configuration, copy of the locked limits, pending list |
 | `calibration/` | the trim code table that `make calibrate` writes |
-| `doc/` | design review table, the sizing report and notes |
+| `benches/` | the command benches that signoff runs |
+| `doc/` | design review table, the sizing report, the Monte Carlo report and notes |
 | `tests/` | pytest; `tests/cases` holds own inputs |
