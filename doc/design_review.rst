@@ -262,7 +262,7 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        oxide check reads only the MOS terminals. The p1db sign-off bench prints the worst oxide pair of every
        MOS in the netlist and the junctions, MIM and resistors against the kit's own figures at every corner
        (README, Stress at 5 dBm). Taken over every MOS, the check found the body pull-down NMOS at 1.339 V
-       at ff_hot, which a 100 kohm rhigh replaced. Closed.
+       at ff_hot, which a 200 kohm rhigh replaced. Closed.
    * - 20
      - The first mismatch figures came from a lucky seed set
      - high

@@ -218,8 +218,8 @@ def plan(point, corner, codes=CODES, states=STATES):
 
 
 def nodeset_levels(runs):
-    """One .nodeset level per isolbox node, the first run's. A deck holds one nodeset per node, and any level
-    inside the rails keeps ngspice off the isolbox's false point; each run's own operating point is checked."""
+    """The isolbox nodes of RUNS, each with the first run's guess of its level. A deck holds one nodeset per
+    node, and the benches take the levels from a start-up (settled)."""
     levels = {}
     for run in runs:
         for box in run["boxes"]:

@@ -32,7 +32,6 @@ class Setting:
     corner: corners.Corner
     folder: Path
     signoff: dict  # header and netlist, the paths that signoff gives
-    seed: str      # empty for the nominal run
 
 
 def setting(environ=None):
@@ -66,7 +65,7 @@ def setting(environ=None):
     for path in files.values():
         if not path.is_file():
             raise BenchError(f"{path} is missing")
-    return Setting(corner, Path(environ["SIGNOFF_DIR"]), files, environ.get("SIGNOFF_SEED", ""))
+    return Setting(corner, Path(environ["SIGNOFF_DIR"]), files)
 
 
 # SP

@@ -188,16 +188,17 @@ def devices(path):
     return flat.of_file(path, "att4db_bit", "xbit", PORTS)
 
 
+def wave_of(waves, node):
+    return 0.0 if node == "0" else waves[f"v({node})"]
+
+
 def pair_maxima(waves, found):
     """Largest |V| over the window of every thin-oxide terminal pair of every MOS in FOUND."""
-    def wave(node):
-        return 0.0 if node == "0" else waves[f"v({node})"]
-
     pairs = {}
     for device in found:
         if device.model in MOS:
             for first, second in OXIDE_PAIRS:
-                volts = wave(device.nodes[first]) - wave(device.nodes[second])
+                volts = wave_of(waves, device.nodes[first]) - wave_of(waves, device.nodes[second])
                 pairs[f"{device.path} {first}-{second}"] = float(np.max(np.abs(volts)))
     return pairs
 
@@ -206,7 +207,7 @@ def rated_maxima(waves, found):
     """{rating: {name: value}}: the largest reverse bias of every junction, voltage across every MIM and current
     density of every resistor over the window."""
     def wave(node):
-        return 0.0 if node == "0" else waves[f"v({node})"]
+        return wave_of(waves, node)
 
     def reverse(cathode, anode):
         return max(0.0, float(np.max(wave(cathode) - wave(anode))))

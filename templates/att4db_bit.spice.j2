@@ -40,10 +40,10 @@ Xseries RFIN RFOUT ATT_N series_body VDD VSS att4db_series
 {% if kind == "divider" %}
 {{ chain("body", "ATT_N", "series_body", "VSS", bias, bias) }}
 {% else %}
-* The body is pulled to VSS by 100 kohm, not by a device: a pull-down NMOS with its gate on ATT had its drain
+* The body is pulled to VSS by 200 kohm, not by a device: a pull-down NMOS with its gate on ATT had its drain
 * swing by 19 mV below VSS at 5 dBm, which put 1.339 V across its gate and drain at ff.
 XMbody_on rf_bias ATT_N series_body VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XRbody_off series_body VSS VSS rhigh w=0.5u l=30.8u
+XRbody_off series_body VSS VSS rhigh w=0.5u l=61.6u
 {% endif %}
 
 * T ARMS

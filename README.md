@@ -166,7 +166,7 @@ point in `lodestep/design_point.toml`. Its ports:
 |---|---|---|
 | RFIN, RFOUT | inout | 50 ohm ports, DC at the RF level from the on-cell replica loop through 20 kohm |
 | ATT | input | high selects the attenuating state: M2's gate |
-| ATT_N | input | complement of ATT: M1's gate, and the device that ties M1's body to the RF level; with it low, 100 kohm of rhigh holds the body at VSS |
+| ATT_N | input | complement of ATT: M1's gate, and the device that ties M1's body to the RF level; with it low, 200 kohm of rhigh holds the body at VSS |
 | TRIM0, TRIM1 | input | one line per trim segment; high shorts that segment |
 | VDD, VSS | supply | 1.2 V nominal; VSS is ground and substrate |
 
@@ -194,8 +194,8 @@ that process best centred on 4 dB (ss_cold and ss_hot share one, as do ff_cold, 
 writes `calibration/trim_codes.csv`, and `lodestep.calibrate.code(corner)` gives the code that a sign-off
 bench runs. The run fails when the untrimmed spread exceeds 3 LSB, or when the step with the process's
 code, widened by 0.15 dB of mismatch on each side, leaves 4.0 +- 0.5 dB at any corner or crossing of that
-process. At the schematic level (`make calibrate` at 2fa2e63) the untrimmed spread is 0.138 dB (2.3 LSB),
-and the residue, half the LSB plus half the spread of the centre inside a process, is at most 0.047 dB
+process. At the schematic level (`make calibrate` at CAL_COMMIT) the untrimmed spread is 0.140 dB (2.4 LSB),
+and the residue, half the LSB plus half the spread of the centre inside a process, is at most 0.048 dB
 (ff), against the plan's 0.15 dB. The drift study in `doc/sizing.md` gives the fuller residue over
 -40 to 125 C and 1.08 to 1.32 V, 0.056 dB at worst.
 
@@ -207,14 +207,14 @@ and the residue, half the LSB plus half the spread of the centre inside a proces
 | ff_cold | ff | 1 | 3.96 to 4.07 | 1 | 3.96 to 4.07 |
 | ff_hot | ff | 1 | 3.94 to 4.06 | 1 | 3.94 to 4.06 |
 | ss_resbcs_cold | ss_resbcs | 1 | 3.93 to 4.04 | 1 | 3.93 to 4.04 |
-| ss_resbcs_hot | ss_resbcs | 2 | 3.96 to 4.08 | 1 | 3.90 to 4.03 |
+| ss_resbcs_hot | ss_resbcs | 2 | 3.96 to 4.09 | 1 | 3.90 to 4.03 |
 | ff_reswcs_cold | ff_reswcs | 2 | 3.94 to 4.08 | 2 | 3.94 to 4.08 |
 | ff_reswcs_hot | ff_reswcs | 2 | 3.92 to 4.09 | 2 | 3.92 to 4.09 |
 | ff_hot_1v08 | ff | 1 | 3.92 to 4.04 | 1 | 3.92 to 4.04 |
 | sf_cold | sf | 2 | 3.94 to 4.07 | 2 | 3.94 to 4.07 |
-| sf_hot | sf | 2 | 3.92 to 4.06 | 2 | 3.92 to 4.06 |
+| sf_hot | sf | 2 | 3.91 to 4.06 | 2 | 3.91 to 4.06 |
 | fs_cold | fs | 2 | 3.96 to 4.09 | 2 | 3.96 to 4.09 |
-| fs_hot | fs | 2 | 3.94 to 4.09 | 2 | 3.94 to 4.09 |
+| fs_hot | fs | 2 | 3.93 to 4.09 | 2 | 3.93 to 4.09 |
 
 With the process's code every corner's step lies within 3.90 to 4.10 dB, which leaves 0.40 dB on each side
 of the specification's window for slope after extraction, mismatch and the rest. Mismatch takes far more
@@ -309,7 +309,7 @@ after printing its figures when one lies past its limit.
 
 The first full check found M1's body pull-down overstressed. An NMOS with its gate on ATT pulled
 `series_body` to VSS, and at ff_hot in the attenuating state its drain swung 19 mV below VSS, which put
-1.339 V across its gate and drain. A 100 kohm rhigh now holds the body at VSS with ATT_N low, and XMbody_on
+1.339 V across its gate and drain. A 200 kohm rhigh now holds the body at VSS with ATT_N low, and XMbody_on
 still ties it to the RF level with ATT_N high. The step moved by at most 0.005 dB at tt, ss_cold and
 ff_hot, and every corner keeps its trim code. At ff the supply is itself 1.32 V, so XMbody_on, with its
 gate at VDD and its body at VSS, sits at exactly the oxide limit in the reference state.
@@ -356,7 +356,17 @@ sp bench with that many samples at tt and writes `doc/mc.md` and its histogram. 
 sigma (of a sample, N - 1) and the 3 sigma edges from each sample's printed figures, and fails unless its
 edges equal those in signoff's `values.csv` of the same run. A test does the same with 3 samples.
 
-MC_TABLE
+In the sign-off run at c49fcc9 (seeds 1 to 30 at each corner, schematic):
+
+| corner | mean less 3 sigma of step_min (dB) | mean plus 3 sigma of step_max (dB) | sigma of the step's centre (dB) | sigma of the RF level (mV) | samples outside 3.5 to 4.5 dB |
+|---|---|---|---|---|---|
+MC_ROWS
+
+The rows are missed at ss_cold, and step_mc_max at ss_hot as well. At tt the seeds 1 to 30 hold both
+edges, but `make mc SAMPLES=300` at tt (`doc/mc.md`, commit MC_COMMIT) gives MC_TT300. The replica loop's
+offset moves the RF level, and every on resistance with it, so the step's centre follows the RF level. The
+next issue designs that offset down (pending rows `att4db_bit:spec:step_mc_min/schematic`,
+`step_mc_max/schematic` and `lodestep:review:loop_mismatch`).
 
 ### Faults
 
@@ -365,7 +375,11 @@ MC_TABLE
 | `rp_missized` | `tests/faults/rp_missized.patch`: Rp drawn as one segment of the design point's two, twice its value | spec step_min |
 | `ls_shorted` | `tests/faults/ls_shorted.patch`: 1 mohm across the ports of the Ls model, which shorts both loops | spec phase_err |
 
-FAULTS_TEXT
+Each patch is applied by signoff to a copy of the project, whose build remakes the schematic or the model,
+and the row must then fail. With Rp mis-sized the step runs from 3.07 to 3.37 dB at the five corners, and
+with Ls shorted the phase error reaches 8.08 (ff_cold) to 8.67 deg (ss_hot), against 0.72 to 1.19 deg with
+the loops in place (`signoff sim` of the sp bench on a patched copy of 2fa2e63, no mismatch). The
+study gave 8.09 to 8.64 deg for the uncompensated bit at cap bcs (`make study` at 082c40f).
 
 ### Figures
 
