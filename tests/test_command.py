@@ -212,11 +212,11 @@ def test_garbled_sweep_exits_non_zero(tmp_path, monkeypatch, capsys):
 def earlier_schematic(tmp_path):
     """The bit as it was when sample 12 at ss_cold was found on the false point, with M1's body pulled down by
     an NMOS on ATT in place of the rhigh."""
-    text = bit.schematic()
-    rhigh = "XRbody_off series_body VSS VSS rhigh w=0.5u l=30.8u"
-    assert rhigh in text
+    text, count = re.subn(r"^XRbody_off series_body VSS VSS rhigh .*$",
+                          "XMbody_off series_body ATT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1", bit.schematic(), flags=re.M)
+    assert count == 1
     path = tmp_path / "earlier.spice"
-    path.write_text(text.replace(rhigh, "XMbody_off series_body ATT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1"))
+    path.write_text(text)
     return path
 
 
