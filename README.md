@@ -310,8 +310,8 @@ after printing its figures when one lies past its limit.
 The first full check found M1's body pull-down overstressed. An NMOS with its gate on ATT pulled
 `series_body` to VSS, and at ff_hot in the attenuating state its drain swung 19 mV below VSS, which put
 1.339 V across its gate and drain. A 200 kohm rhigh now holds the body at VSS with ATT_N low, and XMbody_on
-still ties it to the RF level with ATT_N high. The step moved by at most 0.005 dB at tt, ss_cold and
-ff_hot, and every corner keeps its trim code. At ff the supply is itself 1.32 V, so XMbody_on, with its
+still ties it to the RF level with ATT_N high. Over the corners and crossings of `make calibrate` the
+step's edges moved by at most 0.003 dB (ff_hot), and every corner keeps its trim code. At ff the supply is itself 1.32 V, so XMbody_on, with its
 gate at VDD and its body at VSS, sits at exactly the oxide limit in the reference state.
 
 ### Compression
@@ -340,9 +340,10 @@ power by 2 to 4 mdB. The cause lies in the models. At the failure the series swi
 the substrate by exactly fcs times php of the `doutcapcorner` card in the kit's `diodes.lib` (0.127 V at
 125 C, 0.338 V at -40 C), where the sidewall charge of ngspice's level 1 diode jumps, because above that
 voltage it is computed from the bottom junction's vj and mj. On the earlier design, a copy of the model
-cards with that term made continuous ran every corner and state to 21 dBm with the gain unchanged within 4e-9 dB up to 15 dBm, and
-nothing compressed by 1 dB (the largest drop was 0.78 dB at ss_hot, reference, 21 dBm). That copy was a
-probe only: signoff supplies the kit's models, and no bench runs a changed kit model.
+cards with that term made continuous ran every corner and state to 21 dBm with the gain unchanged within
+4e-9 dB up to 15 dBm, and nothing compressed by 1 dB (the largest drop was 0.78 dB at ss_hot, reference,
+21 dBm). That copy was a probe only: signoff supplies the kit's models, and no bench runs a changed kit
+model.
 
 The sweep therefore ends at 16 dBm, the last power at which every corner and state runs. A state that does
 not compress prints 16 dBm, which is a lower bound: P1dB is at least 16 dBm, and the 18 dBm stretch rows
