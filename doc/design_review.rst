@@ -270,20 +270,29 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        0.199 dB, and only seeds 1 to 30 held both 3 sigma edges (by 0.003 dB). Pooled over 120 samples the
        sigma is 0.183 dB and the RF level's 39 mV, and 2 samples leave 3.5 to 4.5 dB. With MOS mismatch
        alone the RF level's sigma divides among the mirror loads (37 mV), the input pair (18 mV), the replica
-       (6.5 mV), the branch sources (1.5 mV) and the output device (0.3 mV).
+       (6.5 mV), the branch sources (1.5 mV) and the output device (0.3 mV). The project reproduced seeds
+       1001 to 1030 at tt (0.187 dB, 41 mV).
      - The loop is sized from at least 120 pooled samples at tt and from its breakdown by device group,
        mirror loads first. The plan's figures are the pooled ones.
-     - MC_ROW20
+     - ``make mc SAMPLES=300`` at tt (``doc/mc.md``, commit ceac878) runs the sign-off sp bench on the
+       schematic: the step's centre has a sigma of 0.195 dB and the RF level of 46 mV, the 3 sigma edges
+       are 3.349 and 4.667 dB, and 14 samples leave 3.5 to 4.5 dB. The report's edges are held against
+       signoff's own table of the same run. The loop is not sized for offset yet. Open:
+       ``lodestep:review:loop_mismatch``.
    * - 21
      - Monte Carlo judged only at tt, where the loop is least sensitive
      - high
      - The branch current is VDD less a PMOS Vsg across rhigh, so the replica's drop runs from 11.3 mV
        (ss_cold) to 33.4 mV (ff_hot), and a mV of offset moves the step by 0.106 dB at ss_cold against
        0.061 dB at tt. Seeds 1001 to 1030 at ss_cold (code 3) gave a centre sigma of 0.363 dB and 4 of 30
-       samples outside the window. The locked Monte Carlo rows ran at tt only.
+       samples outside the window, which the project reproduced. The locked Monte Carlo rows ran at tt
+       only.
      - The locked step rows with 30 samples list all five corners. The first lever sets the branch current
        by a fraction of VDD across rppd, so that the drop is a resistor ratio, sized at ss_cold.
-     - MC_ROW21
+     - signoff's step_mc rows run 30 samples at each of the five corners on the schematic (``.ci/run`` at
+       dd8ab12). At ss_cold the edges are 3.289 and 4.893 dB with a sigma of the centre of 0.244 dB, and
+       at ss_hot the upper edge is 4.563 dB. tt, ff_cold and ff_hot hold with seeds 1 to 30. Open:
+       ``att4db_bit:spec:step_mc_min/schematic`` and ``step_mc_max/schematic``.
    * - 22
      - The listed levers cannot reach the 0.03 dB goal, and one makes it worse
      - medium
@@ -300,14 +309,19 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - A fixed nodeset guess lands a Monte Carlo sample on the isolbox's false point
      - medium
      - Every well's nodeset was 0.4 VDD, 0.432 V at ss_cold, while the loop sits at 0.289 V. Sample 12 at
-       ss_cold settled with the replica's well at -1.124 V and the RF level at 0.132 V (reproduced here).
+       ss_cold settled with the replica's well at -1.124 V and the RF level at 0.132 V, which the project
+       reproduced.
        The well check failed the run, so nothing passed silently, but a Monte Carlo at ss would lose
        samples.
      - Every bench takes its nodesets from the end of a start-up from 0 V of its own corner and sample
        (``lodestep.bit.settled``), and fails when a node still moves by more than 1 mV over its last 1 us
        or when the bench's operating point lies more than 1 mV from it. The replica's well is tied to its
        source in the mismatch issue.
-     - MC_ROW23
+     - Every bench of the bit takes its nodesets from the end of the start-up. On the bit as it was found,
+       sample 12 at ss_cold now settles with the RF level at 0.301 V, where the fixed guess still fails, and
+       on the present bit at 0.300 V (``tests/test_command.py``). No sample of the 150 in the sign-off run
+       at dd8ab12 or of the 300 of ``make mc`` at ceac878 was lost. The replica's well is still fed through
+       20 kohm, and tying it to its source belongs to the mismatch issue. Closed for the benches.
    * - 24
      - The area table leaves out the loops' keep-out and the guard rings
      - low

@@ -25,8 +25,9 @@ later). Beyond that the machine needs the tools in the table below and the kit u
 `.ci/run` runs the same two commands on a clean clone with an empty HOME. Between them it rebuilds every
 netlist and layout from source and checks that the committed netlists equal their generators.
 `tests/test_fresh_machine.py` checks with `make -n` that the venv comes before the first Python step. On a
-clean clone of commit b5b1580, held to two cores with `taskset -c 0,1` and with HOME unset, `.ci/run` took
-110 s of wall time on this machine, of which pytest took 40 s. Another clone of the same commit, run as
+clean clone of commit dd8ab12, held to two cores with `taskset -c 0,1` and with HOME empty, `.ci/run` took
+723 s of wall time on this machine, of which pytest took 180 s and the sign-off benches of the bit most of
+the rest (section Sign-off benches). Another clone of the same commit, run as
 `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=(empty folder) make && make test`, built its venv on the
 system's Python 3.13 and passed in 100 s.
 
@@ -357,17 +358,24 @@ sp bench with that many samples at tt and writes `doc/mc.md` and its histogram. 
 sigma (of a sample, N - 1) and the 3 sigma edges from each sample's printed figures, and fails unless its
 edges equal those in signoff's `values.csv` of the same run. A test does the same with 3 samples.
 
-In the sign-off run at c49fcc9 (seeds 1 to 30 at each corner, schematic):
+In the sign-off run of `.ci/run` at dd8ab12 (seeds 1 to 30 at each corner, schematic):
 
 | corner | mean less 3 sigma of step_min (dB) | mean plus 3 sigma of step_max (dB) | sigma of the step's centre (dB) | sigma of the RF level (mV) | samples outside 3.5 to 4.5 dB |
 |---|---|---|---|---|---|
-MC_ROWS
+| tt | 3.566 | 4.491 | 0.129 | 27.5 | 0 |
+| ss_cold | 3.289 | 4.893 | 0.244 | 41.6 | 3 |
+| ss_hot | 3.512 | 4.563 | 0.149 | 35.8 | 0 |
+| ff_cold | 3.693 | 4.369 | 0.094 | 20.4 | 0 |
+| ff_hot | 3.748 | 4.262 | 0.064 | 21.4 | 0 |
 
 The rows are missed at ss_cold, and step_mc_max at ss_hot as well. At tt the seeds 1 to 30 hold both
-edges, but `make mc SAMPLES=300` at tt (`doc/mc.md`, commit MC_COMMIT) gives MC_TT300. The replica loop's
-offset moves the RF level, and every on resistance with it, so the step's centre follows the RF level. The
-next issue designs that offset down (pending rows `att4db_bit:spec:step_mc_min/schematic`,
-`step_mc_max/schematic` and `lodestep:review:loop_mismatch`).
+edges, but `make mc SAMPLES=300` at tt (`doc/mc.md`, commit ceac878) gives edges of 3.349 and 4.667 dB, a
+sigma of the centre of 0.195 dB and of the RF level of 46 mV, and 14 samples outside the window. The
+replica loop's offset moves the RF level, and every on resistance with it, so the step's centre follows the
+RF level. In sample 210 at tt the replica drops 11 mV less than its reference, the amplifier's offset, and
+the RF level settles at 0.122 V with a step of 4.81 to 4.89 dB. Against the budget's 0.05 dB of sigma the
+loop is 4 times over at tt and 5 times at ss_cold. The next issue designs that offset down (pending rows
+`att4db_bit:spec:step_mc_min/schematic`, `step_mc_max/schematic` and `lodestep:review:loop_mismatch`).
 
 ### Faults
 
@@ -384,7 +392,33 @@ study gave 8.09 to 8.64 deg for the uncompensated bit at cap bcs (`make study` a
 
 ### Figures
 
-RESULTS_TABLE
+The sign-off run of `.ci/run` at dd8ab12 judged every row on the schematic. The worst over the five
+corners, each with its process's code:
+
+| row | limit | worst on the schematic | corner | status |
+|---|---|---|---|---|
+| step_min | 3.5 dB or more | 3.922 dB | ss_hot | met |
+| step_max | 4.5 dB or less | 4.096 dB | ss_cold | met |
+| step_mc_min | 3.5 dB or more | 3.289 dB | ss_cold | missed |
+| step_mc_max | 4.5 dB or less | 4.893 dB | ss_cold | missed (and 4.563 dB at ss_hot) |
+| il_ref | 3.0 dB or less | 1.368 dB | ss_hot | met |
+| phase_err | 3.0 deg or less | 1.196 deg | ss_hot | met |
+| rl_in_ref, rl_out_ref | 10 dB or more | 13.63, 13.62 dB | tt | met |
+| rl_in_att, rl_out_att | 10 dB or more | 24.31, 24.23 dB | ss_cold | met |
+| p1db_ref, p1db_att | 5 dBm or more | 16 dBm or more | every corner | met |
+| phase_err_25g (stretch) | 1.0 deg or less | 1.196 deg | ss_hot | missed |
+| p1db_ref_18dbm, p1db_att_18dbm (stretch) | 18 dBm or more | 16 dBm or more | every corner | not decided |
+| step_untrimmed_min (stretch) | 3.75 dB or more | 3.860 dB | ss_hot | met |
+| step_untrimmed_max (stretch) | 4.25 dB or less | 4.137 dB | ff_cold | met |
+
+At 5 dBm the worst thin-oxide pair equals VDD at every corner (1.32 V at ff), and the rated figures stay far
+inside the kit's: 1.39 V of reverse bias across a p-well to nBuLay junction and 1.68 V across nBuLay to
+substrate (ff), 0.60 V across a MIM (ff_cold), and 0.82 mA/um in an rppd (ss_cold, with the contacts left
+out) against 1.2 mA/um.
+
+On two cores (`taskset -c 0,1`, empty HOME) `.ci/run` at dd8ab12 took 723 s on this machine. pytest took
+180 s of that, and signoff's spec group 432 s, of which the 155 runs of the sp bench and the ten runs of the
+p1db bench are nearly all.
 
 ## Layout
 

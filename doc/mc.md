@@ -2,20 +2,25 @@
 # Monte Carlo of the step
 
 The step of `att4db_bit` was run by `make mc` with 300 mismatch samples at tt on the schematic,
-at commit 2fa2e63 with uncommitted changes. Each sample is one run of the sp bench under `signoff sim --samples 300`, which loads
+at commit ceac878. Each sample is one run of the sp bench under `signoff sim --samples 300`, which loads
 the kit's `_mismatch` sections with `.option seed=N` (seeds 1 to 300), with the corner's trim code from
 `calibration/trim_codes.csv`. Sigma is that of a sample (N - 1), as in signoff's own table, and the 3 sigma edges
 below were held against signoff's `values.csv` of the same run.
 
 | figure | mean | sigma | mean less 3 sigma | mean plus 3 sigma | least | greatest |
 |---|---|---|---|---|---|---|
-| step_min_db (dB) | 3.9540 | 0.2022 | 3.3475 | 4.5605 | 3.3999 | 4.8103 |
-| step_max_db (dB) | 4.1037 | 0.1881 | 3.5394 | 4.6680 | 3.5838 | 4.8884 |
-| rf_level_v (V) | 0.4355 | 0.0465 | 0.2959 | 0.5752 | 0.1209 | 0.5255 |
+| step_min_db (dB) | 3.9540 | 0.2015 | 3.3494 | 4.5586 | 3.4024 | 4.8100 |
+| step_max_db (dB) | 4.1046 | 0.1875 | 3.5421 | 4.6671 | 3.5870 | 4.8888 |
+| step_centre_db (dB) | 4.0293 | 0.1945 | 3.4457 | 4.6129 | 3.4947 | 4.8494 |
+| rf_level_v (V) | 0.4363 | 0.0463 | 0.2973 | 0.5753 | 0.1220 | 0.5259 |
 
 The specification holds the mean less 3 sigma of step_min at 3.5 dB or more and the mean plus 3 sigma
-of step_max at 4.5 dB or less. Here they are 3.347 and
-4.668 dB, so the rows are missed
+of step_max at 4.5 dB or less. Here they are 3.349 and
+4.667 dB, so the rows are missed
 at tt. 4 samples have step_min and 10 have step_max outside 3.5 to 4.5 dB.
+
+The step's centre is the mean of step_min and step_max of each sample. The lowest RF level,
+0.122 V, is sample 210 (seed 210), whose step runs from
+4.81 to 4.89 dB.
 
 ![Histogram of step_min and step_max](mc/step.png)
