@@ -369,7 +369,7 @@ In the sign-off run of `.ci/run` at dd8ab12 (seeds 1 to 30 at each corner, schem
 | ff_hot | 3.748 | 4.262 | 0.064 | 21.4 | 0 |
 
 The rows are missed at ss_cold, and step_mc_max at ss_hot as well. At tt the seeds 1 to 30 hold both
-edges, but `make mc SAMPLES=300` at tt (`doc/mc.md`, commit ceac878) gives edges of 3.349 and 4.667 dB, a
+edges, but `make mc SAMPLES=300` at tt (`doc/mc.md`, commit 146cf0c) gives edges of 3.349 and 4.667 dB, a
 sigma of the centre of 0.195 dB and of the RF level of 46 mV, and 14 samples outside the window. The
 replica loop's offset moves the RF level, and every on resistance with it, so the step's centre follows the
 RF level. In sample 210 at tt the replica drops 11 mV less than its reference, the amplifier's offset, and
