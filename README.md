@@ -177,8 +177,8 @@ under M2, so the island takes the RF level through Rp. The RF level comes from a
 gate at VDD and source at the RF level, drops the same voltage as a string of Rs-sized rppd units at
 equal current. Every on resistance then follows the rppd of Rs and Rp over process, temperature and
 supply, which holds the step inside one process to the residue that one trim code per die allows.
-The RF level runs from 0.285 V (ss_hot) to 0.59 V (ff_cold), and the loop draws 72 to 251 uA
-from VDD over the five corners (`lodestep.loop.operating_point` at 5c18ebc). `tests/test_loop.py` holds the loop's operating
+The RF level runs from 0.283 V (ss_hot) to 0.590 V (ff_cold), and the loop draws 72 to 251 uA
+from VDD over the five corners (`lodestep.loop.operating_point`, reference state, at 9540c0a). `tests/test_loop.py` holds the loop's operating
 point, phase margin and start-up from 0 V at the five corners, and times a supply step against the loop
 gain's unity-gain frequency.
 
