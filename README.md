@@ -54,7 +54,7 @@ that everything that failed stands on `signoff/pending`, the list of what is not
 | `rf_switch_shunt` | `rf_switch` at M2 of the design point: W = 60 um in 12 fingers, no drain-source resistor | drc, lvs, pex |
 | `rf_switch_trim` | `rf_switch` at the trim switches' size: W = 40 um in 8 fingers, no drain-source resistor | drc, lvs, pex |
 | `segmented_resistor` | rppd segments between two dummies: equal segments in series with taps or in parallel, or a chain of groups (`groups="WxLxN;..."`, each its own width, length and count in parallel) with a tap between groups; the default is Rs, four 5 x 0.7 um segments in parallel (12.6 ohm) | drc, lvs, pex; the planted spacing fault |
-| `segmented_resistor_rp` | the shunt chain of the design point: Rp (2 x 4 x 0.92 um), trim segment 0 (18 x 0.51 um) and trim segment 1 (12 x 0.5 um), with the taps T1 (the island) and T2 | drc, lvs, pex |
+| `segmented_resistor_rp` | the shunt chain of the design point: Rp (2 x 4 x 0.92 um), trim segment 0 (18 x 0.51 um) and trim segment 1 (13 x 0.56 um), with the taps T1 (the island) and T2 | drc, lvs, pex |
 | `ls_trace` | one-turn octagonal TopMetal2 loop in the kit's inductor2 geometry, w = 3 um, s = 2.1 um, d = 21 um, with 10 um leads and a compact IND marker, and its segment model (40.4 pH) | drc, lvs; the own IND XOR check |
 | `guard_ring` | p+ substrate ring (Activ, pSD, contacts, Metal1) on VSS around a box; parameters: the box's width and height, the ring's width (at least one contact's), and a gap's width, side and centre; the default rings a 40 x 20 um box, 1 um wide, with a 3 um gap on top | drc; lvs is a tool row, and `lodestep.ring_check` stands in |
 | `gsg_stub` | G S G probe pads on TopMetal2 at 100 um pitch for the test view, 34.2 um pads with 30 um openings (Pad.aR), ground pads joined behind the row, 6 um leads to S_OUT and G_OUT | drc; lvs is a tool row |
@@ -184,30 +184,30 @@ gain's unity-gain frequency.
 
 ### Trim
 
-Rp is trimmed by two binary-weighted rppd segments in the shunt arm (11.3 and 16.7 ohm), each shorted by an
+Rp is trimmed by two binary-weighted rppd segments in the shunt arm (11.3 and 16.6 ohm), each shorted by an
 `rf_switch` of 40 um with no drain-source resistor, driven from TRIM0 and TRIM1 through 20 kohm, in the
 island that M2 sits in. A high line shorts its segment, so code 3 gives the largest step. The power-on code
 is 2, and the decode holds both lines low in the reference state. Every bench runs the trim switches with
-their on resistance and off capacitance in the netlist. The LSB is 0.059 dB at tt (`make calibrate`, below).
+their on resistance and off capacitance in the netlist. The LSB is 0.058 dB at tt (`make calibrate`, below).
 
 A die is trimmed once, so `make calibrate` gives each process one code, the one that keeps every corner of
 that process best centred on 4 dB (ss_cold and ss_hot share one, as do ff_cold, ff_hot and ff_hot_1v08). It
 writes `calibration/trim_codes.csv`, and `lodestep.calibrate.code(corner)` gives the code that a sign-off
 bench runs. The run fails when the untrimmed spread exceeds 3 LSB, or when the step with the process's
 code, widened by 0.15 dB of mismatch on each side, leaves 4.0 +- 0.5 dB at any corner or crossing of that
-process. At the schematic level (`make calibrate` at ff4d83a) the untrimmed spread is 0.140 dB (2.4 LSB),
-and the residue, half the LSB plus half the spread of the centre inside a process, is at most 0.048 dB
+process. At the schematic level (`make calibrate` at CALC) the untrimmed spread is 0.143 dB (2.4 LSB),
+and the residue, half the LSB plus half the spread of the centre inside a process, is at most 0.049 dB
 (ff), against the plan's 0.15 dB. The drift study in `doc/sizing.md` gives the fuller residue over
 -40 to 125 C and 1.08 to 1.32 V, 0.056 dB at worst.
 
 | corner | process | own code | step with it (dB) | process's code | step with it (dB) |
 |---|---|---|---|---|---|
-| tt | tt | 2 | 3.93 to 4.08 | 2 | 3.93 to 4.08 |
+| tt | tt | 2 | 3.92 to 4.08 | 2 | 3.92 to 4.08 |
 | ss_cold | ss | 3 | 3.95 to 4.10 | 3 | 3.95 to 4.10 |
 | ss_hot | ss | 3 | 3.92 to 4.08 | 3 | 3.92 to 4.08 |
-| ff_cold | ff | 1 | 3.96 to 4.07 | 1 | 3.96 to 4.07 |
-| ff_hot | ff | 1 | 3.94 to 4.06 | 1 | 3.94 to 4.06 |
-| ss_resbcs_cold | ss_resbcs | 1 | 3.93 to 4.04 | 1 | 3.93 to 4.04 |
+| ff_cold | ff | 1 | 3.96 to 4.08 | 1 | 3.96 to 4.08 |
+| ff_hot | ff | 1 | 3.93 to 4.07 | 1 | 3.93 to 4.07 |
+| ss_resbcs_cold | ss_resbcs | 1 | 3.93 to 4.05 | 1 | 3.93 to 4.05 |
 | ss_resbcs_hot | ss_resbcs | 2 | 3.96 to 4.09 | 1 | 3.90 to 4.03 |
 | ff_reswcs_cold | ff_reswcs | 2 | 3.94 to 4.08 | 2 | 3.94 to 4.08 |
 | ff_reswcs_hot | ff_reswcs | 2 | 3.92 to 4.09 | 2 | 3.92 to 4.09 |
@@ -217,9 +217,9 @@ and the residue, half the LSB plus half the spread of the centre inside a proces
 | fs_cold | fs | 2 | 3.96 to 4.09 | 2 | 3.96 to 4.09 |
 | fs_hot | fs | 2 | 3.93 to 4.09 | 2 | 3.93 to 4.09 |
 
-With the process's code every corner's step lies within 3.90 to 4.10 dB, which leaves 0.40 dB on each side
-of the specification's window for slope after extraction, mismatch and the rest. Mismatch takes far more
-than its 0.15 dB share (section Sign-off benches).
+With the process's code every corner's step lies within 3.899 (ss_resbcs_hot) to 4.097 dB (ss_cold), which
+leaves about 0.40 dB on each side of the specification's window for slope after extraction, mismatch and
+the rest. Mismatch takes far more than its 0.15 dB share (section Sign-off benches).
 
 `make study` sizes the bit and writes the design point, the schematic and `doc/sizing.md`, which gives the
 method, the device data, both divider RF levels, the step's drift inside each process, the levers tried

@@ -4,7 +4,7 @@
 The bit is sized at the schematic level with the kit's models: rppd for Rs, Rp and the trim segments,
 every switch in its isolbox with its gate, body and nBuLay feed resistors, the Ls loop's segment model,
 and the cap_cmim DC block. The RF level of the design point is replica loop: VDD less the gate drive at which one 5 um finger matches 7 rppd units of 5 x 0.7 um. Every table and plot below
-was made by `make study` at commit 082c40f, with ngspice 45 and one thread per run.
+was made by `make study` at commit dd8ab12, with ngspice 45 and one thread per run.
 
 The candidates were first sized with the RF level from an rppd divider, of which VDD/3 is the better.
 A die is trimmed once, and at VDD/3 the step drifts by up to 0.87 dB inside one process over
@@ -217,44 +217,44 @@ the residue fits.
 |  | lever | change | step with corner's code (dB) | phase (deg) | reference loss (dB) | LSB at tt (dB) | worst residue (dB) | result |
 |---|---|---|---|---|---|---|---|---|
 | 1 | wider M1 | W1 from 200 to 300 um, RF level VDD/3 | 3.77 to 4.18 | 1.54 | 1.02 | 0.273 | 0.634 at ss_resbcs (spread 0.735) | phase_err_max_deg 1.537 at ss_cold is past 1.5; residue 0.634 dB at ss_resbcs is past 0.15 dB |
-| 2 | RF level a drop below VDD | RF level VDD less the gate drive of a diode-connected 1 um finger fed by rppd. The DC block moves under M2, so that the island sits at the RF level and every switch has the same gate drive; W2 80 um and trim switches 20 um | 3.87 to 4.12 | 0.90 | 1.34 | 0.174 | 0.316 at ss_resbcs (spread 0.428) | residue 0.316 dB at ss_resbcs is past 0.15 dB |
-| 3 | replica loop | RF level set by a loop that holds one 5 um switch finger at the resistance of 7 Rs-sized rppd units. The DC block under M2 as for the drop; W2 60 um and trim switches 40 um | 3.91 to 4.10 | 1.20 | 1.37 | 0.061 | 0.056 at ff_reswcs (spread 0.048) | counts |
+| 2 | RF level a drop below VDD | RF level VDD less the gate drive of a diode-connected 1 um finger fed by rppd. The DC block moves under M2, so that the island sits at the RF level and every switch has the same gate drive; W2 80 um and trim switches 20 um | 3.86 to 4.11 | 0.89 | 1.34 | 0.168 | 0.317 at ss_resbcs (spread 0.428) | residue 0.317 dB at ss_resbcs is past 0.15 dB |
+| 3 | replica loop | RF level set by a loop that holds one 5 um switch finger at the resistance of 7 Rs-sized rppd units. The DC block under M2 as for the drop; W2 60 um and trim switches 40 um | 3.91 to 4.10 | 1.21 | 1.37 | 0.060 | 0.056 at ff_reswcs (spread 0.047) | counts |
 
 ### At the design point
 
 | process | code | centre over temperature and supply (dB) | spread (dB) | largest step to a neighbouring code (dB) | residue (dB) |
 |---|---|---|---|---|---|
-| tt | 2 | 3.987 to 4.024 | 0.038 | 0.066 | 0.052 |
-| ss | 3 | 4.002 to 4.045 | 0.043 | 0.063 | 0.053 |
-| ff | 1 | 3.983 to 4.020 | 0.038 | 0.064 | 0.051 |
-| ss_resbcs | 1 | 3.965 to 4.007 | 0.043 | 0.064 | 0.053 |
-| ff_reswcs | 2 | 3.966 to 4.014 | 0.048 | 0.065 | 0.056 |
-| sf | 2 | 3.986 to 4.025 | 0.039 | 0.066 | 0.053 |
-| fs | 2 | 3.988 to 4.025 | 0.037 | 0.066 | 0.051 |
+| tt | 2 | 3.985 to 4.022 | 0.037 | 0.066 | 0.052 |
+| ss | 3 | 4.000 to 4.042 | 0.042 | 0.063 | 0.053 |
+| ff | 1 | 3.981 to 4.020 | 0.039 | 0.064 | 0.051 |
+| ss_resbcs | 1 | 3.964 to 4.007 | 0.044 | 0.064 | 0.054 |
+| ff_reswcs | 2 | 3.964 to 4.011 | 0.047 | 0.065 | 0.056 |
+| sf | 2 | 3.984 to 4.023 | 0.039 | 0.066 | 0.053 |
+| fs | 2 | 3.987 to 4.023 | 0.036 | 0.066 | 0.051 |
 
 | process | code | C | 1.08 V (dB) | 1.2 V (dB) | 1.32 V (dB) |
 |---|---|---|---|---|---|
-| tt | 2 | -40 | 4.006 | 4.017 | 4.024 |
-| tt | 2 | 27 | 3.994 | 4.003 | 4.011 |
-| tt | 2 | 125 | 3.987 | 3.996 | 4.004 |
-| ss | 3 | -40 | 4.024 | 4.036 | 4.045 |
-| ss | 3 | 27 | 4.010 | 4.022 | 4.029 |
-| ss | 3 | 125 | 4.002 | 4.012 | 4.019 |
-| ff | 1 | -40 | 4.000 | 4.010 | 4.020 |
+| tt | 2 | -40 | 4.005 | 4.015 | 4.022 |
+| tt | 2 | 27 | 3.992 | 4.002 | 4.008 |
+| tt | 2 | 125 | 3.985 | 3.993 | 4.001 |
+| ss | 3 | -40 | 4.023 | 4.034 | 4.042 |
+| ss | 3 | 27 | 4.009 | 4.020 | 4.027 |
+| ss | 3 | 125 | 4.000 | 4.010 | 4.016 |
+| ff | 1 | -40 | 4.001 | 4.011 | 4.020 |
 | ff | 1 | 27 | 3.989 | 3.998 | 4.010 |
-| ff | 1 | 125 | 3.983 | 3.992 | 4.002 |
-| ss_resbcs | 1 | -40 | 3.985 | 3.998 | 4.007 |
+| ff | 1 | 125 | 3.981 | 3.991 | 4.000 |
+| ss_resbcs | 1 | -40 | 3.986 | 3.998 | 4.007 |
 | ss_resbcs | 1 | 27 | 3.973 | 3.985 | 3.994 |
-| ss_resbcs | 1 | 125 | 3.965 | 3.978 | 3.986 |
-| ff_reswcs | 2 | -40 | 3.978 | 3.989 | 4.014 |
-| ff_reswcs | 2 | 27 | 3.967 | 3.984 | 4.013 |
-| ff_reswcs | 2 | 125 | 3.966 | 3.984 | 4.005 |
-| sf | 2 | -40 | 4.006 | 4.017 | 4.025 |
-| sf | 2 | 27 | 3.993 | 4.004 | 4.011 |
-| sf | 2 | 125 | 3.986 | 3.995 | 4.002 |
-| fs | 2 | -40 | 4.006 | 4.016 | 4.025 |
-| fs | 2 | 27 | 3.994 | 4.004 | 4.016 |
-| fs | 2 | 125 | 3.988 | 3.999 | 4.011 |
+| ss_resbcs | 1 | 125 | 3.964 | 3.977 | 3.984 |
+| ff_reswcs | 2 | -40 | 3.977 | 3.987 | 4.011 |
+| ff_reswcs | 2 | 27 | 3.965 | 3.982 | 4.011 |
+| ff_reswcs | 2 | 125 | 3.964 | 3.982 | 4.003 |
+| sf | 2 | -40 | 4.005 | 4.015 | 4.023 |
+| sf | 2 | 27 | 3.992 | 4.002 | 4.009 |
+| sf | 2 | 125 | 3.984 | 3.993 | 3.999 |
+| fs | 2 | -40 | 4.005 | 4.015 | 4.023 |
+| fs | 2 | 27 | 3.993 | 4.002 | 4.014 |
+| fs | 2 | 125 | 3.987 | 3.997 | 4.009 |
 
 ![step centre inside each process, design point](sizing/drift_chosen.png)
 
@@ -273,9 +273,9 @@ from it.
 | trim switches | W = 40 um, 8 fingers each |
 | Rs (each arm) | 12.60 ohm, 4 x 5 x 0.7 um rppd (closed form 12.56 ohm) |
 | Rp | 38.65 ohm, 2 x 4 x 0.92 um rppd |
-| trim segments | 11.26 ohm (1 x 18 x 0.51 um), 16.67 ohm (1 x 12 x 0.5 um) |
+| trim segments | 11.26 ohm (1 x 18 x 0.51 um), 16.58 ohm (1 x 13 x 0.56 um) |
 | shunt arm at tt, closed form | 93.3 ohm with M2 at 23.0 ohm |
-| trim | LSB 0.061 dB at tt (target 0.061 dB), power-on code 2 |
+| trim | LSB 0.060 dB at tt (target 0.061 dB), power-on code 2 |
 | Ls | w = 3 um, s = 2.1 um, d = 30 um: 59.7 pH, 0.467 ohm at DC |
 | arms' mutual | 0.99 pH (1.7% of Ls) at 15 um of clearance |
 | series DC block | 5.87 pF, 62.5 x 62.5 um cap_cmim (closed form 5.86 pF) |
@@ -284,15 +284,15 @@ Ls over the loop sizes:
 
 | d (um) | L (pH) | worst phase, corner's code, cap bcs (deg) |  |
 |---|---|---|---|
-| 19.59 | 37.6 | 4.02 |  |
-| 20 | 38.4 | 3.91 |  |
-| 21 | 40.4 | 3.64 |  |
-| 22 | 42.4 | 3.37 |  |
-| 23 | 44.5 | 3.09 |  |
-| 24 | 46.6 | 2.81 |  |
-| 26 | 50.9 | 2.23 |  |
-| 28 | 55.2 | 1.67 |  |
-| 30 | 59.7 | 1.16 | chosen |
+| 19.59 | 37.6 | 4.03 |  |
+| 20 | 38.4 | 3.92 |  |
+| 21 | 40.4 | 3.65 |  |
+| 22 | 42.4 | 3.38 |  |
+| 23 | 44.5 | 3.10 |  |
+| 24 | 46.6 | 2.82 |  |
+| 26 | 50.9 | 2.24 |  |
+| 28 | 55.2 | 1.68 |  |
+| 30 | 59.7 | 1.17 | chosen |
 
 The two loops are 15 um apart, where their mutual inductance stays under 2% of Ls, so it is kept
 out of the model. Adding or removing it in each arm of the ideal network moves the phase by at most
@@ -302,49 +302,49 @@ out of the model. Adding or removing it in each arm of the ideal network moves t
 
 | corner | untrimmed centre (dB) | code | step (dB) | reference loss (dB) | phase, own caps / cap bcs (deg) | phase to 25 GHz (deg) | RL ref in / out (dB) | RL att in / out (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.00 | 2 | 3.93 to 4.08 | 1.28 | 0.75 / 0.71 | 0.75 | 13.6 / 13.6 | 29.8 / 29.6 |
-| ss_cold | 3.96 | 3 | 3.95 to 4.10 | 1.33 | 1.14 / 1.08 | 1.14 | 13.8 / 13.8 | 24.9 / 24.8 |
-| ss_hot | 3.94 | 3 | 3.92 to 4.08 | 1.37 | 1.20 / 1.15 | 1.20 | 13.7 / 13.7 | 25.8 / 25.7 |
-| ff_cold | 4.08 | 1 | 3.96 to 4.08 | 1.19 | 0.71 / 0.71 | 0.97 | 13.9 / 13.8 | 33.5 / 33.4 |
-| ff_hot | 4.06 | 1 | 3.94 to 4.07 | 1.24 | 0.69 / 0.69 | 0.96 | 13.8 / 13.7 | 30.5 / 30.5 |
-| ss_resbcs_cold | 4.05 | 1 | 3.93 to 4.04 | 1.24 | 0.50 / 0.60 | 0.67 | 13.7 / 13.6 | 34.1 / 34.0 |
-| ss_resbcs_hot | 4.02 | 2 | 3.96 to 4.09 | 1.29 | 0.59 / 0.62 | 0.62 | 13.6 / 13.5 | 29.9 / 29.9 |
-| ff_reswcs_cold | 4.01 | 2 | 3.94 to 4.08 | 1.27 | 0.83 / 0.83 | 0.83 | 14.0 / 14.0 | 25.2 / 25.2 |
-| ff_reswcs_hot | 4.01 | 2 | 3.92 to 4.09 | 1.31 | 0.94 / 0.94 | 0.94 | 13.9 / 13.9 | 26.5 / 26.4 |
-| ff_hot_1v08 | 4.04 | 1 | 3.92 to 4.04 | 1.26 | 0.66 / 0.66 | 0.88 | 13.7 / 13.7 | 30.7 / 30.7 |
-| sf_cold | 4.01 | 2 | 3.94 to 4.07 | 1.27 | 0.80 / 0.76 | 0.80 | 13.8 / 13.7 | 28.5 / 28.3 |
-| sf_hot | 3.99 | 2 | 3.91 to 4.06 | 1.32 | 0.84 / 0.81 | 0.84 | 13.7 / 13.7 | 30.3 / 30.1 |
-| fs_cold | 4.03 | 2 | 3.96 to 4.09 | 1.24 | 0.62 / 0.58 | 0.62 | 13.9 / 13.9 | 29.5 / 29.4 |
-| fs_hot | 4.01 | 2 | 3.93 to 4.09 | 1.29 | 0.70 / 0.67 | 0.70 | 13.8 / 13.8 | 32.0 / 31.8 |
+| tt | 4.00 | 2 | 3.92 to 4.08 | 1.29 | 0.76 / 0.73 | 0.76 | 13.6 / 13.6 | 29.8 / 29.6 |
+| ss_cold | 3.96 | 3 | 3.95 to 4.10 | 1.33 | 1.15 / 1.10 | 1.15 | 13.8 / 13.8 | 24.9 / 24.8 |
+| ss_hot | 3.94 | 3 | 3.92 to 4.08 | 1.37 | 1.21 / 1.16 | 1.21 | 13.7 / 13.7 | 25.8 / 25.7 |
+| ff_cold | 4.08 | 1 | 3.96 to 4.08 | 1.20 | 0.72 / 0.72 | 0.95 | 13.8 / 13.8 | 33.4 / 33.3 |
+| ff_hot | 4.06 | 1 | 3.93 to 4.07 | 1.25 | 0.71 / 0.71 | 0.96 | 13.7 / 13.7 | 30.5 / 30.5 |
+| ss_resbcs_cold | 4.05 | 1 | 3.93 to 4.05 | 1.25 | 0.52 / 0.61 | 0.65 | 13.6 / 13.6 | 34.0 / 33.9 |
+| ss_resbcs_hot | 4.02 | 2 | 3.96 to 4.09 | 1.30 | 0.59 / 0.64 | 0.64 | 13.5 / 13.5 | 29.9 / 29.9 |
+| ff_reswcs_cold | 4.01 | 2 | 3.94 to 4.08 | 1.27 | 0.85 / 0.85 | 0.85 | 14.0 / 14.0 | 25.2 / 25.2 |
+| ff_reswcs_hot | 4.00 | 2 | 3.92 to 4.09 | 1.31 | 0.95 / 0.95 | 0.95 | 13.9 / 13.9 | 26.5 / 26.4 |
+| ff_hot_1v08 | 4.04 | 1 | 3.92 to 4.04 | 1.26 | 0.68 / 0.68 | 0.87 | 13.7 / 13.7 | 30.7 / 30.7 |
+| sf_cold | 4.00 | 2 | 3.94 to 4.07 | 1.28 | 0.81 / 0.78 | 0.81 | 13.7 / 13.7 | 28.5 / 28.3 |
+| sf_hot | 3.98 | 2 | 3.91 to 4.06 | 1.32 | 0.85 / 0.82 | 0.85 | 13.7 / 13.6 | 30.3 / 30.1 |
+| fs_cold | 4.02 | 2 | 3.96 to 4.09 | 1.25 | 0.63 / 0.60 | 0.63 | 13.9 / 13.9 | 29.6 / 29.4 |
+| fs_hot | 4.01 | 2 | 3.93 to 4.09 | 1.29 | 0.71 / 0.67 | 0.71 | 13.8 / 13.8 | 32.0 / 31.8 |
 
 The untrimmed spread of the step's centre is 0.143 dB, against 3 LSB of
-0.182 dB. The step with each code:
+0.179 dB. The step with each code:
 
 | corner | code 0 (dB) | code 1 (dB) | code 2 (dB) | code 3 (dB) |
 |---|---|---|---|---|
-| tt | 3.81 to 3.96 | 3.87 to 4.02 | 3.93 to 4.08 | 3.99 to 4.14 |
-| ss_cold | 3.78 to 3.93 | 3.83 to 3.98 | 3.89 to 4.04 | 3.95 to 4.10 |
-| ss_hot | 3.75 to 3.92 | 3.80 to 3.97 | 3.86 to 4.02 | 3.92 to 4.08 |
-| ff_cold | 3.90 to 4.01 | 3.96 to 4.08 | 4.03 to 4.14 | 4.10 to 4.21 |
-| ff_hot | 3.87 to 4.01 | 3.94 to 4.07 | 4.00 to 4.13 | 4.07 to 4.20 |
-| ss_resbcs_cold | 3.86 to 3.98 | 3.93 to 4.04 | 3.99 to 4.10 | 4.06 to 4.17 |
+| tt | 3.80 to 3.96 | 3.86 to 4.02 | 3.92 to 4.08 | 3.99 to 4.14 |
+| ss_cold | 3.77 to 3.93 | 3.83 to 3.98 | 3.89 to 4.04 | 3.95 to 4.10 |
+| ss_hot | 3.74 to 3.92 | 3.80 to 3.97 | 3.86 to 4.02 | 3.92 to 4.08 |
+| ff_cold | 3.90 to 4.02 | 3.96 to 4.08 | 4.03 to 4.14 | 4.10 to 4.21 |
+| ff_hot | 3.87 to 4.00 | 3.93 to 4.07 | 4.00 to 4.13 | 4.07 to 4.19 |
+| ss_resbcs_cold | 3.86 to 3.99 | 3.93 to 4.05 | 3.99 to 4.11 | 4.06 to 4.17 |
 | ss_resbcs_hot | 3.84 to 3.97 | 3.90 to 4.03 | 3.96 to 4.09 | 4.03 to 4.15 |
-| ff_reswcs_cold | 3.82 to 3.97 | 3.88 to 4.03 | 3.94 to 4.08 | 4.01 to 4.15 |
-| ff_reswcs_hot | 3.80 to 3.97 | 3.86 to 4.03 | 3.92 to 4.09 | 3.99 to 4.15 |
-| ff_hot_1v08 | 3.86 to 3.98 | 3.92 to 4.04 | 3.99 to 4.10 | 4.05 to 4.17 |
-| sf_cold | 3.82 to 3.95 | 3.88 to 4.01 | 3.94 to 4.07 | 4.01 to 4.13 |
-| sf_hot | 3.80 to 3.94 | 3.86 to 4.00 | 3.91 to 4.06 | 3.98 to 4.12 |
-| fs_cold | 3.84 to 3.97 | 3.90 to 4.03 | 3.96 to 4.09 | 4.03 to 4.15 |
+| ff_reswcs_cold | 3.82 to 3.97 | 3.88 to 4.03 | 3.94 to 4.08 | 4.00 to 4.15 |
+| ff_reswcs_hot | 3.80 to 3.97 | 3.86 to 4.03 | 3.92 to 4.09 | 3.98 to 4.15 |
+| ff_hot_1v08 | 3.86 to 3.98 | 3.92 to 4.04 | 3.98 to 4.10 | 4.05 to 4.16 |
+| sf_cold | 3.82 to 3.96 | 3.88 to 4.01 | 3.94 to 4.07 | 4.01 to 4.13 |
+| sf_hot | 3.79 to 3.94 | 3.85 to 4.00 | 3.91 to 4.06 | 3.98 to 4.12 |
+| fs_cold | 3.83 to 3.97 | 3.90 to 4.03 | 3.96 to 4.09 | 4.02 to 4.15 |
 | fs_hot | 3.81 to 3.97 | 3.87 to 4.03 | 3.93 to 4.09 | 4.00 to 4.15 |
 
 Every schematic budget closes at every corner and crossing.
 
 Of the stretch rows, the phase error over 5 to 25 GHz exceeds 1 deg at 2 of the
-14 corners and crossings (up to 1.20 deg at ss_hot). With the
+14 corners and crossings (up to 1.21 deg at ss_hot). With the
 power-on code at every corner the step runs from 3.86 to 4.14 dB over 5 to 20 GHz, inside 3.75 to 4.25 dB, at the schematic level and without mismatch.
 
 With both loops shorted and each corner's code, the phase error over 5 to 20 GHz at cap bcs is
-8.43 deg at tt, 8.52 deg at ss_cold, 8.64 deg at ss_hot, 8.09 deg at ff_cold, 8.24 deg at ff_hot.
+8.44 deg at tt, 8.54 deg at ss_cold, 8.65 deg at ss_hot, 8.11 deg at ff_cold, 8.24 deg at ff_hot.
 The phase row therefore catches a shorted Ls at every locked corner.
 
 ## Compression
@@ -357,22 +357,22 @@ isolbox's junction models at some corners, so the sweep ends there. Each corner 
 
 | corner | state | code | gain at -10 dBm (dB) | input P1dB (dBm) | worst oxide pair at 5 dBm | V | within 1.32 V |
 |---|---|---|---|---|---|---|---|
-| tt | reference | 2 | -0.79 | above 15 | xseries gate-body | 0.88 | yes |
-| tt | attenuating | 2 | -4.83 | above 15 | xshunt gate-source | 0.82 | yes |
-| ss_cold | reference | 3 | -0.83 | above 15 | xseries gate-body | 0.91 | yes |
-| ss_cold | attenuating | 3 | -4.88 | above 15 | xtrim0 gate-body | 0.88 | yes |
-| ss_hot | reference | 3 | -0.85 | above 15 | xseries gate-body | 0.90 | yes |
-| ss_hot | attenuating | 3 | -4.89 | above 15 | xtrim0 gate-body | 0.87 | yes |
-| ff_cold | reference | 1 | -0.75 | above 15 | xshunt gate-drain | 0.88 | yes |
-| ff_cold | attenuating | 1 | -4.79 | above 15 | xtrim0 gate-body | 0.82 | yes |
-| ff_hot | reference | 1 | -0.78 | above 15 | xseries gate-body | 0.86 | yes |
-| ff_hot | attenuating | 1 | -4.82 | above 15 | xtrim0 gate-body | 0.83 | yes |
+| tt | reference | 2 | -0.80 | above 16 | xbit.xmbody_on gate-body | 1.20 | yes |
+| tt | attenuating | 2 | -4.83 | above 16 | xbit.xloop.xmstart drain-source | 0.83 | yes |
+| ss_cold | reference | 3 | -0.83 | above 16 | xbit.xmbody_on gate-body | 1.08 | yes |
+| ss_cold | attenuating | 3 | -4.88 | above 16 | xbit.xtrim0.xm1 gate-body | 0.88 | yes |
+| ss_hot | reference | 3 | -0.85 | above 16 | xbit.xmbody_on gate-body | 1.08 | yes |
+| ss_hot | attenuating | 3 | -4.89 | above 16 | xbit.xtrim0.xm1 gate-body | 0.87 | yes |
+| ff_cold | reference | 1 | -0.75 | above 16 | xbit.xmbody_on gate-body | 1.32 | yes |
+| ff_cold | attenuating | 1 | -4.80 | above 16 | xbit.xloop.xmstart drain-source | 0.95 | yes |
+| ff_hot | reference | 1 | -0.79 | above 16 | xbit.xmbody_on gate-body | 1.32 | yes |
+| ff_hot | attenuating | 1 | -4.82 | above 16 | xbit.xloop.xmstart drain-source | 0.95 | yes |
 
 No corner compresses by 1 dB up to 15 dBm, so the 5 dBm row closes by at least 10 dB. Whether the
 18 dBm stretch rows close cannot be decided with this bench.
 The plan's P1dB budget also holds every gate-to-source, gate-to-drain, gate-to-body and drain-to-source
 voltage of a thin-oxide MOS at 1.32 V at 5 dBm.
-Every run holds it, with 0.91 V at worst. Every on switch has its channel at the RF level,
+Every run holds it, with 1.32 V at worst. Every on switch has its channel at the RF level,
 so its gate pairs start at VDD less the RF level, not at VDD.
 
 ## Corners at VDD/2, best candidate
@@ -423,18 +423,18 @@ loop markers. The guard ring is not drawn yet.
 | series switch, W = 200 um | 1 | 34.3 x 19.3 | 660 |
 | shunt switch, W = 60 um | 1 | 34.5 x 19.3 | 664 |
 | trim switch, W = 40 um | 2 | 35.1 x 19.3 | 1352 |
-| Rs, 12.6 ohm | 2 | 31.7 x 2.7 | 172 |
-| Rp, 38.7 ohm | 1 | 17.4 x 2.9 | 51 |
-| trim segment 0, 11.3 ohm | 1 | 55.2 x 2.5 | 139 |
-| trim segment 1, 16.7 ohm | 1 | 37.2 x 2.5 | 93 |
+| Rs, 12.6 ohm | 2 | 31.3 x 2.7 | 171 |
+| Rp, 38.7 ohm | 1 | 16.9 x 3.0 | 50 |
+| trim segment 0, 11.3 ohm | 1 | 54.8 x 2.5 | 139 |
+| trim segment 1, 16.6 ohm | 1 | 39.8 x 2.6 | 103 |
 | replica switch | 1 | 36.2 x 19.3 | 696 |
-| reference, 7 rppd units | 1 | 47.3 x 2.7 | 128 |
+| reference, 7 rppd units | 1 | 46.8 x 2.7 | 128 |
 | loop amplifier, mirrors and Miller capacitor, four times the gate area (not drawn) | 1 | 25.0 x 25.0 | 625 |
 | Ls loop with leads and marker, d = 30 um | 2 | 42.0 x 49.0 | 4116 |
 | clearance between the loops | 1 | 15.0 x 49.0 | 735 |
 | series DC block, cap_cmim | 1 | 63.7 x 63.7 | 4058 |
 | RF level decoupling, cap_cmim | 1 | 31.2 x 31.2 | 973 |
-| total |  |  | 14462 |
+| total |  |  | 14470 |
 
-The blocks cover 14462 um2 of the 20000 um2 core (72%),
+The blocks cover 14470 um2 of the 20000 um2 core (72%),
 before routing.
