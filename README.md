@@ -195,7 +195,7 @@ that process best centred on 4 dB (ss_cold and ss_hot share one, as do ff_cold, 
 writes `calibration/trim_codes.csv`, and `lodestep.calibrate.code(corner)` gives the code that a sign-off
 bench runs. The run fails when the untrimmed spread exceeds 3 LSB, or when the step with the process's
 code, widened by 0.15 dB of mismatch on each side, leaves 4.0 +- 0.5 dB at any corner or crossing of that
-process. At the schematic level (`make calibrate` at CALC) the untrimmed spread is 0.143 dB (2.4 LSB),
+process. At the schematic level (`make calibrate` at ce24385) the untrimmed spread is 0.143 dB (2.4 LSB),
 and the residue, half the LSB plus half the spread of the centre inside a process, is at most 0.049 dB
 (ff), against the plan's 0.15 dB. The drift study in `doc/sizing.md` gives the fuller residue over
 -40 to 125 C and 1.08 to 1.32 V, 0.056 dB at worst.
