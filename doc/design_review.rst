@@ -274,9 +274,9 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        1001 to 1030 at tt (0.187 dB, 41 mV).
      - The loop is sized from at least 120 pooled samples at tt and from its breakdown by device group,
        mirror loads first. The plan's figures are the pooled ones.
-     - ``make mc SAMPLES=300`` at tt (``doc/mc.md``, commit 146cf0c) runs the sign-off sp bench on the
+     - ``make mc SAMPLES=300`` at tt (``doc/mc.md``, commit a14623d) runs the sign-off sp bench on the
        schematic: the step's centre has a sigma of 0.195 dB and the RF level of 46 mV, the 3 sigma edges
-       are 3.349 and 4.667 dB, and 14 samples leave 3.5 to 4.5 dB. The report's edges are held against
+       are 3.346 and 4.668 dB, and 14 samples leave 3.5 to 4.5 dB. The report's edges are held against
        signoff's own table of the same run. The loop is not sized for offset yet. Open:
        ``lodestep:review:loop_mismatch``.
    * - 21
@@ -317,10 +317,10 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        (``lodestep.bit.settled``), and fails when a node still moves by more than 1 mV over its last 1 us
        or when the bench's operating point lies more than 1 mV from it. The replica's well is tied to its
        source in the mismatch issue.
-     - Every bench of the bit takes its nodesets from the end of the start-up. On the bit as it was found,
+     - Every bench of the bit takes its nodesets from the end of the start-up. On the schematic of e029125,
        sample 12 at ss_cold now settles with the RF level at 0.301 V, where the fixed guess still fails, and
        on the present bit at 0.300 V (``tests/test_command.py``). No sample of the 150 in the sign-off run
-       at dd8ab12 or of the 300 of ``make mc`` at 146cf0c was lost. The replica's well is still fed through
+       at dd8ab12 or of the 300 of ``make mc`` at a14623d was lost. The replica's well is still fed through
        20 kohm, and tying it to its source belongs to the mismatch issue. Closed for the benches.
    * - 24
      - The area table leaves out the loops' keep-out and the guard rings

@@ -13,6 +13,7 @@ from lodestep.command import BenchError
 from lodestep.p1db import Compression, Stress
 
 FIXTURES = Path(__file__).parent / "fixtures"
+CASES = Path(__file__).parent / "cases"
 FREQ = np.linspace(5e9, 25e9, 81)
 
 
@@ -210,14 +211,8 @@ def test_garbled_sweep_exits_non_zero(tmp_path, monkeypatch, capsys):
 # SAMPLE 12 AT SS_COLD
 
 def earlier_schematic(tmp_path):
-    """The bit as it was when sample 12 at ss_cold was found on the false point, with M1's body pulled down by
-    an NMOS on ATT in place of the rhigh."""
-    text, count = re.subn(r"^XRbody_off series_body VSS VSS rhigh .*$",
-                          "XMbody_off series_body ATT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1", bit.schematic(), flags=re.M)
-    assert count == 1
-    path = tmp_path / "earlier.spice"
-    path.write_text(text)
-    return path
+    """The bit at e029125, where sample 12 at ss_cold was found on the false point."""
+    return CASES / "att4db_bit_e029125.spice"
 
 
 @pytest.mark.parametrize("earlier", [False, True], ids=["present", "earlier"])

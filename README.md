@@ -277,10 +277,11 @@ code 3) on that point, with the replica's well at -1.124 V and the RF level at 0
 bit therefore first runs a start-up of its own corner and sample (`templates/startup_att4db_bit.sp.j2`):
 the supply and the lines rise from 0 V in 1 us and the run goes on to 5 us. The nodesets are the levels at
 its end (`lodestep.bit.settled`). The bench fails when a node still moves by more than 1 mV over the last
-1 us, and when its own operating point lies more than 1 mV from the start-up's. On the bit as it was then,
-with M1's body pulled down by an NMOS, sample 12 at ss_cold now settles with the RF level at 0.301 V, and
-on the present bit at 0.300 V (`tests/test_command.py`, which also shows the fixed guess failing on the
-earlier bit). Two details of the start-up came from the Monte Carlo runs. Its last measure lies one step
+1 us, and when its own operating point lies more than 1 mV from the start-up's. On the schematic of
+e029125, where the case was found (`tests/cases/att4db_bit_e029125.spice`), sample 12 at ss_cold now settles
+with the RF level at 0.301 V, and on the present bit at 0.300 V (`tests/test_command.py`, which also shows
+the fixed guess failing on the schematic of e029125). The false point is that sensitive: on the present
+bit the fixed guess happens to converge. Two details of the start-up came from the Monte Carlo runs. Its last measure lies one step
 inside its run, because tt sample 62 ended its run a hair before 5 us and the measure at the very end found
 nothing. It runs at an abstol of 0.1 nA, because with the default 1 pA samples 7, 25 and 26 at ff_cold
 went on at steps of tens of ps after the ramp and ran past the 600 s limit.
@@ -369,7 +370,7 @@ In the sign-off run of `.ci/run` at dd8ab12 (seeds 1 to 30 at each corner, schem
 | ff_hot | 3.748 | 4.262 | 0.064 | 21.4 | 0 |
 
 The rows are missed at ss_cold, and step_mc_max at ss_hot as well. At tt the seeds 1 to 30 hold both
-edges, but `make mc SAMPLES=300` at tt (`doc/mc.md`, commit 146cf0c) gives edges of 3.349 and 4.667 dB, a
+edges, but `make mc SAMPLES=300` at tt (`doc/mc.md`, commit a14623d) gives edges of 3.346 and 4.668 dB, a
 sigma of the centre of 0.195 dB and of the RF level of 46 mV, and 14 samples outside the window. The
 replica loop's offset moves the RF level, and every on resistance with it, so the step's centre follows the
 RF level. In sample 210 at tt the replica drops 11 mV less than its reference, the amplifier's offset, and

@@ -2,7 +2,7 @@
 # Monte Carlo of the step
 
 The step of `att4db_bit` was run by `make mc` with 300 mismatch samples at tt on the
-schematic, at commit 146cf0c. Each sample is one run of the sp bench under
+schematic, at commit a14623d. Each sample is one run of the sp bench under
 `signoff sim --samples 300`, which loads the kit's `_mismatch` sections with `.option seed=N`
 (seeds 1 to 300), with the corner's trim code from `calibration/trim_codes.csv`. Sigma is that of a
 sample (N - 1), as in signoff's own table, and the 3 sigma edges below were held against signoff's
@@ -10,14 +10,14 @@ sample (N - 1), as in signoff's own table, and the 3 sigma edges below were held
 
 | figure | mean | sigma | mean less 3 sigma | mean plus 3 sigma | least | greatest |
 |---|---|---|---|---|---|---|
-| step_min_db (dB) | 3.9540 | 0.2015 | 3.3494 | 4.5586 | 3.4024 | 4.8100 |
-| step_max_db (dB) | 4.1046 | 0.1875 | 3.5421 | 4.6671 | 3.5870 | 4.8888 |
-| step_centre_db (dB) | 4.0293 | 0.1945 | 3.4457 | 4.6129 | 3.4947 | 4.8494 |
+| step_min_db (dB) | 3.9509 | 0.2015 | 3.3464 | 4.5554 | 3.3993 | 4.8069 |
+| step_max_db (dB) | 4.1054 | 0.1875 | 3.5429 | 4.6679 | 3.5878 | 4.8895 |
+| step_centre_db (dB) | 4.0281 | 0.1945 | 3.4446 | 4.6116 | 3.4935 | 4.8482 |
 | rf_level_v (V) | 0.4363 | 0.0463 | 0.2973 | 0.5753 | 0.1220 | 0.5259 |
 
 The specification holds the mean less 3 sigma of step_min at 3.5 dB or more and the mean plus
-3 sigma of step_max at 4.5 dB or less. Here they are 3.349 and
-4.667 dB, so at tt the rows are missed.
+3 sigma of step_max at 4.5 dB or less. Here they are 3.346 and
+4.668 dB, so at tt the rows are missed.
 4 samples have step_min and 10 have step_max outside 3.5 to 4.5 dB.
 
 The step's centre is the mean of step_min and step_max of each sample. The lowest RF level,
