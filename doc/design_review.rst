@@ -290,7 +290,7 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - The locked step rows with 30 samples list all five corners. The first lever sets the branch current
        by a fraction of VDD across rppd, so that the drop is a resistor ratio, sized at ss_cold.
      - signoff's step_mc rows run 30 samples at each of the five corners on the schematic (``.ci/run`` at
-       dd8ab12). At ss_cold the edges are 3.289 and 4.893 dB with a sigma of the centre of 0.244 dB, and
+       9a2a59f). At ss_cold the edges are 3.286 and 4.894 dB with a sigma of the centre of 0.244 dB, and
        at ss_hot the upper edge is 4.563 dB. tt, ff_cold and ff_hot hold with seeds 1 to 30. Open:
        ``att4db_bit:spec:step_mc_min/schematic`` and ``step_mc_max/schematic``.
    * - 22
@@ -320,7 +320,7 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - Every bench of the bit takes its nodesets from the end of the start-up. On the schematic of e029125,
        sample 12 at ss_cold now settles with the RF level at 0.301 V, where the fixed guess still fails, and
        on the present bit at 0.300 V (``tests/test_command.py``). No sample of the 150 in the sign-off run
-       at dd8ab12 or of the 300 of ``make mc`` at a14623d was lost. The replica's well is still fed through
+       at 9a2a59f or of the 300 of ``make mc`` at a14623d was lost. The replica's well is still fed through
        20 kohm, and tying it to its source belongs to the mismatch issue. Closed for the benches.
    * - 24
      - The area table leaves out the loops' keep-out and the guard rings

@@ -25,8 +25,8 @@ later). Beyond that the machine needs the tools in the table below and the kit u
 `.ci/run` runs the same two commands on a clean clone with an empty HOME. Between them it rebuilds every
 netlist and layout from source and checks that the committed netlists equal their generators.
 `tests/test_fresh_machine.py` checks with `make -n` that the venv comes before the first Python step. On a
-clean clone of commit dd8ab12, held to two cores with `taskset -c 0,1` and with HOME empty, `.ci/run` took
-723 s of wall time on this machine, of which pytest took 180 s and the sign-off benches of the bit most of
+clean clone of commit 9a2a59f, held to two cores with `taskset -c 0,1` and with HOME empty, `.ci/run` took
+706 s of wall time on this machine, of which pytest took 180 s and the sign-off benches of the bit most of
 the rest (section Sign-off benches). Another clone of the same commit, run as
 `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=(empty folder) make && make test`, built its venv on the
 system's Python 3.13 and passed in 100 s.
@@ -359,15 +359,15 @@ sp bench with that many samples at tt and writes `doc/mc.md` and its histogram. 
 sigma (of a sample, N - 1) and the 3 sigma edges from each sample's printed figures, and fails unless its
 edges equal those in signoff's `values.csv` of the same run. A test does the same with 3 samples.
 
-In the sign-off run of `.ci/run` at dd8ab12 (seeds 1 to 30 at each corner, schematic):
+In the sign-off run of `.ci/run` at 9a2a59f (seeds 1 to 30 at each corner, schematic):
 
 | corner | mean less 3 sigma of step_min (dB) | mean plus 3 sigma of step_max (dB) | sigma of the step's centre (dB) | sigma of the RF level (mV) | samples outside 3.5 to 4.5 dB |
 |---|---|---|---|---|---|
-| tt | 3.566 | 4.491 | 0.129 | 27.5 | 0 |
-| ss_cold | 3.289 | 4.893 | 0.244 | 41.6 | 3 |
-| ss_hot | 3.512 | 4.563 | 0.149 | 35.8 | 0 |
-| ff_cold | 3.693 | 4.369 | 0.094 | 20.4 | 0 |
-| ff_hot | 3.748 | 4.262 | 0.064 | 21.4 | 0 |
+| tt | 3.563 | 4.492 | 0.129 | 27.5 | 0 |
+| ss_cold | 3.286 | 4.894 | 0.244 | 41.6 | 3 |
+| ss_hot | 3.508 | 4.563 | 0.149 | 35.8 | 0 |
+| ff_cold | 3.693 | 4.373 | 0.094 | 20.4 | 0 |
+| ff_hot | 3.746 | 4.264 | 0.064 | 21.4 | 0 |
 
 The rows are missed at ss_cold, and step_mc_max at ss_hot as well. At tt the seeds 1 to 30 hold both
 edges, but `make mc SAMPLES=300` at tt (`doc/mc.md`, commit a14623d) gives edges of 3.346 and 4.668 dB, a
@@ -386,40 +386,40 @@ loop is 4 times over at tt and 5 times at ss_cold. The next issue designs that o
 | `ls_shorted` | `tests/faults/ls_shorted.patch`: 1 mohm across the ports of the Ls model, which shorts both loops | spec phase_err |
 
 Each patch is applied by signoff to a copy of the project, whose build remakes the schematic or the model,
-and the row must then fail. With Rp mis-sized the step runs from 3.07 to 3.37 dB at the five corners, and
-with Ls shorted the phase error reaches 8.08 (ff_cold) to 8.67 deg (ss_hot), against 0.72 to 1.19 deg with
-the loops in place (`signoff sim` of the sp bench on a patched copy of 2fa2e63, no mismatch). The
-study gave 8.09 to 8.64 deg for the uncompensated bit at cap bcs (`make study` at 082c40f).
+and the row must then fail. With Rp mis-sized the step runs from 3.06 to 3.37 dB at the five corners, and
+with Ls shorted the phase error reaches 8.11 (ff_cold) to 8.69 deg (ss_hot), against 0.71 to 1.21 deg with
+the loops in place (`signoff sim` of the sp bench on a patched copy of 9a2a59f, no mismatch). The study
+gave 8.09 to 8.64 deg for the uncompensated bit at cap bcs (`make study` at 082c40f).
 
 ### Figures
 
-The sign-off run of `.ci/run` at dd8ab12 judged every row on the schematic. The worst over the five
+The sign-off run of `.ci/run` at 9a2a59f judged every row on the schematic. The worst over the five
 corners, each with its process's code:
 
 | row | limit | worst on the schematic | corner | status |
 |---|---|---|---|---|
-| step_min | 3.5 dB or more | 3.922 dB | ss_hot | met |
-| step_max | 4.5 dB or less | 4.096 dB | ss_cold | met |
-| step_mc_min | 3.5 dB or more | 3.289 dB | ss_cold | missed |
-| step_mc_max | 4.5 dB or less | 4.893 dB | ss_cold | missed (and 4.563 dB at ss_hot) |
-| il_ref | 3.0 dB or less | 1.368 dB | ss_hot | met |
-| phase_err | 3.0 deg or less | 1.196 deg | ss_hot | met |
-| rl_in_ref, rl_out_ref | 10 dB or more | 13.63, 13.62 dB | tt | met |
-| rl_in_att, rl_out_att | 10 dB or more | 24.31, 24.23 dB | ss_cold | met |
+| step_min | 3.5 dB or more | 3.917 dB | ss_hot | met |
+| step_max | 4.5 dB or less | 4.097 dB | ss_cold | met |
+| step_mc_min | 3.5 dB or more | 3.286 dB | ss_cold | missed |
+| step_mc_max | 4.5 dB or less | 4.894 dB | ss_cold | missed (and 4.563 dB at ss_hot) |
+| il_ref | 3.0 dB or less | 1.373 dB | ss_hot | met |
+| phase_err | 3.0 deg or less | 1.214 deg | ss_hot | met |
+| rl_in_ref, rl_out_ref | 10 dB or more | 13.62, 13.60 dB | tt | met |
+| rl_in_att, rl_out_att | 10 dB or more | 24.32, 24.24 dB | ss_cold | met |
 | p1db_ref, p1db_att | 5 dBm or more | 16 dBm or more | every corner | met |
-| phase_err_25g (stretch) | 1.0 deg or less | 1.196 deg | ss_hot | missed |
+| phase_err_25g (stretch) | 1.0 deg or less | 1.214 deg | ss_hot | missed |
 | p1db_ref_18dbm, p1db_att_18dbm (stretch) | 18 dBm or more | 16 dBm or more | every corner | not decided |
-| step_untrimmed_min (stretch) | 3.75 dB or more | 3.860 dB | ss_hot | met |
-| step_untrimmed_max (stretch) | 4.25 dB or less | 4.137 dB | ff_cold | met |
+| step_untrimmed_min (stretch) | 3.75 dB or more | 3.855 dB | ss_hot | met |
+| step_untrimmed_max (stretch) | 4.25 dB or less | 4.139 dB | ff_cold | met |
 
 At 5 dBm the worst thin-oxide pair equals VDD at every corner (1.32 V at ff), and the rated figures stay far
 inside the kit's: 1.39 V of reverse bias across a p-well to nBuLay junction and 1.68 V across nBuLay to
 substrate (ff), 0.60 V across a MIM (ff_cold), and 0.82 mA/um in an rppd (ss_cold, with the contacts left
 out) against 1.2 mA/um.
 
-On two cores (`taskset -c 0,1`, empty HOME) `.ci/run` at dd8ab12 took 723 s on this machine. pytest took
-180 s of that, and signoff's spec group 432 s, of which the 155 runs of the sp bench and the ten runs of the
-p1db bench are nearly all.
+On two cores (`taskset -c 0,1`, empty HOME) `.ci/run` at 9a2a59f took 706 s on this machine. pytest took
+180 s of that and signoff's spec group 418 s, nearly all of it in the 155 runs of the sp bench and the ten
+runs of the p1db bench.
 
 ## Layout
 
