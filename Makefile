@@ -5,7 +5,10 @@ PYTHON = $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-KLAYOUT = KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) PDK_ROOT=$(PDK_ROOT) klayout -zz
+# Each layout gets its own temporary folder: the kit's PCell library writes NAME_pre.py there and deletes it, and
+# two runs that share one folder delete each other's file (lodestep.kit.Kit.klayout_environment)
+KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) KLAYOUT_PATH=$(KIT_KLAYOUT) \
+	KLAYOUT_PYTHONPATH=$(CURDIR) PDK_ROOT=$(PDK_ROOT) klayout -zz
 
 CELLS = rf_switch segmented_resistor ls_trace gsg_stub guard_ring route_pair route_turns via_stack
 ROUTED = route_pair route_turns via_stack

@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 DEFAULT_KIT = "ihp-sg13g2"
+PROJECT = Path(__file__).resolve().parent.parent
 
 
 class KitError(RuntimeError):
@@ -50,6 +51,18 @@ class Kit:
             return self.layers[key]
         except KeyError:
             raise KitError(f"layer {key} is not in {self.name}'s layer table") from None
+
+    def klayout_environment(self, folder):
+        """os.environ for one klayout run on the kit's SG13_dev library, with FOLDER as the run's own temporary folder.
+
+        The kit's library writes each PCell module, preprocessed, to its temporary folder as NAME_pre.py and deletes
+        the file once imported (sg13g2_pycell_lib/__init__.py). Two runs that share the folder delete each other's
+        file and one of them stops with FileNotFoundError, as a fault build of .ci/run did at dc8b63f.
+        """
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        return {**os.environ, "KLAYOUT_PATH": str(self.klayout_path), "KLAYOUT_PYTHONPATH": str(PROJECT),
+                "TMPDIR": str(folder)}
 
     def rule(self, name):
         """Value of the DRC rule NAME (um for lengths), as the kit's KLayout deck uses it."""

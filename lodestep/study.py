@@ -352,7 +352,7 @@ def drawn_boxes(point, folder):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    environment = {**os.environ, "KLAYOUT_PATH": str(kit().klayout_path), "KLAYOUT_PYTHONPATH": str(ROOT)}
+    environment = kit().klayout_environment(folder / "tmp")
 
     def draw(cell, name, **params):
         out = folder / f"{name}.gds"

@@ -1,5 +1,5 @@
-import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -13,11 +13,12 @@ TIMEOUT = 120  # seconds for one klayout run
 
 def run_klayout(script, **settings):
     """SCRIPT in klayout -zz with the kit's technology, one -rd NAME=VALUE per setting."""
-    environment = {**os.environ, "KLAYOUT_PATH": str(kit().klayout_path), "KLAYOUT_PYTHONPATH": str(ROOT)}
     command = ["klayout", "-zz", "-r", str(script)]
     for name, value in settings.items():
         command += ["-rd", f"{name}={value}"]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT, env=environment)
+    with tempfile.TemporaryDirectory() as folder:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT,
+                              env=kit().klayout_environment(folder))
     assert done.returncode == 0, f"klayout failed on {script} (exit {done.returncode}): {done.stdout}{done.stderr}"
 
 

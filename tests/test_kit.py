@@ -1,5 +1,7 @@
+import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -7,6 +9,7 @@ import pytest
 from lodestep.kit import KitError, kit, read_layers, read_pins, read_rules
 
 CASES = Path(__file__).parent / "cases" / "kit"
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_layers_come_from_the_kit_files():
@@ -76,3 +79,24 @@ def test_garbled_rule_file_fails(tmp_path):
     path.write_text('{"other": {}}')
     with pytest.raises(KitError, match="no DRC values"):
         read_rules(path)
+
+
+def test_each_klayout_run_has_its_own_temporary_folder(tmp_path):
+    environment = kit().klayout_environment(tmp_path / "run")
+    assert environment["TMPDIR"] == str(tmp_path / "run") and (tmp_path / "run").is_dir()
+    assert environment["KLAYOUT_PATH"] == str(kit().klayout_path)
+
+
+def test_each_layout_target_has_its_own_temporary_folder():
+    # make -n prints the commands without running them; two layouts built at once must not share TMPDIR
+    done = subprocess.run(["make", "-n", "-B", "build/gds/rf_switch.gds", "build/gds/segmented_resistor.gds"],
+                          cwd=ROOT, capture_output=True, text=True, check=True, timeout=60)
+    folders = re.findall(r"TMPDIR=(\S+) .*klayout -zz", done.stdout)
+    assert len(folders) == 2 and len(set(folders)) == 2, done.stdout
+
+
+def test_layouts_drawn_at_once_all_finish(tmp_path, draw):
+    # Eight runs sharing /tmp failed in 7 of 24 in a probe at dc8b63f; each run here has its own folder
+    with ThreadPoolExecutor(4) as pool:
+        drawn = list(pool.map(lambda index: draw(tmp_path / f"{index}.gds", cell="segmented_resistor"), range(4)))
+    assert all(path.is_file() for path in drawn)

@@ -1,4 +1,3 @@
-import os
 import subprocess
 
 import klayout.db as db
@@ -58,7 +57,7 @@ def test_design_point_is_read_without_the_netlist_modules():
 
 def test_shunt_cell_is_drawn_with_its_pins(tmp_path):
     out = tmp_path / "rf_switch_shunt.gds"
-    environment = {**os.environ, "KLAYOUT_PATH": str(kit().klayout_path), "KLAYOUT_PYTHONPATH": str(ROOT)}
+    environment = kit().klayout_environment(tmp_path / "tmp")
     subprocess.run(["klayout", "-zz", "-r", str(ROOT / "lodestep" / "layout" / "build.py"),
                     "-rd", "cell=rf_switch_shunt", "-rd", f"out={out}"],
                    check=True, capture_output=True, env=environment, timeout=120)
