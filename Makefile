@@ -19,7 +19,7 @@ NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_mod
 	$(VARIANT_NETLISTS)
 LAYOUTS = $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor study calibrate mc
+.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor study calibrate mc mismatch
 
 all: netlists layouts
 
@@ -93,6 +93,10 @@ calibrate: cells/att4db_bit.spice cells/ls_trace_model.spice | $(VENV_STAMP)
 SAMPLES ?= 300
 mc: cells/att4db_bit.spice cells/ls_trace_model.spice | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.mc $(SAMPLES)
+
+# Mismatch of the step by device group at tt (120 seeds) and ss_cold (60 seeds): doc/mismatch.md
+mismatch: cells/att4db_bit.spice cells/ls_trace_model.spice | $(VENV_STAMP)
+	$(PYTHON) -m lodestep.mismatch build/mismatch $(or $(JOBS),4)
 
 review-cases: | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.review build/review

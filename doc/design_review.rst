@@ -274,11 +274,12 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        1001 to 1030 at tt (0.187 dB, 41 mV).
      - The loop is sized from at least 120 pooled samples at tt and from its breakdown by device group,
        mirror loads first. The plan's figures are the pooled ones.
-     - ``make mc SAMPLES=300`` at tt (``doc/mc.md``, commit a14623d) runs the sign-off sp bench on the
-       schematic: the step's centre has a sigma of 0.195 dB and the RF level of 46 mV, the 3 sigma edges
-       are 3.346 and 4.668 dB, and 14 samples leave 3.5 to 4.5 dB. The report's edges are held against
-       signoff's own table of the same run. The loop is not sized for offset yet. Open:
-       ``lodestep:review:loop_mismatch``.
+     - ``make mc SAMPLES=300`` at tt (``doc/mc.md``, commit a14623d) ran the sign-off sp bench on the
+       schematic of the earlier loop: a sigma of the step's centre of 0.195 dB and of the RF level of 46 mV.
+       The mismatch issue sized the bridge loop from 30-sample runs at tt and ss_cold for each attempt and
+       from the breakdown by device group (``doc/sizing.md``, ``doc/mismatch.md``). With it ``make mc
+       SAMPLES=300`` at tt gives 0.028 dB and 6.7 mV, and the edges 3.816 and 4.159 dB (on the tree of the commit that brings this text).
+       Closed.
    * - 21
      - Monte Carlo judged only at tt, where the loop is least sensitive
      - high
@@ -289,10 +290,11 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        only.
      - The locked step rows with 30 samples list all five corners. The first lever sets the branch current
        by a fraction of VDD across rppd, so that the drop is a resistor ratio, sized at ss_cold.
-     - signoff's step_mc rows run 30 samples at each of the five corners on the schematic (``.ci/run`` at
-       9a2a59f). At ss_cold the edges are 3.286 and 4.894 dB with a sigma of the centre of 0.244 dB, and
-       at ss_hot the upper edge is 4.563 dB. tt, ff_cold and ff_hot hold with seeds 1 to 30. Open:
-       ``att4db_bit:spec:step_mc_min/schematic`` and ``step_mc_max/schematic``.
+     - signoff's step_mc rows run 30 samples at each of the five corners on the schematic. With the earlier
+       loop (``.ci/run`` at 9a2a59f) ss_cold missed both rows (3.286 and 4.894 dB) and ss_hot the upper one.
+       The bridge loop drops about 40 mV at every corner (37.3 to 42.0 mV). With it every corner holds both
+       rows, at worst 3.789 dB (ss_hot) and 4.225 dB (ss_cold), with a sigma of the step's centre of 0.025 to
+       0.034 dB (README, Monte Carlo). Closed.
    * - 22
      - The listed levers cannot reach the 0.03 dB goal, and one makes it worse
      - medium
@@ -303,8 +305,12 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - The narrow replica is dropped. The replica becomes N separate 5 um instances with the current and
        reference scaled, and common centroid is drawn in the layout but counts for nothing in the
        simulated sigma.
-     - Not built yet: the mismatch issue records each lever with the breakdown after it. Open:
-       ``lodestep:review:loop_mismatch``.
+     - The bridge loop has two separate 5 um replica fingers, each with its own top resistor and reference
+       string. ``doc/sizing.md`` records each attempt with its figures and its shares by device group, and
+       ``doc/mismatch.md`` gives the design point's full breakdown. With two fingers the
+       replica's share of the RF level is 3.9 mV at tt and 4.0 mV at ss_cold (``make mismatch``), and the
+       step centre's sigma is 0.029 dB at tt (120 seeds) and 0.034 dB at ss_cold (60 seeds), about the
+       0.03 dB goal. Closed.
    * - 23
      - A fixed nodeset guess lands a Monte Carlo sample on the isolbox's false point
      - medium
@@ -320,8 +326,8 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - Every bench of the bit takes its nodesets from the end of the start-up. On the schematic of e029125,
        sample 12 at ss_cold now settles with the RF level at 0.301 V, where the fixed guess still fails, and
        on the present bit at 0.300 V (``tests/test_command.py``). No sample of the 150 in the sign-off run
-       at 9a2a59f or of the 300 of ``make mc`` at a14623d was lost. The replica's well is still fed through
-       20 kohm, and tying it to its source belongs to the mismatch issue. Closed for the benches.
+       at 9a2a59f or of the 300 of ``make mc`` at a14623d was lost. The bridge loop ties each replica's
+       well to its source, so it has no well node of its own. Closed.
    * - 24
      - The area table leaves out the loops' keep-out and the guard rings
      - low
@@ -331,8 +337,12 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        cannot sit in the keep-out.
      - The area budget holds the keep-out and the rings, and the bit's layout starts with a floorplan
        that puts the MIM over devices where the rules allow, before any lever grows the loop's amplifier.
-     - Not built yet: the bit's layout issue (floorplan and the core rows). Open:
-       ``att4db_bit:spec:core_width`` and ``core_height``.
+     - Not built yet: the bit's layout issue (floorplan and the core rows). The bridge loop of the mismatch
+       issue brings the blocks to 18180 um2 (91%) in ``doc/sizing.md``, with the loop's amplifier, bias, top
+       resistors and Miller MIM counted at four times their device area (3546 um2, not drawn). With the
+       keep-out and the rings that is about 20800 um2, past the core, so the floorplan must place the loop
+       tighter than that estimate or over other blocks. Open: ``att4db_bit:spec:core_width`` and
+       ``core_height``.
    * - S1
      - Wiring inductance outside Ls is missing from the signed-off netlist
      - high

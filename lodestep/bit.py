@@ -59,7 +59,8 @@ def check(point, where="design point"):
     if kind == "drop":
         required["drop"] = ("w", "ng", "sink", "unit_width", "unit_length")
     if kind == "replica":
-        required["loop"] = ("reference", "unit_width", "unit_length", "bias_length")
+        required["loop"] = ("reference", "unit_width", "unit_length", "bias_resistor", "bias_length", "replicas", "top",
+                            "tail", "pair", "load", "output")
     for table, keys in required.items():
         if table not in point:
             raise DesignPointError(f"{where}: no [{table}]")
@@ -104,7 +105,8 @@ def cmim_farads(w, l, density=CMIM_DENSITY):
 
 def switch_cell(role, point):
     size = REPLICA if role == "replica" else point[role]
-    values = {**rf_switch.PARAMS, "w": size["w"], "ng": size["ng"], "bypass": SWITCHES[role]}
+    # The replica carries no RF, so its well is tied to its source (design review row 23)
+    values = {**rf_switch.PARAMS, "w": size["w"], "ng": size["ng"], "bypass": SWITCHES[role], "tied": role == "replica"}
     return netlist.render("rf_switch.spice.j2", cell=f"att4db_{role.removesuffix('_switch')}",
                           **rf_switch.schematic(**values))
 
@@ -146,7 +148,9 @@ def isolboxes(instance, state, point, vdd):
     if kind(point) == "drop":
         boxes.append(Isolbox.inside(f"{instance}.xdrop", rf, vdd))
     if kind(point) == "replica":
-        boxes.append(Isolbox.inside(f"{instance}.xloop.xreplica", rf, vdd))
+        # A replica's well is its source, the RF level; only its nBuLay is a node of its own
+        boxes += [Isolbox(f"{instance}.rf_bias", f"{instance}.xloop.xreplica{k}.nring", rf, vdd)
+                  for k in range(point["loop"]["replicas"])]
     return boxes
 
 
@@ -164,19 +168,29 @@ STATES = ("reference", "attenuating")
 CODES = tuple(range(2 ** TRIM_BITS))
 POINTS = 81  # 0.25 GHz steps from 5 to 25 GHz
 START, STOP = 5e9, 25e9
-RAMP, SETTLE_STEP, SETTLE_STOP = 1e-6, 5e-9, 5e-6  # s, the start-up that gives each bench its nodesets
+RAMP, SETTLE_STEP, SETTLE_STOP = 1e-6, 2e-9, 5e-6  # s, the start-up that gives each bench its nodesets
 SETTLE_WINDOW = 1e-6  # s before the end of the start-up
 SETTLE_VOLTS = 1e-3   # largest move of a node over that window, and from the start-up's end to a bench's op
 TERMINALS = {"xseries": ("rfin", "rfout"), "xshunt": ("xbit.tap2", None),
              "xtrim0": ("xbit.island", "xbit.tap1"), "xtrim1": ("xbit.tap1", "xbit.tap2")}
 FOOT = {**TERMINALS, "xshunt": ("xbit.tap2", "xbit.foot")}  # M2 above the DC block, the island at the RF level
-LEVEL_DEVICES = {"divider": {}, "drop": {"xdrop": ("vdd", "xbit.rf_bias")},
-                 "replica": {"xloop.xreplica": ("xbit.xloop.sense", "xbit.rf_bias")}}
+LEVEL_DEVICES = {"divider": {}, "drop": {"xdrop": ("vdd", "xbit.rf_bias")}}
+
+
+def level_devices(point):
+    if kind(point) == "replica":
+        return {f"xloop.xreplica{k}": ("xbit.xloop.sense", "xbit.rf_bias") for k in range(point["loop"]["replicas"])}
+    return LEVEL_DEVICES[kind(point)]
 
 
 def terminals(point):
     """Drain and source node of the MOS of each isolbox device in the bench's xbit; None is ground."""
-    return {**(TERMINALS if kind(point) == "divider" else FOOT), **LEVEL_DEVICES[kind(point)]}
+    return {**(TERMINALS if kind(point) == "divider" else FOOT), **level_devices(point)}
+
+
+def well_node(instance, point):
+    """The p-well node of an isolbox device under xbit: a replica's is its source, the RF level."""
+    return "xbit.rf_bias" if instance in level_devices(point) and kind(point) == "replica" else f"xbit.{instance}.well"
 
 
 def lines(state, code, vdd):
@@ -197,7 +211,7 @@ def junctions(values, prefix, point):
     for instance, (drain, source) in terminals(point).items():
         def volts(node):
             return 0.0 if node is None else values.get(f"{prefix}.{node}")
-        well, nring = volts(f"xbit.{instance}.well"), volts(f"xbit.{instance}.nring")
+        well, nring = volts(well_node(instance, point)), volts(f"xbit.{instance}.nring")
         found += [(f"{instance} body-drain", well, volts(drain)), (f"{instance} body-source", well, volts(source)),
                   (f"{instance} well-nbl", well, nring), (f"{instance} substrate-nbl", 0.0, nring)]
     return found

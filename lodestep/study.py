@@ -1,18 +1,19 @@
 """The sizing study: device data at every locked corner, the design point at each RF level, and its report."""
 
+import copy
 import math
 import os
 import re
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from lodestep import bit, corners, drift, inductance, netlist, sizing, sparams
-from lodestep.primitives import ls_trace
+from lodestep import bit, checks, corners, drift, inductance, loop, mismatch, netlist, sizing, sparams, spice
+from lodestep.primitives import ls_trace, rf_switch
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = {"VDD/2": (1, 1), "VDD/3": (2, 1)}  # RF bias divider, rppd units (top, bottom)
@@ -388,14 +389,15 @@ def drawn_boxes(point, folder):
                      length=bias["unit_length"])
         boxes.append(("island divider", 1, *size_))
     if bit.kind(point) == "replica":
-        size_ = draw("rf_switch", "replica", w=bit.REPLICA["w"], ng=bit.REPLICA["ng"], bypass="false")
-        boxes.append(("replica switch", 1, *size_))
         values = point["loop"]
+        size_ = draw("rf_switch", "replica", w=bit.REPLICA["w"], ng=bit.REPLICA["ng"], bypass="false")
+        boxes.append(("replica switch", values["replicas"], *size_))
         size_ = draw("segmented_resistor", "reference", connection="series", segments=values["reference"],
                      width=values["unit_width"], length=values["unit_length"])
-        boxes.append((f"reference, {values['reference']} rppd units", 1, *size_))
-        boxes.append(("loop amplifier, mirrors and Miller capacitor, four times the gate area (not drawn)", 1,
-                      *LOOP_DEVICES))
+        boxes.append((f"reference, {values['reference']} rppd units", values["replicas"], *size_))
+        side = round(math.sqrt(loop_devices(values)), 2)
+        boxes.append(("loop amplifier, bias, top resistors and Miller capacitor, four times their area (not drawn)",
+                      1, side, side))
     if bit.kind(point) == "drop":
         size_ = draw("rf_switch", "drop", w=point["drop"]["w"], ng=point["drop"]["ng"], bypass="false")
         boxes.append(("drop device", 1, *size_))
@@ -409,7 +411,15 @@ def drawn_boxes(point, folder):
 
 
 MIM_MARGIN = 0.6  # um of Metal5 beyond the MIM on each side
-LOOP_DEVICES = (25.0, 25.0)  # um; the loop's MOS gates sum to about 124 um2 and its Miller capacitor is 5 x 5 um
+MILLER = 25.0  # um2, the loop's 5 x 5 um MIM
+
+
+def loop_devices(values):
+    """um2 of the loop's MOS gates, top and bias resistor bodies and Miller MIM, four times over."""
+    gates = sum(values[name][0] * values[name][1] for name in ("tail", "pair", "pair", "load", "load", "output"))
+    gates += 4.0 * 1.0 + 0.15 * 10.0  # bias diode and start-up device
+    resistors = 2 * values["replicas"] * values["top"][0] * values["top"][1] + 0.5 * values["bias_length"]
+    return 4 * (gates + resistors + MILLER)
 CORE = (200.0, 100.0)
 
 
@@ -635,7 +645,37 @@ NEW_BIAS = {"decoupling": BIAS["decoupling"], "feed_length": BIAS["feed_length"]
 WIDER_M1 = 1.5      # times the chosen W1
 DROP = {"w": 1.0, "ng": 1, "sink": 1, "unit_width": 0.5, "unit_length": 6.0}  # about 0.36 V at tt, 110 uA
 REFERENCE_UNITS = 7  # Rs-sized rppd units; about 0.78 V of gate drive at tt
-LOOP_BIAS_LENGTH = 30.0  # um of rhigh, about 4 uA into the loop's mirrors
+
+# The replica loop's attempts against mismatch, each on top of the one before; the last is the design's.
+# MOS sizes are [W, L, fingers] in um, and top is the rppd [w, l] above each replica and each reference string.
+LOOP_ATTEMPTS = (
+    ("bridge",
+     "each branch fed from VDD through rppd, so that the drop is a resistor ratio of VDD less the RF level, and"
+     " the replica's well tied to its source; the amplifier as before",
+     {"replicas": 1, "top": [1.0, 25.0], "bias_resistor": "rhigh", "bias_length": 30.0, "tail": [8.0, 1.0, 2],
+      "pair": [10.0, 0.5, 2], "load": [2.0, 1.0, 1], "output": [68.0, 1.0, 14]}),
+    ("loads and pair by area",
+     "mirror loads from 2/1 to 8/4 um and input pair from 10/0.5 to 20/1 um",
+     {"pair": [20.0, 1.0, 2], "load": [8.0, 4.0, 1]}),
+    ("two replica fingers",
+     "two 5 um replica fingers, each with its own top resistor and reference string, and the output device doubled"
+     " for the doubled current",
+     {"replicas": 2, "output": [136.0, 1.0, 28]}),
+    ("tail from rppd",
+     "the tail's bias resistor rppd as the bridge, 200 um long, and the output device 272/2 um, so that its current"
+     " density and the loads' keep their ratio over the corners and the mirror pole moves out",
+     {"bias_resistor": "rppd", "bias_length": 200.0, "output": [272.0, 2.0, 28]}),
+)
+LOOP_SAMPLES = 30   # Monte Carlo samples of each loop attempt at each corner it runs
+LOOP_SIGMA_DB = 0.05  # the budget's sigma of the step's centre at every corner
+
+
+def loop_values(upto=len(LOOP_ATTEMPTS)):
+    """The loop's sizes after the first UPTO attempts."""
+    values = {}
+    for _, _, change in LOOP_ATTEMPTS[:upto]:
+        values.update(change)
+    return values
 
 
 SHARED_SHUNT_WIDTHS = (40.0, 60.0, 80.0)  # M2 with M1's gate drive, which is less than the full VDD
@@ -659,7 +699,7 @@ def levers(base):
          f" {REFERENCE_UNITS} Rs-sized rppd units. The DC block under M2 as for the drop", shared,
          {"bias": {"kind": "replica", **NEW_BIAS},
           "loop": {"reference": REFERENCE_UNITS, "unit_width": rs["width"], "unit_length": rs["length"],
-                   "bias_length": LOOP_BIAS_LENGTH}}),
+                   **loop_values()}}),
     ]
 
 
@@ -737,6 +777,133 @@ def attempt_rows(found):
                      "LSB at tt (dB)", "worst residue (dB)", "result"], rows)
 
 
+# THE LOOP'S ATTEMPTS
+
+@dataclass
+class LoopAttempt:
+    name: str
+    change: str
+    values: dict
+    corners: dict       # {corner: figures of the loop benches, or the error that stopped them}
+    sigma: dict = None  # {corner: (RF level sigma in V, step centre sigma in dB)}
+    shares: dict = None  # {group: step centre sigma in dB} at tt
+    lost: tuple = ()    # (corner, group, seed, error) of each sample that did not run
+
+    @property
+    def failures(self):
+        found = [f"{name}: {figures}" for name, figures in self.corners.items() if isinstance(figures, str)]
+        found += [f"{name}: phase margin {figures['margin_deg']:.1f} deg" for name, figures in self.corners.items()
+                  if not isinstance(figures, str) and figures["margin_deg"] < loop.PHASE_MARGIN_DEG]
+        found += [f"{name}: step centre sigma {sigma[1]:.3f} dB" for name, sigma in (self.sigma or {}).items()
+                  if sigma[1] > LOOP_SIGMA_DB]
+        found += [f"{corner} {group} seed {seed} did not run ({error})" for corner, group, seed, error in self.lost]
+        return found
+
+    @property
+    def counts(self):
+        return self.sigma is not None and not self.failures
+
+
+def loop_area(values, point):
+    """um2 of the loop, not drawn: four times the device areas, with each replica's isolbox and reference string."""
+    loop_ = point["loop"]
+    strings = values["replicas"] * loop_["reference"] * loop_["unit_width"] * loop_["unit_length"]
+    box_length, box_width = rf_switch.isolbox_size(bit.REPLICA["w"], rf_switch.PARAMS["l"], bit.REPLICA["ng"])
+    return loop_devices(values) + 4 * (strings + values["replicas"] * box_length * box_width)
+
+
+def _loop_corner(arguments):
+    point, name, folder = arguments
+    corner = corners.by_name(name)
+    try:
+        margins, found = [], {}
+        for state in bit.STATES:
+            values = loop.operating_point(point, corner, folder / f"op_{state}", state)
+            if state == "reference":
+                found = {"offset_mv": (values["xbit.xloop.sense"] - values["xbit.xloop.ref"]) * 1e3,
+                         "drop_mv": (values["xbit.xloop.sense"] - values["xbit.rf_bias"]) * 1e3,
+                         "level_v": values["xbit.rf_bias"], "current_ma": -values["supply_current"] * 1e3}
+            margins.append(loop.gain(point, corner, folder / f"gain_{state}", state).margin()[1])
+        times, level = loop.startup(point, corner, folder / "startup")
+        found["settle_us"] = loop.settled(times, level, found["level_v"], corner.vdd) * 1e6
+        found["margin_deg"] = min(margins)
+        return name, found
+    except (loop.LoopError, checks.CheckError, spice.SimulationError, KeyError) as error:
+        return name, f"{type(error).__name__}: {error}"
+
+
+def _loop_sample(arguments):
+    point, corner, seed, keep, folder, code = arguments
+    try:
+        return seed, mismatch.sample(point, corners.by_name(corner), seed, folder, keep, code=code)
+    except (checks.CheckError, spice.SimulationError, mismatch.MismatchError, sparams.SweepError) as error:
+        return seed, f"{type(error).__name__}: {error}"
+
+
+def _loop_samples(point, corner, group, keep, folder, code, lost):
+    """{seed: figures} of the samples that ran; each one that did not goes on LOST, so the attempt fails."""
+    where = Path(folder) / corner / group
+    work = [(point, corner, seed, keep, where / f"seed_{seed}", code) for seed in mismatch.seeds(LOOP_SAMPLES)]
+    with ProcessPoolExecutor(jobs()) as pool:
+        done = dict(pool.map(_loop_sample, work))
+    lost += [(corner, group, seed, error) for seed, error in done.items() if isinstance(error, str)]
+    rows = {seed: figures for seed, figures in done.items() if not isinstance(figures, str)}
+    if len(rows) < 3:
+        raise mismatch.MismatchError(f"{corner} {group}: {len(rows)} of {LOOP_SAMPLES} samples ran")
+    return rows
+
+
+def loop_attempts(design, folder):
+    """Each loop attempt on DESIGN's switches: its benches at every locked corner and, where they all run, its
+    Monte Carlo at tt and ss_cold with the design's codes, and the step's shares at tt."""
+    folder = Path(folder)
+    done = []
+    for index, (name, change, _) in enumerate(LOOP_ATTEMPTS, start=1):
+        point = copy.deepcopy(design.point())
+        point["loop"] = {**point["loop"], **loop_values(index)}
+        where = folder / f"attempt{index}"
+        work = [(point, corner.name, where / corner.name) for corner in corners.locked()]
+        with ProcessPoolExecutor(min(jobs(), len(work))) as pool:
+            found = dict(pool.map(_loop_corner, work))
+        attempt = LoopAttempt(name, change, loop_values(index), found)
+        if not any(isinstance(figures, str) for figures in found.values()):
+            attempt.sigma, attempt.shares, lost = {}, {}, []
+            for corner in ("tt", "ss_cold"):
+                rows = _loop_samples(point, corner, "whole", None, where / "mc", design.codes[corner], lost)
+                attempt.sigma[corner] = tuple(float(np.std([row[figure] for row in rows.values()], ddof=1))
+                                              for figure in mismatch.FIGURES)
+            for group in mismatch.GROUPS:
+                rows = _loop_samples(point, "tt", group, (group,), where / "mc", design.codes["tt"], lost)
+                attempt.shares[group] = float(np.std([row["step_centre_db"] for row in rows.values()], ddof=1))
+            attempt.lost = tuple(lost)
+        done.append(attempt)
+        print(f"loop attempt {index}, {name}: {attempt.failures or 'counts'}", flush=True)
+    return done
+
+
+def loop_attempt_rows(found, point):
+    rows = []
+    for index, attempt in enumerate(found, start=1):
+        good = {name: figures for name, figures in attempt.corners.items() if not isinstance(figures, str)}
+
+        def span(key, scale="{:.2f}"):
+            values = [figures[key] for figures in good.values()]
+            return f"{scale.format(min(values))} to {scale.format(max(values))}" if values else ""
+
+        sigma = attempt.sigma or {}
+        rows.append([index, attempt.name, attempt.change, span("drop_mv", "{:.1f}"), span("offset_mv"),
+                     span("margin_deg", "{:.1f}"), span("settle_us"), span("current_ma", "{:.3f}"),
+                     f"{loop_area(attempt.values, point):.0f}",
+                     " / ".join(f"{sigma[name][0] * 1e3:.1f}" for name in sigma),
+                     " / ".join(f"{sigma[name][1]:.3f}" for name in sigma),
+                     " / ".join(f"{attempt.shares[group]:.3f}" for group in mismatch.GROUPS) if attempt.shares else "",
+                     "counts" if attempt.counts else "; ".join(attempt.failures)])
+    return markdown(["", "attempt", "change", "drop (mV)", "sense less reference (mV)", "phase margin (deg)",
+                     "start-up (us)", "supply current (mA)", "area estimate (um2)",
+                     "RF level sigma, tt / ss_cold (mV)", "step centre sigma, tt / ss_cold (dB)",
+                     "step centre sigma at tt of loop / switches / passives (dB)", "result"], rows)
+
+
 # STUDY
 
 def shorted_loops(text):
@@ -798,6 +965,7 @@ def main(folder="build/study"):
 
     # DESIGN POINT AND SCHEMATIC
     point = chosen.point()
+    looped = loop_attempts(chosen, folder / "loop") if bit.kind(point) == "replica" else []
     (ROOT / "lodestep" / "design_point.toml").write_text(netlist.render("design_point.toml.j2", **point))
     bit.main(ROOT / "cells" / "att4db_bit.spice")
 
@@ -832,7 +1000,8 @@ def main(folder="build/study"):
         shared_trim=[f"{width:g}" for width in SHARED_TRIM_WIDTHS],
         codes=code_rows(chosen), point=point_rows(chosen), ls=ls_rows(chosen), area=area, area_total=total,
         core=CORE, spread=sizing.spread(untrimmed), mutual_deg=mutual_effect(chosen), sizing=sizing, bare=bare,
-        compression=compression_rows(compressed), compressed=compressed,
+        compression=compression_rows(compressed), compressed=compressed, looped=looped,
+        loop_attempts=loop_attempt_rows(looped, point), loop_samples=LOOP_SAMPLES, loop_sigma=LOOP_SIGMA_DB,
         crossings=corners.CROSSINGS, worst=lambda figure, sense: sizing.worst(chosen.rows, figure, sense))
     (ROOT / "doc" / "sizing.md").write_text(text)
     print(f"chosen: {level_name}, W1 {chosen.w1:g} um, W2 {chosen.shunt_w:g} um, trim {chosen.trim_w:g} um;"

@@ -78,18 +78,31 @@ def test_typical_run_holds_its_dc_checks_and_figures(tmp_path):
 def test_junctions_cover_every_switch():
     # every well at 0.5 V puts the shunt switch's body 0.5 V above its source, on VSS with the divider
     # and on the foot under M2 with the loop
-    values = {f"reference_0.xbit.x{name}.{node}": 0.5 for name in ("series", "shunt", "trim0", "trim1", "loop.xreplica")
-              for node in ("well", "nring")}
+    replicas = bit.load()["loop"]["replicas"]
+    names = ("series", "shunt", "trim0", "trim1", *(f"loop.xreplica{k}" for k in range(replicas)))
+    values = {f"reference_0.xbit.x{name}.{node}": 0.5 for name in names for node in ("well", "nring")}
     values.update({"reference_0.rfin": 0.4, "reference_0.rfout": 0.4, "reference_0.xbit.island": 0.6,
                    "reference_0.xbit.tap1": 0.6, "reference_0.xbit.tap2": 0.6, "reference_0.xbit.foot": 0.0,
                    "reference_0.xbit.rf_bias": 0.5, "reference_0.xbit.xloop.sense": 0.53})
-    for kind, count in (("divider", 16), ("replica", 20)):
+    for kind, count in (("divider", 16), ("replica", 16 + 4 * replicas)):
         junctions = bit.junctions(values, "reference_0", with_bias(kind))
         assert len(junctions) == count
         with pytest.raises(checks.CheckError, match="xshunt body-source is forward-biased"):
             checks.forward_bias(junctions)
     values["reference_0.xbit.foot"] = 0.4
     assert checks.forward_bias(bit.junctions(values, "reference_0", with_bias("replica")))[1] < 0.3
+
+
+def test_replica_well_is_its_source():
+    # the replica's own well node is left out of VALUES, so a junction that read it would fail
+    values = {"run.xbit.rf_bias": 0.44, "run.xbit.xloop.sense": 0.48, "run.xbit.xloop.xreplica0.nring": 1.2}
+    point = with_bias("replica")
+    point["loop"] = {**point["loop"], "replicas": 1}
+    found = {name: (well, other) for name, well, other in bit.junctions(values, "run", point)
+             if name.startswith("xloop.xreplica0")}
+    assert found["xloop.xreplica0 body-source"] == (0.44, 0.44)
+    assert found["xloop.xreplica0 body-drain"] == (0.44, 0.48)
+    assert found["xloop.xreplica0 well-nbl"] == (0.44, 1.2)
 
 
 # RF LEVEL KINDS
@@ -103,8 +116,7 @@ def with_bias(kind):
     point = {key: value for key, value in bit.load().items() if key not in ("loop", "drop")}
     if kind == "divider":
         return {**point, "bias": DIVIDER}
-    loop = bit.load().get("loop", {"reference": 7, "unit_width": 5.0, "unit_length": 0.7, "bias_length": 30.0})
-    extra = {"loop": loop} if kind == "replica" else {"drop": DROP}
+    extra = {"loop": bit.load()["loop"]} if kind == "replica" else {"drop": DROP}
     return {**point, "bias": {"kind": kind, "decoupling": [30.0, 30.0], "feed_length": 6.1}, **extra}
 
 

@@ -210,37 +210,52 @@ def test_garbled_sweep_exits_non_zero(tmp_path, monkeypatch, capsys):
 
 # SAMPLE 12 AT SS_COLD
 
-def earlier_schematic(tmp_path):
-    """The bit at e029125, where sample 12 at ss_cold was found on the false point."""
-    return CASES / "att4db_bit_e029125.spice"
+def earlier_run(corner, code):
+    """A reference run of the bit at e029125, where sample 12 at ss_cold was found on the false point: its one
+    replica finger had a p-well of its own, guessed as every other well."""
+    run, = bit.plan(bit.load(), corner, (code,), ("reference",))
+    rf = bit.level(bit.load()) * corner.vdd
+    boxes = [box for box in run["boxes"] if ".xreplica" not in box.nring]
+    boxes.append(bit.Isolbox.inside("xbit.xloop.xreplica", rf, corner.vdd))
+    printed = {node for node in run["printed"] if ".xreplica" not in node} | {"xbit.xloop.sense"}
+    printed |= {node for box in boxes for node in box.levels}
+    return {**run, "boxes": boxes, "printed": sorted(printed)}
 
 
-@pytest.mark.parametrize("earlier", [False, True], ids=["present", "earlier"])
-def test_sample_12_at_ss_cold_settles_inside_the_rails(tmp_path, capsys, earlier):
+def test_sample_12_at_ss_cold_settles_inside_the_rails(tmp_path, capsys):
     header = signoff_header(tmp_path, "ss_cold", 12)
-    cells = earlier_schematic(tmp_path) if earlier else None
-    run = environment(tmp_path, "ss_cold", header=header, netlist_path=cells, SIGNOFF_SEED="12")
+    run = environment(tmp_path, "ss_cold", header=header, SIGNOFF_SEED="12")
     assert command.main(["sp"], run) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == set(command.SP_FIGURES)
-    assert float(printed["trim_code"]) == 3
+    assert float(printed["trim_code"]) == calibrate.code("ss_cold")
     assert 0.25 < float(printed["rf_level_v"]) < 0.35
 
 
-def test_sample_12_at_ss_cold_from_a_fixed_guess_lands_on_the_false_point(tmp_path):
-    # the bench deck with every well guessed at 0.4 VDD, as before the start-up run, on the earlier bit
+@pytest.mark.parametrize("guess", ["start-up", "fixed"])
+def test_sample_12_at_ss_cold_on_the_earlier_bit(tmp_path, guess):
+    # the earlier bit's sp deck with its nodesets from a start-up, and with every well guessed at 0.4 VDD
     header = signoff_header(tmp_path, "ss_cold", 12)
-    point, corner = bit.load(), corners.by_name("ss_cold")
-    runs = bit.plan(point, corner, (3,), ("reference",))
-    deck = netlist.render("sp_att4db_bit.sp.j2", corner=corner, model=None, cell=None, runs=runs,
-                          levels=bit.nodeset_levels(runs), points=bit.POINTS, start=bit.START, stop=bit.STOP,
-                          signoff={"header": header, "netlist": earlier_schematic(tmp_path)})
+    corner = corners.by_name("ss_cold")
+    run = earlier_run(corner, 3)
+    files = {"header": header, "netlist": CASES / "att4db_bit_e029125.spice"}
+    levels = bit.nodeset_levels([run])
+    if guess == "start-up":
+        levels = bit.settled(run, corner, tmp_path / "startup", signoff=files)
+        levels = {node: levels[node] for node in bit.nodeset_levels([run])}
+    deck = netlist.render("sp_att4db_bit.sp.j2", corner=corner, model=None, cell=None, runs=[run], levels=levels,
+                          points=bit.POINTS, start=bit.START, stop=bit.STOP, signoff=files)
     from lodestep import checks
 
-    values = spice.run(deck, tmp_path / "guess", "sp")
-    nodes = [node for box in runs[0]["boxes"] for node in box.levels]
-    with pytest.raises(CheckError, match="xreplica.well"):
-        checks.well_voltages({node: values[f"reference_3.{node}"] for node in nodes}, nodes, corner.vdd)
+    values = spice.run(deck, tmp_path / "sp", "sp")
+    nodes = [node for box in run["boxes"] for node in box.levels]
+    wells = {node: values[f"reference_3.{node}"] for node in nodes}
+    if guess == "fixed":
+        with pytest.raises(CheckError, match="xreplica.well"):
+            checks.well_voltages(wells, nodes, corner.vdd)
+    else:
+        checks.well_voltages(wells, nodes, corner.vdd)
+        assert 0.25 < values["reference_3.xbit.rf_bias"] < 0.35
 
 
 def test_start_up_runs_past_its_last_measure():
@@ -261,4 +276,4 @@ def test_sample_7_at_ff_cold_starts_up_within_its_limit(tmp_path, capsys, monkey
     header = signoff_header(tmp_path, "ff_cold", 7)
     assert command.main(["sp"], environment(tmp_path, "ff_cold", header=header, SIGNOFF_SEED="7")) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["trim_code"]) == 1
+    assert float(printed["trim_code"]) == calibrate.code("ff_cold")

@@ -2,7 +2,7 @@ import collections
 
 import pytest
 
-from lodestep import flat, netlist, p1db
+from lodestep import bit, flat, netlist, p1db
 from lodestep.flat import NetlistError
 
 CASE = """* two levels
@@ -36,9 +36,10 @@ def test_scaled_numbers(text, value):
 def test_the_bits_schematic_holds_every_device():
     found = flat.of_file(netlist.CELLS / "att4db_bit.spice", "att4db_bit", "xbit", p1db.PORTS)
     kinds = collections.Counter(device.model for device in found)
-    # M1, M2, two trim switches, the replica, the body switch and ten loop devices
-    assert kinds["sg13_lv_nmos"] + kinds["sg13_lv_pmos"] == 16
-    assert kinds["isolbox"] == 5
+    # M1, M2, two trim switches, the body switch, each replica finger and eight loop devices
+    replicas = bit.load()["loop"]["replicas"]
+    assert kinds["sg13_lv_nmos"] + kinds["sg13_lv_pmos"] == 13 + replicas
+    assert kinds["isolbox"] == 4 + replicas
     assert kinds["inductor"] == 2
     assert kinds["cap_cmim"] == 3
     series = next(device for device in found if device.path == "xbit.xseries.xm1")

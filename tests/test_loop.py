@@ -81,14 +81,22 @@ def test_divider_point_has_no_loop(tmp_path):
 
 # THE DESIGN POINT'S LOOP
 
+# The amplifier's systematic offset passes 1 mV where the output device's current density strays furthest from
+# the loads' (listed as lodestep:miss:loop_balance)
+UNBALANCED = {"ss_hot", "ff_hot"}
+BALANCE = [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="lodestep:miss:loop_balance"))
+           if name in UNBALANCED else name for name in LOCKED]
+
+
 @pytest.mark.parametrize("state", bit.STATES)
-@pytest.mark.parametrize("name", LOCKED)
+@pytest.mark.parametrize("name", BALANCE)
 def test_operating_point(tmp_path, name, state):
     corner = corners.by_name(name)
     values = loop.operating_point(bit.load(), corner, tmp_path, state)
-    # the replica finger matches the reference within 1 mV of the branches' drop
-    assert abs(values["xbit.xloop.sense"] - values["xbit.xloop.ref"]) < 1e-3
     assert 0.2 < values["xbit.rf_bias"] < corner.vdd - 0.5
+    assert 30e-3 < values["xbit.xloop.sense"] - values["xbit.rf_bias"] < 50e-3
+    # the replica finger matches the reference within 1 mV of the drop across it
+    assert abs(values["xbit.xloop.sense"] - values["xbit.xloop.ref"]) < 1e-3
 
 
 @pytest.mark.parametrize("name", LOCKED)

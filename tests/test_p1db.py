@@ -195,7 +195,7 @@ def test_pair_maxima_take_every_terminal():
     waves["v(xbit.tap2)"] = np.array([0.0, -0.2, 0.3, 0.1])
     pairs = p1db.pair_maxima(waves, found)
     mos = [device for device in found if device.model in p1db.MOS]
-    assert len(mos) == 16
+    assert len(mos) == 13 + bit.load()["loop"]["replicas"]
     assert len(pairs) == 4 * len(mos)
     assert pairs["xbit.xshunt.xm1 gate-drain"] == pytest.approx(1.4)
     assert pairs["xbit.xshunt.xm1 gate-source"] == pytest.approx(1.1)

@@ -87,3 +87,49 @@ def test_a_lever_counts_only_when_every_budget_and_the_residue_hold(residue, fai
 
 def test_a_refused_lever_does_not_count():
     assert not study.Attempt("drop", "", refused="Rp of -3 ohm").counts
+
+
+# THE LOOP'S ATTEMPTS
+
+def loop_corner(margin=60.0):
+    return {"offset_mv": 0.5, "drop_mv": 40.0, "level_v": 0.44, "current_ma": 0.46, "settle_us": 1.0,
+            "margin_deg": margin}
+
+
+@pytest.mark.parametrize("margin, sigma, counts", [
+    (45.1, 0.049, True),
+    (44.9, 0.049, False),
+    (45.1, 0.051, False),
+])
+def test_a_loop_attempt_counts_only_with_its_margin_and_sigma(margin, sigma, counts):
+    attempt = study.LoopAttempt("x", "", {}, {"tt": loop_corner(), "ss_cold": loop_corner(margin)},
+                                sigma={"tt": (5e-3, 0.02), "ss_cold": (5e-3, sigma)}, shares={})
+    assert attempt.counts is counts
+
+
+def test_a_loop_attempt_that_stopped_at_a_corner_does_not_count():
+    attempt = study.LoopAttempt("x", "", {}, {"tt": loop_corner(), "ff_hot": "LoopError: loop gain 0.03"})
+    assert attempt.failures == ["ff_hot: LoopError: loop gain 0.03"]
+    assert not attempt.counts
+
+
+def test_loop_attempts_build_on_each_other_and_end_at_the_design_point():
+    first, everything = study.loop_values(1), study.loop_values()
+    assert first["replicas"] == 1 and everything["replicas"] == 2
+    assert first["top"] == everything["top"]
+    loop = bit.load()["loop"]
+    assert {key: loop[key] for key in everything} == everything
+
+
+def test_loop_area_against_arithmetic():
+    values = {"tail": [8.0, 1.0, 2], "pair": [10.0, 0.5, 2], "load": [2.0, 1.0, 1], "output": [68.0, 1.0, 14],
+              "replicas": 1, "top": [1.0, 25.0], "bias_length": 30.0}
+    # gates 8 + 2 x 5 + 2 x 2 + 68 + 4 + 1.5 = 95.5, tops 2 x 25 = 50, bias 15, MIM 25: 185.5 um2, four times over
+    assert study.loop_devices(values) == pytest.approx(4 * 185.5)
+
+
+def test_a_loop_attempt_that_lost_a_sample_does_not_count():
+    attempt = study.LoopAttempt("x", "", {}, {"tt": loop_corner()}, sigma={"tt": (5e-3, 0.02)}, shares={},
+                                lost=(("ss_cold", "whole", 1, "CheckError: xbit.xtrim0.nring = 1.08 V"),))
+    assert attempt.failures == ["ss_cold whole seed 1 did not run (CheckError: xbit.xtrim0.nring = 1.08 V)"]
+    assert not attempt.counts

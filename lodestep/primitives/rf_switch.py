@@ -61,7 +61,8 @@ def isolbox_size(w, l, ng):
 
 
 def schematic(w, l, ng, resistor_width, gate_length, body_length, bypass_length, feed_length, bypass, isolbox, cdl=False,
-              **_):
+              tied=False, **_):
+    """The template's values; TIED puts the p-well on the B terminal with no body resistor."""
     box_length, box_width = isolbox_size(w, l, ng)
     return {
         "w": w, "l": l, "ng": ng,
@@ -69,7 +70,7 @@ def schematic(w, l, ng, resistor_width, gate_length, body_length, bypass_length,
         "gate_length": gate_length, "body_length": body_length,
         "bypass_length": bypass_length, "feed_length": feed_length, "bypass": bypass,
         "isolbox": isolbox, "box_length": box_length, "box_width": box_width,
-        "cdl": cdl,
+        "cdl": cdl, "tied": tied,
     }
 
 

@@ -24,7 +24,12 @@ later). Beyond that the machine needs the tools in the table below and the kit u
 
 `.ci/run` runs the same two commands on a clean clone with an empty HOME. Between them it rebuilds every
 netlist and layout from source and checks that the committed netlists equal their generators.
-`tests/test_fresh_machine.py` checks with `make -n` that the venv comes before the first Python step. On a
+`tests/test_fresh_machine.py` checks with `make -n` that the venv comes before the first Python step.
+Every KLayout run gets a temporary folder of its own (`build/tmp/NAME` in the Makefile, and
+`lodestep.kit.Kit.klayout_environment` elsewhere). The kit's PCell library writes `NAME_pre.py` into the
+temporary folder and deletes it afterwards, so parallel builds that share `/tmp` delete each other's file.
+That failed the `gate_source_short` build of `.ci/run` at dc8b63f, and 7 of 24 runs of eight parallel
+builds on this machine. With a folder each, none of 24 failed (`tests/test_kit.py` builds four at once). On a
 clean clone of commit 9a2a59f, held to two cores with `taskset -c 0,1` and with HOME empty, `.ci/run` took
 706 s of wall time on this machine, of which pytest took 180 s and the sign-off benches of the bit most of
 the rest (section Sign-off benches). Another clone of the same commit, run as
@@ -51,10 +56,10 @@ that everything that failed stands on `signoff/pending`, the list of what is not
 | cell | contents | sign-off |
 |---|---|---|
 | `rf_switch` | M1: sg13_lv_nmos, W = 200 um in 40 fingers, L = 0.13 um, in an isolbox, with 20 kohm rhigh gate, body and drain-source resistors, a 100 kohm rhigh nBuLay feed from VDD, and its own p-taps | drc, lvs, pex |
-| `rf_switch_shunt` | `rf_switch` at M2 of the design point: W = 60 um in 12 fingers, no drain-source resistor | drc, lvs, pex |
-| `rf_switch_trim` | `rf_switch` at the trim switches' size: W = 40 um in 8 fingers, no drain-source resistor | drc, lvs, pex |
+| `rf_switch_shunt` | `rf_switch` at M2 of the design point: W = 80 um in 16 fingers, no drain-source resistor | drc, lvs, pex |
+| `rf_switch_trim` | `rf_switch` at the trim switches' size: W = 20 um in 4 fingers, no drain-source resistor | drc, lvs, pex |
 | `segmented_resistor` | rppd segments between two dummies: equal segments in series with taps or in parallel, or a chain of groups (`groups="WxLxN;..."`, each its own width, length and count in parallel) with a tap between groups; the default is Rs, four 5 x 0.7 um segments in parallel (12.6 ohm) | drc, lvs, pex; the planted spacing fault |
-| `segmented_resistor_rp` | the shunt chain of the design point: Rp (2 x 4 x 0.92 um), trim segment 0 (18 x 0.51 um) and trim segment 1 (13 x 0.56 um), with the taps T1 (the island) and T2 | drc, lvs, pex |
+| `segmented_resistor_rp` | the shunt chain of the design point: Rp (2 x 4 x 0.82 um), trim segment 0 (14 x 0.52 um) and trim segment 1 (10 x 0.56 um), with the taps T1 (the island) and T2 | drc, lvs, pex |
 | `ls_trace` | one-turn octagonal TopMetal2 loop in the kit's inductor2 geometry, w = 3 um, s = 2.1 um, d = 21 um, with 10 um leads and a compact IND marker, and its segment model (40.4 pH) | drc, lvs; the own IND XOR check |
 | `guard_ring` | p+ substrate ring (Activ, pSD, contacts, Metal1) on VSS around a box; parameters: the box's width and height, the ring's width (at least one contact's), and a gap's width, side and centre; the default rings a 40 x 20 um box, 1 um wide, with a 3 um gap on top | drc; lvs is a tool row, and `lodestep.ring_check` stands in |
 | `gsg_stub` | G S G probe pads on TopMetal2 at 100 um pitch for the test view, 34.2 um pads with 30 um openings (Pad.aR), ground pads joined behind the row, 6 um leads to S_OUT and G_OUT | drc; lvs is a tool row |
@@ -173,21 +178,39 @@ point in `lodestep/design_point.toml`. Its ports:
 
 Every switch has its gate at VDD when on and its channel at the RF level: the shunt arm's DC block sits
 under M2, so the island takes the RF level through Rp. The RF level comes from a replica loop
-(`templates/att4db_loop.spice.j2`). An error amplifier moves the RF level until one 5 um switch finger,
-gate at VDD and source at the RF level, drops the same voltage as a string of Rs-sized rppd units at
-equal current. Every on resistance then follows the rppd of Rs and Rp over process, temperature and
-supply, which holds the step inside one process to the residue that one trim code per die allows.
-The RF level runs from 0.283 V (ss_hot) to 0.590 V (ff_cold), and the loop draws 72 to 251 uA
-from VDD over the five corners (`lodestep.loop.operating_point`, reference state, at 9540c0a). `tests/test_loop.py` holds the loop's operating
+(`templates/att4db_loop.spice.j2`), a bridge balanced by an error amplifier. Each arm hangs from VDD
+through its own rppd top resistor (1 x 25 um). Under one arm sits a 5 um switch finger with its gate at VDD
+and its source at the RF level, and under the other a string of seven Rs-sized rppd units. There are two
+such pairs in parallel. The amplifier (PMOS input pair 20/1 um, NMOS mirror loads 8/4 um, tail from a
+200 um rppd bias resistor) drives a 272/2 um NMOS pull-down on the RF node until the fingers drop what the
+strings drop. Every on resistance then follows the rppd of Rs and Rp over process, temperature and supply,
+which holds the step inside one process to the residue that one trim code per die allows. The drop is the
+string's share of VDD less the RF level, a resistor ratio of about 40 mV at every corner. The replica
+carries no RF, so its p-well is tied to its source.
+
+| figure | least | greatest |
+|---|---|---|
+| RF level (V) | 0.283 (ss_cold) | 0.587 (ff_cold) |
+| drop across a finger (mV) | 37.3 (ff_hot) | 42.0 (ss_cold) |
+| sense less reference (mV) | -1.72 (ff_hot) | 1.11 (ss_hot) |
+| phase margin (deg) | 64.2 (ss_cold) | 74.8 (ff_hot) |
+| start-up from 0 V to 1% of VDD (us) | 1.01 | 2.38 (ss_cold) |
+| supply current (mA) | 0.431 (ss_hot) | 0.512 (ff_hot) |
+
+The figures are the study's loop benches at the five corners in the reference state (`make study`,
+section Mismatch of the replica loop in `doc/sizing.md`). `tests/test_loop.py` holds the loop's operating
 point, phase margin and start-up from 0 V at the five corners, and times a supply step against the loop
-gain's unity-gain frequency.
+gain's unity-gain frequency. It also holds each finger within 1 mV of its string, which ss_hot and ff_hot
+miss (`lodestep:miss:loop_balance`). The output device's current is the bridge's, about 0.46 mA, while the
+loads carry a few uA from the tail, so the amplifier balances a little off its inputs' match, by an amount
+that moves with temperature. At about 0.03 dB of step per mV, one code per process takes up what remains.
 
 ### Trim
 
-Rp is trimmed by two binary-weighted rppd segments in the shunt arm (11.3 and 16.6 ohm), each shorted by an
-`rf_switch` of 40 um with no drain-source resistor, driven from TRIM0 and TRIM1 through 20 kohm, in the
+Rp is trimmed by two binary-weighted rppd segments in the shunt arm (14.7 and 21.6 ohm), each shorted by an
+`rf_switch` of 20 um with no drain-source resistor, driven from TRIM0 and TRIM1 through 20 kohm, in the
 island that M2 sits in. A high line shorts its segment, so code 3 gives the largest step. The power-on code
-is 2, and the decode holds both lines low in the reference state. Every bench runs the trim switches with
+is 1, and the decode holds both lines low in the reference state. Every bench runs the trim switches with
 their on resistance and off capacitance in the netlist. The LSB is 0.058 dB at tt (`make calibrate`, below).
 
 A die is trimmed once, so `make calibrate` gives each process one code, the one that keeps every corner of
@@ -195,36 +218,38 @@ that process best centred on 4 dB (ss_cold and ss_hot share one, as do ff_cold, 
 writes `calibration/trim_codes.csv`, and `lodestep.calibrate.code(corner)` gives the code that a sign-off
 bench runs. The run fails when the untrimmed spread exceeds 3 LSB, or when the step with the process's
 code, widened by 0.15 dB of mismatch on each side, leaves 4.0 +- 0.5 dB at any corner or crossing of that
-process. At the schematic level (`make calibrate` at ce24385) the untrimmed spread is 0.143 dB (2.4 LSB),
-and the residue, half the LSB plus half the spread of the centre inside a process, is at most 0.049 dB
-(ff), against the plan's 0.15 dB. The drift study in `doc/sizing.md` gives the fuller residue over
--40 to 125 C and 1.08 to 1.32 V, 0.056 dB at worst.
+process. At the schematic level (`make calibrate` after the study of the mismatch issue, on 0e01f95 with
+its changes) the LSB is 0.058 dB at tt, the untrimmed spread is 0.150 dB (2.6 LSB), and the residue, half
+the LSB plus half the spread of the centre inside a process, is at most 0.061 dB (ss), against the plan's
+0.15 dB. The drift study in `doc/sizing.md` gives the fuller residue over -40 to 125 C and 1.08 to
+1.32 V, 0.069 dB at worst (ss).
 
 | corner | process | own code | step with it (dB) | process's code | step with it (dB) |
 |---|---|---|---|---|---|
-| tt | tt | 2 | 3.92 to 4.08 | 2 | 3.92 to 4.08 |
-| ss_cold | ss | 3 | 3.95 to 4.10 | 3 | 3.95 to 4.10 |
-| ss_hot | ss | 3 | 3.92 to 4.08 | 3 | 3.92 to 4.08 |
-| ff_cold | ff | 1 | 3.96 to 4.08 | 1 | 3.96 to 4.08 |
-| ff_hot | ff | 1 | 3.93 to 4.07 | 1 | 3.93 to 4.07 |
-| ss_resbcs_cold | ss_resbcs | 1 | 3.93 to 4.05 | 1 | 3.93 to 4.05 |
-| ss_resbcs_hot | ss_resbcs | 2 | 3.96 to 4.09 | 1 | 3.90 to 4.03 |
-| ff_reswcs_cold | ff_reswcs | 2 | 3.94 to 4.08 | 2 | 3.94 to 4.08 |
-| ff_reswcs_hot | ff_reswcs | 2 | 3.92 to 4.09 | 2 | 3.92 to 4.09 |
-| ff_hot_1v08 | ff | 1 | 3.92 to 4.04 | 1 | 3.92 to 4.04 |
-| sf_cold | sf | 2 | 3.94 to 4.07 | 2 | 3.94 to 4.07 |
-| sf_hot | sf | 2 | 3.91 to 4.06 | 2 | 3.91 to 4.06 |
-| fs_cold | fs | 2 | 3.96 to 4.09 | 2 | 3.96 to 4.09 |
-| fs_hot | fs | 2 | 3.93 to 4.09 | 2 | 3.93 to 4.09 |
+| tt | tt | 1 | 3.91 to 4.08 | 1 | 3.91 to 4.08 |
+| ss_cold | ss | 1 | 3.90 to 4.07 | 2 | 3.96 to 4.12 |
+| ss_hot | ss | 2 | 3.88 to 4.07 | 2 | 3.88 to 4.07 |
+| ff_cold | ff | 0 | 3.94 to 4.07 | 0 | 3.94 to 4.07 |
+| ff_hot | ff | 0 | 3.92 to 4.07 | 0 | 3.92 to 4.07 |
+| ss_resbcs_cold | ss_resbcs | 0 | 3.93 to 4.07 | 0 | 3.93 to 4.07 |
+| ss_resbcs_hot | ss_resbcs | 1 | 3.92 to 4.08 | 0 | 3.87 to 4.02 |
+| ff_reswcs_cold | ff_reswcs | 1 | 3.92 to 4.08 | 1 | 3.92 to 4.08 |
+| ff_reswcs_hot | ff_reswcs | 1 | 3.91 to 4.10 | 1 | 3.91 to 4.10 |
+| ff_hot_1v08 | ff | 1 | 3.95 to 4.09 | 0 | 3.89 to 4.03 |
+| sf_cold | sf | 1 | 3.94 to 4.09 | 1 | 3.94 to 4.09 |
+| sf_hot | sf | 2 | 3.94 to 4.10 | 1 | 3.88 to 4.05 |
+| fs_cold | fs | 1 | 3.95 to 4.10 | 1 | 3.95 to 4.10 |
+| fs_hot | fs | 1 | 3.91 to 4.09 | 1 | 3.91 to 4.09 |
 
-With the process's code every corner's step lies within 3.899 (ss_resbcs_hot) to 4.097 dB (ss_cold), which
-leaves about 0.40 dB on each side of the specification's window for slope after extraction, mismatch and
-the rest. Mismatch takes far more than its 0.15 dB share (section Sign-off benches).
+With the process's code every corner's step lies within 3.865 (ss_resbcs_hot) to 4.125 dB (ss_cold), which
+leaves about 0.37 dB on each side of the specification's window for slope after extraction, mismatch and
+the rest. With the bridge loop, 3 sigma of the step's centre is about 0.1 dB (section Sign-off benches).
 
 `make study` sizes the bit and writes the design point, the schematic and `doc/sizing.md`, which gives the
 method, the device data, both divider RF levels, the step's drift inside each process, the levers tried
-against it and every corner. At commit 082c40f it took about 810 s on this machine's 8
-cores (`JOBS=N` sets the number of parallel ngspice runs). The figures there name the commit that made them.
+against it, the replica loop's attempts against mismatch and every corner. On 0e01f95 with the changes of
+the mismatch issue it took about 31 minutes with `JOBS=7` on seven of this machine's cores (`JOBS=N` sets
+the number of parallel ngspice runs). The figures there name the commit that made them.
 
 `lodestep.sizing` holds the closed form (the T pad against the reference loss, W1 from M1's share of the
 loss, the DC block from its 5 GHz lag, the trim segments), the ideal network of the bit, the budgets and
@@ -279,9 +304,9 @@ the supply and the lines rise from 0 V in 1 us and the run goes on to 5 us. The 
 its end (`lodestep.bit.settled`). The bench fails when a node still moves by more than 1 mV over the last
 1 us, and when its own operating point lies more than 1 mV from the start-up's. On the schematic of
 e029125, where the case was found (`tests/cases/att4db_bit_e029125.spice`), sample 12 at ss_cold now settles
-with the RF level at 0.301 V, and on the present bit at 0.300 V (`tests/test_command.py`, which also shows
-the fixed guess failing on the schematic of e029125). The false point is that sensitive: on the present
-bit the fixed guess happens to converge. Two details of the start-up came from the Monte Carlo runs. Its last measure lies one step
+with the RF level at 0.301 V, while the fixed guess still fails there (`tests/test_command.py`). The bridge
+loop ties each replica's well to its source, so the present bit has no replica well, and sample 12 at
+ss_cold runs the sign-off bench with the RF level at 0.280 V (code 2). Two details of the start-up came from the Monte Carlo runs. Its last measure lies one step
 inside its run, because tt sample 62 ended its run a hair before 5 us and the measure at the very end found
 nothing. It runs at an abstol of 0.1 nA, because with the default 1 pA samples 7, 25 and 26 at ff_cold
 went on at steps of tens of ps after the ramp and ran past the 600 s limit.
@@ -359,24 +384,42 @@ sp bench with that many samples at tt and writes `doc/mc.md` and its histogram. 
 sigma (of a sample, N - 1) and the 3 sigma edges from each sample's printed figures, and fails unless its
 edges equal those in signoff's `values.csv` of the same run. A test does the same with 3 samples.
 
-In the sign-off run of `.ci/run` at 9a2a59f (seeds 1 to 30 at each corner, schematic):
+With the bridge loop of the mismatch issue, `signoff sim signoff/att4db_bit.toml sp --schematic --samples 30`
+at each corner (seeds 1 to 30, on the tree of the commit that brings this text) gives:
 
 | corner | mean less 3 sigma of step_min (dB) | mean plus 3 sigma of step_max (dB) | sigma of the step's centre (dB) | sigma of the RF level (mV) | samples outside 3.5 to 4.5 dB |
 |---|---|---|---|---|---|
-| tt | 3.563 | 4.492 | 0.129 | 27.5 | 0 |
-| ss_cold | 3.286 | 4.894 | 0.244 | 41.6 | 3 |
-| ss_hot | 3.508 | 4.563 | 0.149 | 35.8 | 0 |
-| ff_cold | 3.693 | 4.373 | 0.094 | 20.4 | 0 |
-| ff_hot | 3.746 | 4.264 | 0.064 | 21.4 | 0 |
+| tt | 3.820 | 4.167 | 0.029 | 6.4 | 0 |
+| ss_cold | 3.852 | 4.225 | 0.034 | 5.7 | 0 |
+| ss_hot | 3.789 | 4.163 | 0.030 | 7.1 | 0 |
+| ff_cold | 3.854 | 4.155 | 0.028 | 6.4 | 0 |
+| ff_hot | 3.845 | 4.143 | 0.025 | 8.6 | 0 |
 
-The rows are missed at ss_cold, and step_mc_max at ss_hot as well. At tt the seeds 1 to 30 hold both
-edges, but `make mc SAMPLES=300` at tt (`doc/mc.md`, commit a14623d) gives edges of 3.346 and 4.668 dB, a
-sigma of the centre of 0.195 dB and of the RF level of 46 mV, and 14 samples outside the window. The
-replica loop's offset moves the RF level, and every on resistance with it, so the step's centre follows the
-RF level. In sample 210 at tt the replica drops 11 mV less than its reference, the amplifier's offset, and
-the RF level settles at 0.122 V with a step of 4.81 to 4.89 dB. Against the budget's 0.05 dB of sigma the
-loop is 4 times over at tt and 5 times at ss_cold. The next issue designs that offset down (pending rows
-`att4db_bit:spec:step_mc_min/schematic`, `step_mc_max/schematic` and `lodestep:review:loop_mismatch`).
+Both rows are met at every corner. `make mc SAMPLES=300` at tt (`doc/mc.md`, on the tree of the commit that brings this text) gives edges of
+3.816 and 4.159 dB, a sigma of the step's centre of 0.028 dB and of the RF level of 6.7 mV, and
+no samples outside the window. The earlier loop, with PMOS branch sources and one replica finger at
+18.7 mV, gave 0.195 dB and 46 mV there (commit a14623d), and missed both rows at ss_cold.
+
+### Mismatch breakdown
+
+`make mismatch` divides the sigma of the RF level and of the step's centre among the device groups and
+writes `doc/mismatch.md`. The kit's mismatch models take an instance parameter `mm_ok`, which at 0 holds an
+instance at its corner's mean. Each group (the loop, the RF switches, the passives, and inside the loop the
+replica fingers, mirror loads, input pair, top resistors, reference strings and the rest) runs its own Monte
+Carlo on the same seeds as the whole bit, with every device outside it masked (`lodestep.mismatch`). The
+draws of a sample land on other devices once some are masked, so the shares add as variances over the
+samples, not sample by sample. The run fails unless the shares' variances add up to the whole's within
+three standard errors of the sum. Each sample's header is the one that signoff writes, and
+`tests/test_mismatch.py` holds one sample against the sign-off bench on the same seed, and the step's
+sigma against the slope of the step on the RF level times the RF level's sigma (within 20%).
+
+On the design point (`make mismatch`, `doc/mismatch.md`, on the tree of the commit that brings this
+text) the step's centre has a sigma of 0.029 dB at tt (seeds 1 to 120) and 0.034 dB at ss_cold (seeds 1
+to 60). The loop carries 90% of its variance at both corners, the passives 6 to 9% and the RF switches the
+rest. Inside the loop the RF level's sigma (6.8 mV at tt, 5.9 mV at ss_cold) divides among the replica
+fingers (3.9 and 4.0 mV), the mirror loads (4.2 and 3.2 mV) and the input pair (3.4 and 2.4 mV), with the
+top resistors, the reference strings and the rest under 1 mV. The three main shares are now of one size,
+so a further step down needs all three: more fingers, and more area in both the loads and the pair.
 
 ### Faults
 
@@ -393,26 +436,28 @@ gave 8.09 to 8.64 deg for the uncompensated bit at cap bcs (`make study` at 082c
 
 ### Figures
 
-The sign-off run of `.ci/run` at 9a2a59f judged every row on the schematic. The worst over the five
-corners, each with its process's code:
+The sp rows below come from `signoff sim` of the sp bench at each of the five corners on the schematic,
+on the tree of the commit that brings this text, each corner with its process's code. The p1db rows are
+those of the sign-off run of `.ci/run` at 9a2a59f, on the earlier loop and switch sizes; `.ci/run` judges
+them again on every commit.
 
 | row | limit | worst on the schematic | corner | status |
 |---|---|---|---|---|
-| step_min | 3.5 dB or more | 3.917 dB | ss_hot | met |
-| step_max | 4.5 dB or less | 4.097 dB | ss_cold | met |
-| step_mc_min | 3.5 dB or more | 3.286 dB | ss_cold | missed |
-| step_mc_max | 4.5 dB or less | 4.894 dB | ss_cold | missed (and 4.563 dB at ss_hot) |
-| il_ref | 3.0 dB or less | 1.373 dB | ss_hot | met |
-| phase_err | 3.0 deg or less | 1.214 deg | ss_hot | met |
-| rl_in_ref, rl_out_ref | 10 dB or more | 13.62, 13.60 dB | tt | met |
-| rl_in_att, rl_out_att | 10 dB or more | 24.32, 24.24 dB | ss_cold | met |
-| p1db_ref, p1db_att | 5 dBm or more | 16 dBm or more | every corner | met |
-| phase_err_25g (stretch) | 1.0 deg or less | 1.214 deg | ss_hot | missed |
-| p1db_ref_18dbm, p1db_att_18dbm (stretch) | 18 dBm or more | 16 dBm or more | every corner | not decided |
-| step_untrimmed_min (stretch) | 3.75 dB or more | 3.855 dB | ss_hot | met |
-| step_untrimmed_max (stretch) | 4.25 dB or less | 4.139 dB | ff_cold | met |
+| step_min | 3.5 dB or more | 3.880 dB | ss_hot | met |
+| step_max | 4.5 dB or less | 4.125 dB | ss_cold | met |
+| step_mc_min | 3.5 dB or more | 3.789 dB | ss_hot | met |
+| step_mc_max | 4.5 dB or less | 4.225 dB | ss_cold | met |
+| il_ref | 3.0 dB or less | 1.382 dB | ss_hot | met |
+| phase_err | 3.0 deg or less | 1.398 deg | ss_hot | met |
+| rl_in_ref, rl_out_ref | 10 dB or more | 13.76, 13.74 dB | tt | met |
+| rl_in_att, rl_out_att | 10 dB or more | 24.42, 24.34 dB | ss_cold | met |
+| p1db_ref, p1db_att | 5 dBm or more | 16 dBm or more | every corner | met (9a2a59f) |
+| phase_err_25g (stretch) | 1.0 deg or less | 1.398 deg | ss_hot | missed (and 1.326 deg at ss_cold) |
+| p1db_ref_18dbm, p1db_att_18dbm (stretch) | 18 dBm or more | 16 dBm or more | every corner | not decided (9a2a59f) |
+| step_untrimmed_min (stretch) | 3.75 dB or more | 3.824 dB | ss_hot | met |
+| step_untrimmed_max (stretch) | 4.25 dB or less | 4.136 dB | ff_cold | met |
 
-At 5 dBm the worst thin-oxide pair equals VDD at every corner (1.32 V at ff), and the rated figures stay far
+At 5 dBm (9a2a59f) the worst thin-oxide pair equals VDD at every corner (1.32 V at ff), and the rated figures stay far
 inside the kit's: 1.39 V of reverse bias across a p-well to nBuLay junction and 1.68 V across nBuLay to
 substrate (ff), 0.60 V across a MIM (ff_cold), and 0.82 mA/um in an rppd (ss_cold, with the contacts left
 out) against 1.2 mA/um.

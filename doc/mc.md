@@ -2,7 +2,7 @@
 # Monte Carlo of the step
 
 The step of `att4db_bit` was run by `make mc` with 300 mismatch samples at tt on the
-schematic, at commit a14623d. Each sample is one run of the sp bench under
+schematic, at commit 0e01f95 with uncommitted changes. Each sample is one run of the sp bench under
 `signoff sim --samples 300`, which loads the kit's `_mismatch` sections with `.option seed=N`
 (seeds 1 to 300), with the corner's trim code from `calibration/trim_codes.csv`. Sigma is that of a
 sample (N - 1), as in signoff's own table, and the 3 sigma edges below were held against signoff's
@@ -10,18 +10,18 @@ sample (N - 1), as in signoff's own table, and the 3 sigma edges below were held
 
 | figure | mean | sigma | mean less 3 sigma | mean plus 3 sigma | least | greatest |
 |---|---|---|---|---|---|---|
-| step_min_db (dB) | 3.9509 | 0.2015 | 3.3464 | 4.5554 | 3.3993 | 4.8069 |
-| step_max_db (dB) | 4.1054 | 0.1875 | 3.5429 | 4.6679 | 3.5878 | 4.8895 |
-| step_centre_db (dB) | 4.0281 | 0.1945 | 3.4446 | 4.6116 | 3.4935 | 4.8482 |
-| rf_level_v (V) | 0.4363 | 0.0463 | 0.2973 | 0.5753 | 0.1220 | 0.5259 |
+| step_min_db (dB) | 3.9049 | 0.0296 | 3.8163 | 3.9936 | 3.8183 | 3.9917 |
+| step_max_db (dB) | 4.0781 | 0.0271 | 3.9970 | 4.1593 | 3.9986 | 4.1568 |
+| step_centre_db (dB) | 3.9915 | 0.0283 | 3.9066 | 4.0764 | 3.9084 | 4.0743 |
+| rf_level_v (V) | 0.4414 | 0.0067 | 0.4214 | 0.4614 | 0.4210 | 0.4582 |
 
 The specification holds the mean less 3 sigma of step_min at 3.5 dB or more and the mean plus
-3 sigma of step_max at 4.5 dB or less. Here they are 3.346 and
-4.668 dB, so at tt the rows are missed.
-4 samples have step_min and 10 have step_max outside 3.5 to 4.5 dB.
+3 sigma of step_max at 4.5 dB or less. Here they are 3.816 and
+4.159 dB, so at tt the rows are met.
+0 samples have step_min and 0 have step_max outside 3.5 to 4.5 dB.
 
 The step's centre is the mean of step_min and step_max of each sample. The lowest RF level,
-0.122 V, is that of sample 210 (seed 210), whose step runs from
-4.81 to 4.89 dB.
+0.421 V, is that of sample 205 (seed 205), whose step runs from
+3.97 to 4.14 dB.
 
 ![Histogram of step_min and step_max](mc/step.png)

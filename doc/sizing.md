@@ -4,7 +4,7 @@
 The bit is sized at the schematic level with the kit's models: rppd for Rs, Rp and the trim segments,
 every switch in its isolbox with its gate, body and nBuLay feed resistors, the Ls loop's segment model,
 and the cap_cmim DC block. The RF level of the design point is replica loop: VDD less the gate drive at which one 5 um finger matches 7 rppd units of 5 x 0.7 um. Every table and plot below
-was made by `make study` at commit dd8ab12, with ngspice 45 and one thread per run.
+was made by `make study` at commit 0e01f95 with uncommitted changes, with ngspice 45 and one thread per run.
 
 The candidates were first sized with the RF level from an rppd divider, of which VDD/3 is the better.
 A die is trimmed once, and at VDD/3 the step drifts by up to 0.87 dB inside one process over
@@ -218,47 +218,77 @@ the residue fits.
 |---|---|---|---|---|---|---|---|---|
 | 1 | wider M1 | W1 from 200 to 300 um, RF level VDD/3 | 3.77 to 4.18 | 1.54 | 1.02 | 0.273 | 0.634 at ss_resbcs (spread 0.735) | phase_err_max_deg 1.537 at ss_cold is past 1.5; residue 0.634 dB at ss_resbcs is past 0.15 dB |
 | 2 | RF level a drop below VDD | RF level VDD less the gate drive of a diode-connected 1 um finger fed by rppd. The DC block moves under M2, so that the island sits at the RF level and every switch has the same gate drive; W2 80 um and trim switches 20 um | 3.86 to 4.11 | 0.89 | 1.34 | 0.168 | 0.317 at ss_resbcs (spread 0.428) | residue 0.317 dB at ss_resbcs is past 0.15 dB |
-| 3 | replica loop | RF level set by a loop that holds one 5 um switch finger at the resistance of 7 Rs-sized rppd units. The DC block under M2 as for the drop; W2 60 um and trim switches 40 um | 3.91 to 4.10 | 1.21 | 1.37 | 0.060 | 0.056 at ff_reswcs (spread 0.047) | counts |
+| 3 | replica loop | RF level set by a loop that holds one 5 um switch finger at the resistance of 7 Rs-sized rppd units. The DC block under M2 as for the drop; W2 80 um and trim switches 20 um | 3.88 to 4.10 | 1.40 | 1.38 | 0.060 | 0.069 at ss (spread 0.075) | counts |
 
 ### At the design point
 
 | process | code | centre over temperature and supply (dB) | spread (dB) | largest step to a neighbouring code (dB) | residue (dB) |
 |---|---|---|---|---|---|
-| tt | 2 | 3.985 to 4.022 | 0.037 | 0.066 | 0.052 |
-| ss | 3 | 4.000 to 4.042 | 0.042 | 0.063 | 0.053 |
-| ff | 1 | 3.981 to 4.020 | 0.039 | 0.064 | 0.051 |
-| ss_resbcs | 1 | 3.964 to 4.007 | 0.044 | 0.064 | 0.054 |
-| ff_reswcs | 2 | 3.964 to 4.011 | 0.047 | 0.065 | 0.056 |
-| sf | 2 | 3.984 to 4.023 | 0.039 | 0.066 | 0.053 |
-| fs | 2 | 3.987 to 4.023 | 0.036 | 0.066 | 0.051 |
+| tt | 1 | 3.963 to 4.023 | 0.060 | 0.061 | 0.061 |
+| ss | 2 | 3.976 to 4.051 | 0.075 | 0.063 | 0.069 |
+| ff | 0 | 3.960 to 4.008 | 0.049 | 0.063 | 0.056 |
+| ss_resbcs | 0 | 3.943 to 4.005 | 0.062 | 0.063 | 0.063 |
+| ff_reswcs | 1 | 3.948 to 4.007 | 0.059 | 0.061 | 0.060 |
+| sf | 1 | 3.963 to 4.025 | 0.062 | 0.062 | 0.062 |
+| fs | 1 | 3.963 to 4.022 | 0.060 | 0.061 | 0.060 |
 
 | process | code | C | 1.08 V (dB) | 1.2 V (dB) | 1.32 V (dB) |
 |---|---|---|---|---|---|
-| tt | 2 | -40 | 4.005 | 4.015 | 4.022 |
-| tt | 2 | 27 | 3.992 | 4.002 | 4.008 |
-| tt | 2 | 125 | 3.985 | 3.993 | 4.001 |
-| ss | 3 | -40 | 4.023 | 4.034 | 4.042 |
-| ss | 3 | 27 | 4.009 | 4.020 | 4.027 |
-| ss | 3 | 125 | 4.000 | 4.010 | 4.016 |
-| ff | 1 | -40 | 4.001 | 4.011 | 4.020 |
-| ff | 1 | 27 | 3.989 | 3.998 | 4.010 |
-| ff | 1 | 125 | 3.981 | 3.991 | 4.000 |
-| ss_resbcs | 1 | -40 | 3.986 | 3.998 | 4.007 |
-| ss_resbcs | 1 | 27 | 3.973 | 3.985 | 3.994 |
-| ss_resbcs | 1 | 125 | 3.964 | 3.977 | 3.984 |
-| ff_reswcs | 2 | -40 | 3.977 | 3.987 | 4.011 |
-| ff_reswcs | 2 | 27 | 3.965 | 3.982 | 4.011 |
-| ff_reswcs | 2 | 125 | 3.964 | 3.982 | 4.003 |
-| sf | 2 | -40 | 4.005 | 4.015 | 4.023 |
-| sf | 2 | 27 | 3.992 | 4.002 | 4.009 |
-| sf | 2 | 125 | 3.984 | 3.993 | 3.999 |
-| fs | 2 | -40 | 4.005 | 4.015 | 4.023 |
-| fs | 2 | 27 | 3.993 | 4.002 | 4.014 |
-| fs | 2 | 125 | 3.987 | 3.997 | 4.009 |
+| tt | 1 | -40 | 4.014 | 4.019 | 4.023 |
+| tt | 1 | 27 | 3.989 | 3.996 | 4.002 |
+| tt | 1 | 125 | 3.963 | 3.975 | 3.989 |
+| ss | 2 | -40 | 4.040 | 4.046 | 4.051 |
+| ss | 2 | 27 | 4.010 | 4.018 | 4.024 |
+| ss | 2 | 125 | 3.976 | 3.988 | 3.997 |
+| ff | 0 | -40 | 3.996 | 4.001 | 4.008 |
+| ff | 0 | 27 | 3.976 | 3.985 | 3.998 |
+| ff | 0 | 125 | 3.960 | 3.976 | 3.996 |
+| ss_resbcs | 0 | -40 | 3.997 | 4.002 | 4.005 |
+| ss_resbcs | 0 | 27 | 3.971 | 3.978 | 3.983 |
+| ss_resbcs | 0 | 125 | 3.943 | 3.954 | 3.961 |
+| ff_reswcs | 1 | -40 | 3.982 | 3.989 | 4.003 |
+| ff_reswcs | 1 | 27 | 3.960 | 3.975 | 3.997 |
+| ff_reswcs | 1 | 125 | 3.948 | 3.975 | 4.007 |
+| sf | 1 | -40 | 4.016 | 4.022 | 4.025 |
+| sf | 1 | 27 | 3.990 | 3.998 | 4.003 |
+| sf | 1 | 125 | 3.963 | 3.974 | 3.983 |
+| fs | 1 | -40 | 4.012 | 4.017 | 4.022 |
+| fs | 1 | 27 | 3.987 | 3.995 | 4.006 |
+| fs | 1 | 125 | 3.963 | 3.979 | 4.000 |
 
 ![step centre inside each process, design point](sizing/drift_chosen.png)
 
-The worst residue is 0.056 dB at ff_reswcs.
+The worst residue is 0.069 dB at ss.
+
+## Mismatch of the replica loop
+
+The loop holds each 5 um replica finger at the resistance of a string of 7 Rs-sized rppd units. Each
+finger and each string hangs from VDD through its own rppd top resistor, and the error amplifier drives the
+RF level until the bridge balances. The drop across a finger is then the string's share of VDD less the RF
+level, a resistor ratio, and it stays near 40 mV over the corners because the gate drive does. The
+replica carries no RF, so its p-well is tied to its source, which removes the isolbox false point of
+the earlier loop. An offset of the amplifier moves the RF level and every switch with it, which is
+what the loop's sizes below are for.
+
+The earlier loop, with PMOS branch sources and one finger at 18.7 mV, gave a step centre sigma of
+0.195 dB at tt (make mc, 300 samples) and 0.244 dB at ss_cold (30 samples), against 0.05 dB.
+
+The attempts below are applied in order, each on top of the one before, on the design point's
+switches. Every locked corner runs the loop's operating point, its loop gain in both states and a
+start-up from 0 V. Where all of them run, 30 Monte Carlo samples (seeds 1 to 30) at tt and ss_cold
+give the sigma of the RF level and of the step's centre with each corner's code, and the same seeds
+with only the loop, the switches or the passives left free give the step's shares at tt. The area
+estimate is four times the device areas and is not drawn. An attempt counts when every corner runs,
+the phase margin is at least 45 deg, and the step centre's sigma is at most 0.05 dB at both corners.
+The last attempt is the design point's loop. The full breakdown of the design point is in
+doc/mismatch.md (make mismatch).
+
+|  | attempt | change | drop (mV) | sense less reference (mV) | phase margin (deg) | start-up (us) | supply current (mA) | area estimate (um2) | RF level sigma, tt / ss_cold (mV) | step centre sigma, tt / ss_cold (dB) | step centre sigma at tt of loop / switches / passives (dB) | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | bridge | each branch fed from VDD through rppd, so that the drop is a resistor ratio of VDD less the RF level, and the replica's well tied to its source; the amplifier as before | 36.1 to 41.9 | -4.34 to 0.84 | 61.1 to 80.9 | 1.00 to 1.41 | 0.226 to 0.291 | 1029 | 15.0 / 11.6 | 0.057 / 0.056 | 0.056 / 0.004 / 0.007 | tt: step centre sigma 0.057 dB; ss_cold: step centre sigma 0.056 dB; ss_cold whole seed 1 did not run (CheckError: xbit.xtrim0.nring = 1.08 V lies outside 0 to 1.08 V) |
+| 2 | loads and pair by area | mirror loads from 2/1 to 8/4 um and input pair from 10/0.5 to 20/1 um | 37.3 to 43.0 | -1.86 to 2.27 | 40.4 to 63.2 | 1.00 to 1.32 | 0.223 to 0.282 | 1389 | 6.8 / 6.4 | 0.030 / 0.033 | 0.028 / 0.004 / 0.007 | tt: phase margin 44.9 deg; ss_cold: phase margin 40.6 deg; ff_cold: phase margin 40.4 deg |
+| 3 | two replica fingers | two 5 um replica fingers, each with its own top resistor and reference string, and the output device doubled for the doubled current | 37.3 to 43.0 | -1.83 to 2.28 | 53.1 to 68.8 | 1.00 to 1.69 | 0.430 to 0.525 | 2149 | 6.3 / 5.6 | 0.029 / 0.032 | 0.026 / 0.004 / 0.007 | counts |
+| 4 | tail from rppd | the tail's bias resistor rppd as the bridge, 200 um long, and the output device 272/2 um, so that its current density and the loads' keep their ratio over the corners and the mirror pole moves out | 37.3 to 42.0 | -1.72 to 1.11 | 64.2 to 74.9 | 1.01 to 2.38 | 0.431 to 0.512 | 4121 | 6.4 / 5.7 | 0.029 / 0.031 | 0.026 / 0.004 / 0.007 | counts |
 
 ## Design point
 
@@ -269,13 +299,13 @@ from it.
 |---|---|
 | RF level | replica loop: VDD less the gate drive at which one 5 um finger matches 7 rppd units of 5 x 0.7 um |
 | M1 (series) | W = 200 um, 40 fingers (least by the loss allocation: 120 um) |
-| M2 (shunt) | W = 60 um, 12 fingers |
-| trim switches | W = 40 um, 8 fingers each |
+| M2 (shunt) | W = 80 um, 16 fingers |
+| trim switches | W = 20 um, 4 fingers each |
 | Rs (each arm) | 12.60 ohm, 4 x 5 x 0.7 um rppd (closed form 12.56 ohm) |
-| Rp | 38.65 ohm, 2 x 4 x 0.92 um rppd |
-| trim segments | 11.26 ohm (1 x 18 x 0.51 um), 16.58 ohm (1 x 13 x 0.56 um) |
-| shunt arm at tt, closed form | 93.3 ohm with M2 at 23.0 ohm |
-| trim | LSB 0.060 dB at tt (target 0.061 dB), power-on code 2 |
+| Rp | 35.40 ohm, 2 x 4 x 0.82 um rppd |
+| trim segments | 14.66 ohm (1 x 14 x 0.52 um), 21.56 ohm (1 x 10 x 0.56 um) |
+| shunt arm at tt, closed form | 93.3 ohm with M2 at 17.3 ohm |
+| trim | LSB 0.060 dB at tt (target 0.060 dB), power-on code 1 |
 | Ls | w = 3 um, s = 2.1 um, d = 30 um: 59.7 pH, 0.467 ohm at DC |
 | arms' mutual | 0.99 pH (1.7% of Ls) at 15 um of clearance |
 | series DC block | 5.87 pF, 62.5 x 62.5 um cap_cmim (closed form 5.86 pF) |
@@ -284,15 +314,15 @@ Ls over the loop sizes:
 
 | d (um) | L (pH) | worst phase, corner's code, cap bcs (deg) |  |
 |---|---|---|---|
-| 19.59 | 37.6 | 4.03 |  |
-| 20 | 38.4 | 3.92 |  |
-| 21 | 40.4 | 3.65 |  |
-| 22 | 42.4 | 3.38 |  |
-| 23 | 44.5 | 3.10 |  |
-| 24 | 46.6 | 2.82 |  |
-| 26 | 50.9 | 2.24 |  |
-| 28 | 55.2 | 1.68 |  |
-| 30 | 59.7 | 1.17 | chosen |
+| 19.59 | 37.6 | 4.22 |  |
+| 20 | 38.4 | 4.11 |  |
+| 21 | 40.4 | 3.85 |  |
+| 22 | 42.4 | 3.58 |  |
+| 23 | 44.5 | 3.30 |  |
+| 24 | 46.6 | 3.01 |  |
+| 26 | 50.9 | 2.44 |  |
+| 28 | 55.2 | 1.88 |  |
+| 30 | 59.7 | 1.31 | chosen |
 
 The two loops are 15 um apart, where their mutual inductance stays under 2% of Ls, so it is kept
 out of the model. Adding or removing it in each arm of the ideal network moves the phase by at most
@@ -302,49 +332,49 @@ out of the model. Adding or removing it in each arm of the ideal network moves t
 
 | corner | untrimmed centre (dB) | code | step (dB) | reference loss (dB) | phase, own caps / cap bcs (deg) | phase to 25 GHz (deg) | RL ref in / out (dB) | RL att in / out (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.00 | 2 | 3.92 to 4.08 | 1.29 | 0.76 / 0.73 | 0.76 | 13.6 / 13.6 | 29.8 / 29.6 |
-| ss_cold | 3.96 | 3 | 3.95 to 4.10 | 1.33 | 1.15 / 1.10 | 1.15 | 13.8 / 13.8 | 24.9 / 24.8 |
-| ss_hot | 3.94 | 3 | 3.92 to 4.08 | 1.37 | 1.21 / 1.16 | 1.21 | 13.7 / 13.7 | 25.8 / 25.7 |
-| ff_cold | 4.08 | 1 | 3.96 to 4.08 | 1.20 | 0.72 / 0.72 | 0.95 | 13.8 / 13.8 | 33.4 / 33.3 |
-| ff_hot | 4.06 | 1 | 3.93 to 4.07 | 1.25 | 0.71 / 0.71 | 0.96 | 13.7 / 13.7 | 30.5 / 30.5 |
-| ss_resbcs_cold | 4.05 | 1 | 3.93 to 4.05 | 1.25 | 0.52 / 0.61 | 0.65 | 13.6 / 13.6 | 34.0 / 33.9 |
-| ss_resbcs_hot | 4.02 | 2 | 3.96 to 4.09 | 1.30 | 0.59 / 0.64 | 0.64 | 13.5 / 13.5 | 29.9 / 29.9 |
-| ff_reswcs_cold | 4.01 | 2 | 3.94 to 4.08 | 1.27 | 0.85 / 0.85 | 0.85 | 14.0 / 14.0 | 25.2 / 25.2 |
-| ff_reswcs_hot | 4.00 | 2 | 3.92 to 4.09 | 1.31 | 0.95 / 0.95 | 0.95 | 13.9 / 13.9 | 26.5 / 26.4 |
-| ff_hot_1v08 | 4.04 | 1 | 3.92 to 4.04 | 1.26 | 0.68 / 0.68 | 0.87 | 13.7 / 13.7 | 30.7 / 30.7 |
-| sf_cold | 4.00 | 2 | 3.94 to 4.07 | 1.28 | 0.81 / 0.78 | 0.81 | 13.7 / 13.7 | 28.5 / 28.3 |
-| sf_hot | 3.98 | 2 | 3.91 to 4.06 | 1.32 | 0.85 / 0.82 | 0.85 | 13.7 / 13.6 | 30.3 / 30.1 |
-| fs_cold | 4.02 | 2 | 3.96 to 4.09 | 1.25 | 0.63 / 0.60 | 0.63 | 13.9 / 13.9 | 29.6 / 29.4 |
-| fs_hot | 4.01 | 2 | 3.93 to 4.09 | 1.29 | 0.71 / 0.67 | 0.71 | 13.8 / 13.8 | 32.0 / 31.8 |
+| tt | 4.00 | 1 | 3.91 to 4.08 | 1.28 | 0.85 / 0.82 | 0.85 | 13.8 / 13.7 | 29.7 / 29.6 |
+| ss_cold | 3.98 | 1 | 3.90 to 4.07 | 1.32 | 1.28 / 1.23 | 1.28 | 13.9 / 13.9 | 24.4 / 24.3 |
+| ss_hot | 3.92 | 2 | 3.88 to 4.07 | 1.38 | 1.40 / 1.34 | 1.40 | 13.9 / 13.8 | 25.8 / 25.7 |
+| ff_cold | 4.07 | 0 | 3.94 to 4.07 | 1.19 | 0.64 / 0.64 | 0.77 | 14.0 / 14.0 | 34.0 / 34.0 |
+| ff_hot | 4.06 | 0 | 3.92 to 4.07 | 1.24 | 0.63 / 0.63 | 0.78 | 13.9 / 13.8 | 30.8 / 30.8 |
+| ss_resbcs_cold | 4.06 | 0 | 3.93 to 4.07 | 1.24 | 0.71 / 0.64 | 0.71 | 13.7 / 13.7 | 34.2 / 34.2 |
+| ss_resbcs_hot | 4.00 | 1 | 3.92 to 4.08 | 1.31 | 0.74 / 0.66 | 0.74 | 13.7 / 13.6 | 30.3 / 30.2 |
+| ff_reswcs_cold | 4.00 | 1 | 3.92 to 4.08 | 1.27 | 0.93 / 0.93 | 0.93 | 14.1 / 14.1 | 25.1 / 25.0 |
+| ff_reswcs_hot | 4.01 | 1 | 3.91 to 4.10 | 1.30 | 1.04 / 1.04 | 1.04 | 14.0 / 14.0 | 26.4 / 26.3 |
+| ff_hot_1v08 | 4.02 | 1 | 3.95 to 4.09 | 1.27 | 0.63 / 0.63 | 0.66 | 13.8 / 13.8 | 30.1 / 30.1 |
+| sf_cold | 4.02 | 1 | 3.94 to 4.09 | 1.27 | 0.93 / 0.89 | 0.93 | 13.9 / 13.9 | 28.6 / 28.5 |
+| sf_hot | 3.96 | 2 | 3.94 to 4.10 | 1.33 | 1.02 / 0.98 | 1.02 | 13.8 / 13.8 | 31.3 / 31.1 |
+| fs_cold | 4.02 | 1 | 3.95 to 4.10 | 1.24 | 0.73 / 0.70 | 0.73 | 14.0 / 14.0 | 29.4 / 29.3 |
+| fs_hot | 4.00 | 1 | 3.91 to 4.09 | 1.29 | 0.82 / 0.78 | 0.82 | 13.9 / 13.9 | 31.8 / 31.6 |
 
-The untrimmed spread of the step's centre is 0.143 dB, against 3 LSB of
-0.179 dB. The step with each code:
+The untrimmed spread of the step's centre is 0.150 dB, against 3 LSB of
+0.180 dB. The step with each code:
 
 | corner | code 0 (dB) | code 1 (dB) | code 2 (dB) | code 3 (dB) |
 |---|---|---|---|---|
-| tt | 3.80 to 3.96 | 3.86 to 4.02 | 3.92 to 4.08 | 3.99 to 4.14 |
-| ss_cold | 3.77 to 3.93 | 3.83 to 3.98 | 3.89 to 4.04 | 3.95 to 4.10 |
-| ss_hot | 3.74 to 3.92 | 3.80 to 3.97 | 3.86 to 4.02 | 3.92 to 4.08 |
-| ff_cold | 3.90 to 4.02 | 3.96 to 4.08 | 4.03 to 4.14 | 4.10 to 4.21 |
-| ff_hot | 3.87 to 4.00 | 3.93 to 4.07 | 4.00 to 4.13 | 4.07 to 4.19 |
-| ss_resbcs_cold | 3.86 to 3.99 | 3.93 to 4.05 | 3.99 to 4.11 | 4.06 to 4.17 |
-| ss_resbcs_hot | 3.84 to 3.97 | 3.90 to 4.03 | 3.96 to 4.09 | 4.03 to 4.15 |
-| ff_reswcs_cold | 3.82 to 3.97 | 3.88 to 4.03 | 3.94 to 4.08 | 4.00 to 4.15 |
-| ff_reswcs_hot | 3.80 to 3.97 | 3.86 to 4.03 | 3.92 to 4.09 | 3.98 to 4.15 |
-| ff_hot_1v08 | 3.86 to 3.98 | 3.92 to 4.04 | 3.98 to 4.10 | 4.05 to 4.16 |
-| sf_cold | 3.82 to 3.96 | 3.88 to 4.01 | 3.94 to 4.07 | 4.01 to 4.13 |
-| sf_hot | 3.79 to 3.94 | 3.85 to 4.00 | 3.91 to 4.06 | 3.98 to 4.12 |
-| fs_cold | 3.83 to 3.97 | 3.90 to 4.03 | 3.96 to 4.09 | 4.02 to 4.15 |
-| fs_hot | 3.81 to 3.97 | 3.87 to 4.03 | 3.93 to 4.09 | 4.00 to 4.15 |
+| tt | 3.85 to 4.03 | 3.91 to 4.08 | 3.97 to 4.14 | 4.04 to 4.20 |
+| ss_cold | 3.84 to 4.01 | 3.90 to 4.07 | 3.96 to 4.12 | 4.02 to 4.18 |
+| ss_hot | 3.77 to 3.97 | 3.82 to 4.02 | 3.88 to 4.07 | 3.94 to 4.13 |
+| ff_cold | 3.94 to 4.07 | 4.01 to 4.14 | 4.07 to 4.20 | 4.14 to 4.27 |
+| ff_hot | 3.92 to 4.07 | 3.98 to 4.13 | 4.05 to 4.19 | 4.12 to 4.26 |
+| ss_resbcs_cold | 3.93 to 4.07 | 3.99 to 4.13 | 4.05 to 4.19 | 4.13 to 4.26 |
+| ss_resbcs_hot | 3.87 to 4.02 | 3.92 to 4.08 | 3.99 to 4.14 | 4.05 to 4.20 |
+| ff_reswcs_cold | 3.86 to 4.03 | 3.92 to 4.08 | 3.98 to 4.14 | 4.05 to 4.20 |
+| ff_reswcs_hot | 3.86 to 4.04 | 3.91 to 4.10 | 3.98 to 4.16 | 4.04 to 4.22 |
+| ff_hot_1v08 | 3.89 to 4.03 | 3.95 to 4.09 | 4.01 to 4.15 | 4.08 to 4.21 |
+| sf_cold | 3.88 to 4.03 | 3.94 to 4.09 | 4.00 to 4.15 | 4.07 to 4.21 |
+| sf_hot | 3.82 to 3.99 | 3.88 to 4.05 | 3.94 to 4.10 | 4.00 to 4.16 |
+| fs_cold | 3.89 to 4.04 | 3.95 to 4.10 | 4.01 to 4.16 | 4.08 to 4.22 |
+| fs_hot | 3.85 to 4.03 | 3.91 to 4.09 | 3.97 to 4.15 | 4.04 to 4.21 |
 
 Every schematic budget closes at every corner and crossing.
 
-Of the stretch rows, the phase error over 5 to 25 GHz exceeds 1 deg at 2 of the
-14 corners and crossings (up to 1.21 deg at ss_hot). With the
-power-on code at every corner the step runs from 3.86 to 4.14 dB over 5 to 20 GHz, inside 3.75 to 4.25 dB, at the schematic level and without mismatch.
+Of the stretch rows, the phase error over 5 to 25 GHz exceeds 1 deg at 4 of the
+14 corners and crossings (up to 1.40 deg at ss_hot). With the
+power-on code at every corner the step runs from 3.82 to 4.14 dB over 5 to 20 GHz, inside 3.75 to 4.25 dB, at the schematic level and without mismatch.
 
 With both loops shorted and each corner's code, the phase error over 5 to 20 GHz at cap bcs is
-8.44 deg at tt, 8.54 deg at ss_cold, 8.65 deg at ss_hot, 8.11 deg at ff_cold, 8.24 deg at ff_hot.
+8.51 deg at tt, 8.63 deg at ss_cold, 8.80 deg at ss_hot, 8.27 deg at ff_cold, 8.41 deg at ff_hot.
 The phase row therefore catches a shorted Ls at every locked corner.
 
 ## Compression
@@ -357,16 +387,16 @@ isolbox's junction models at some corners, so the sweep ends there. Each corner 
 
 | corner | state | code | gain at -10 dBm (dB) | input P1dB (dBm) | worst oxide pair at 5 dBm | V | within 1.32 V |
 |---|---|---|---|---|---|---|---|
-| tt | reference | 2 | -0.80 | above 16 | xbit.xmbody_on gate-body | 1.20 | yes |
-| tt | attenuating | 2 | -4.83 | above 16 | xbit.xloop.xmstart drain-source | 0.83 | yes |
-| ss_cold | reference | 3 | -0.83 | above 16 | xbit.xmbody_on gate-body | 1.08 | yes |
-| ss_cold | attenuating | 3 | -4.88 | above 16 | xbit.xtrim0.xm1 gate-body | 0.88 | yes |
-| ss_hot | reference | 3 | -0.85 | above 16 | xbit.xmbody_on gate-body | 1.08 | yes |
-| ss_hot | attenuating | 3 | -4.89 | above 16 | xbit.xtrim0.xm1 gate-body | 0.87 | yes |
-| ff_cold | reference | 1 | -0.75 | above 16 | xbit.xmbody_on gate-body | 1.32 | yes |
-| ff_cold | attenuating | 1 | -4.80 | above 16 | xbit.xloop.xmstart drain-source | 0.95 | yes |
-| ff_hot | reference | 1 | -0.79 | above 16 | xbit.xmbody_on gate-body | 1.32 | yes |
-| ff_hot | attenuating | 1 | -4.82 | above 16 | xbit.xloop.xmstart drain-source | 0.95 | yes |
+| tt | reference | 1 | -0.79 | above 16 | xbit.xmbody_on gate-body | 1.20 | yes |
+| tt | attenuating | 1 | -4.82 | above 16 | xbit.xtrim0.xm1 gate-body | 0.87 | yes |
+| ss_cold | reference | 1 | -0.81 | above 16 | xbit.xmbody_on gate-body | 1.08 | yes |
+| ss_cold | attenuating | 1 | -4.83 | above 16 | xbit.xtrim0.xm1 gate-body | 0.91 | yes |
+| ss_hot | reference | 2 | -0.86 | above 16 | xbit.xmbody_on gate-body | 1.08 | yes |
+| ss_hot | attenuating | 2 | -4.87 | above 16 | xbit.xtrim1.xm1 gate-body | 0.87 | yes |
+| ff_cold | reference | 0 | -0.74 | above 16 | xbit.xmbody_on gate-body | 1.32 | yes |
+| ff_cold | attenuating | 0 | -4.78 | above 16 | xbit.xloop.xmstart drain-source | 1.01 | yes |
+| ff_hot | reference | 0 | -0.77 | above 16 | xbit.xmbody_on gate-body | 1.32 | yes |
+| ff_hot | attenuating | 0 | -4.81 | above 16 | xbit.xloop.xmstart drain-source | 1.06 | yes |
 
 No corner compresses by 1 dB up to 15 dBm, so the 5 dBm row closes by at least 10 dB. Whether the
 18 dBm stretch rows close cannot be decided with this bench.
@@ -421,20 +451,20 @@ loop markers. The guard ring is not drawn yet.
 | block | count | drawn size (um) | area (um2) |
 |---|---|---|---|
 | series switch, W = 200 um | 1 | 34.3 x 19.3 | 660 |
-| shunt switch, W = 60 um | 1 | 34.5 x 19.3 | 664 |
-| trim switch, W = 40 um | 2 | 35.1 x 19.3 | 1352 |
+| shunt switch, W = 80 um | 1 | 34.3 x 19.3 | 660 |
+| trim switch, W = 20 um | 2 | 35.7 x 19.3 | 1376 |
 | Rs, 12.6 ohm | 2 | 31.3 x 2.7 | 171 |
-| Rp, 38.7 ohm | 1 | 16.9 x 3.0 | 50 |
-| trim segment 0, 11.3 ohm | 1 | 54.8 x 2.5 | 139 |
-| trim segment 1, 16.6 ohm | 1 | 39.8 x 2.6 | 103 |
-| replica switch | 1 | 36.2 x 19.3 | 696 |
-| reference, 7 rppd units | 1 | 46.8 x 2.7 | 128 |
-| loop amplifier, mirrors and Miller capacitor, four times the gate area (not drawn) | 1 | 25.0 x 25.0 | 625 |
+| Rp, 35.4 ohm | 1 | 16.9 x 2.9 | 48 |
+| trim segment 0, 14.7 ohm | 1 | 42.8 x 2.5 | 109 |
+| trim segment 1, 21.6 ohm | 1 | 30.8 x 2.6 | 80 |
+| replica switch | 2 | 36.2 x 19.3 | 1393 |
+| reference, 7 rppd units | 2 | 46.8 x 2.7 | 256 |
+| loop amplifier, bias, top resistors and Miller capacitor, four times their area (not drawn) | 1 | 59.5 x 59.5 | 3546 |
 | Ls loop with leads and marker, d = 30 um | 2 | 42.0 x 49.0 | 4116 |
 | clearance between the loops | 1 | 15.0 x 49.0 | 735 |
 | series DC block, cap_cmim | 1 | 63.7 x 63.7 | 4058 |
 | RF level decoupling, cap_cmim | 1 | 31.2 x 31.2 | 973 |
-| total |  |  | 14470 |
+| total |  |  | 18180 |
 
-The blocks cover 14470 um2 of the 20000 um2 core (72%),
+The blocks cover 18180 um2 of the 20000 um2 core (91%),
 before routing.
