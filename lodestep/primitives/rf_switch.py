@@ -165,7 +165,9 @@ def draw(canvas, w, l, ng, resistor_width, gate_length, body_length, bypass_leng
     above = snap(box_width - WELL_RING + ROW)
     gate_x = snap(tx + width * 0.3)
     body_x = snap(tx + width * 0.7)
-    vias(canvas, gate_x - 0.3, top + 0.25, gate_x + 0.3, top + 0.45)
+    # One cut, well inside the 0.6 um wire: a 0.6 um window fits two cuts flush with the wire's edges whenever
+    # the arithmetic comes out exact (rf_switch_trim at W = 20 um failed M2.c)
+    vias(canvas, gate_x - 0.25, top + 0.25, gate_x + 0.25, top + 0.45)
     wire(canvas, "Metal2", gate_x, top + 0.35, gate_x, above)
     landing(canvas, body_x, tap_y + TAP / 2, 0.6, 0.46)
     wire(canvas, "Metal2", body_x, tap_y + TAP / 2, body_x, above)
