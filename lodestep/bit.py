@@ -8,7 +8,7 @@ from pathlib import Path
 
 from lodestep import netlist
 from lodestep.benches import Isolbox
-from lodestep.primitives import ls_trace, rf_switch, segmented_resistor
+from lodestep.primitives import att4db_loop, ls_trace, rf_switch, segmented_resistor
 
 DESIGN_POINT = Path(__file__).resolve().parent / "design_point.toml"
 PORTS = ("RFIN", "RFOUT", "ATT", "ATT_N", "TRIM0", "TRIM1", "VDD", "VSS")
@@ -59,8 +59,8 @@ def check(point, where="design point"):
     if kind == "drop":
         required["drop"] = ("w", "ng", "sink", "unit_width", "unit_length")
     if kind == "replica":
-        required["loop"] = ("reference", "unit_width", "unit_length", "bias_resistor", "bias_length", "replicas", "top",
-                            "tail", "pair", "load", "output")
+        required["loop"] = ("reference", "unit_width", "unit_length", "bias_resistor", "bias_length", "bias_segments",
+                            "replicas", "top", "tail", "pair", "load", "output")
     for table, keys in required.items():
         if table not in point:
             raise DesignPointError(f"{where}: no [{table}]")
@@ -111,11 +111,12 @@ def switch_cell(role, point):
                           **rf_switch.schematic(**values))
 
 
-def bias_cell(point, split=False):
+def bias_cell(point):
     if kind(point) == "drop":
         return switch_cell("drop", point)
     if kind(point) == "replica":
-        return switch_cell("replica", point) + netlist.render("att4db_loop.spice.j2", params=point["loop"], split=split)
+        return switch_cell("replica", point) + netlist.render("att4db_loop.spice.j2",
+                                                              **att4db_loop.schematic(point["loop"]))
     return ""
 
 
@@ -126,7 +127,7 @@ def schematic(point=None, split=False):
         "series": switch_cell("series", point),
         "shunt": switch_cell("shunt", point),
         "trim_cell": switch_cell("trim_switch", point),
-        "bias_cell": bias_cell(point, split), "kind": kind(point),
+        "bias_cell": bias_cell(point), "kind": kind(point), "split": split,
         "drop": point.get("drop"),
         "trim": {"bits": [resistor(bit) for bit in point["trim"]["bit"]]},
         "bias": point["bias"],

@@ -653,7 +653,7 @@ LOOP_ATTEMPTS = (
      "each branch fed from VDD through rppd, so that the drop is a resistor ratio of VDD less the RF level, and"
      " the replica's well tied to its source; the amplifier as before",
      {"replicas": 1, "top": [1.0, 25.0], "bias_resistor": "rhigh", "bias_length": 30.0, "tail": [8.0, 1.0, 2],
-      "pair": [10.0, 0.5, 2], "load": [2.0, 1.0, 1], "output": [68.0, 1.0, 14]}),
+      "bias_segments": 1, "pair": [10.0, 0.5, 2], "load": [2.0, 1.0, 1], "output": [68.0, 1.0, 14]}),
     ("loads and pair by area",
      "mirror loads from 2/1 to 8/4 um and input pair from 10/0.5 to 20/1 um",
      {"pair": [20.0, 1.0, 2], "load": [8.0, 4.0, 1]}),
@@ -665,6 +665,11 @@ LOOP_ATTEMPTS = (
      "the tail's bias resistor rppd as the bridge, 200 um long, and the output device 272/2 um, so that its current"
      " density and the loads' keep their ratio over the corners and the mirror pole moves out",
      {"bias_resistor": "rppd", "bias_length": 200.0, "output": [272.0, 2.0, 28]}),
+    ("as laid out",
+     "the sizes of attempt 4 in a form that the layout can draw: the mirror loads in two 4 um fingers each, so that"
+     " they sit about a common centroid, the output device in 32 fingers of 8.5 um on the 10 nm grid, and the bias"
+     " resistor in eight 25 um segments in series",
+     {"load": [8.0, 4.0, 2], "output": [272.0, 2.0, 32], "bias_segments": 8}),
 )
 LOOP_SAMPLES = 30   # Monte Carlo samples of each loop attempt at each corner it runs
 LOOP_SIGMA_DB = 0.05  # the budget's sigma of the step's centre at every corner

@@ -29,7 +29,13 @@ Xdrop VDD rf_bias VDD rf_bias VDD VSS att4db_drop
 XRsink{{ index }} {{ "rf_bias" if loop.first else "sink_" ~ index }} {{ "VSS" if loop.last else "sink_" ~ (index + 1) }} VSS rppd w={{ drop.unit_width }}u l={{ drop.unit_length }}u
 {% endfor %}
 {% else %}
-Xloop VDD VSS rf_bias att4db_loop
+Xloop VDD VSS rf_bias {{ "split" if split else "rf_bias" }} att4db_loop
+{% if split %}
+* Loop-gain bench only: the bridge's return is opened for AC and driven through a large capacitor.
+Lsplit rf_bias split 1G
+Csplit split inject 1G
+Vinject inject 0 dc 0 ac 1
+{% endif %}
 {% endif %}
 XCbias rf_bias VSS cap_cmim w={{ bias.decoupling[0] }}u l={{ bias.decoupling[1] }}u
 XRfin rf_bias RFIN VSS rhigh w=0.5u l={{ bias.feed_length }}u

@@ -56,7 +56,7 @@ echo "{{ node }} = $&v({{ node }})"
 echo "supply_current = $&i(vdd)"
 {% if mode == "gain" %}
 ac dec {{ per_decade }} {{ '%g' % start }} {{ '%g' % stop }}
-let gain = -v(xbit.rf_bias) / v(xbit.xloop.split)
+let gain = -v(xbit.rf_bias) / v(xbit.split)
 wrdata gain.txt gain
 {% endif %}
 {% endif %}
