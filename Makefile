@@ -15,9 +15,10 @@ ROUTED = route_pair route_turns via_stack
 # The design point's instances that a primitive's PARAMS is not (lodestep.variants)
 VARIANTS = rf_switch_shunt rf_switch_trim segmented_resistor_rp
 VARIANT_NETLISTS = $(VARIANTS:%=cells/%.spice) cells/rf_switch_shunt_lvs.spice cells/rf_switch_trim_lvs.spice
+LOOP_NETLISTS = cells/att4db_loop.spice cells/att4db_loop_lvs.spice
 NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_model.spice cells/att4db_bit.spice \
-	$(VARIANT_NETLISTS)
-LAYOUTS = $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds)
+	$(VARIANT_NETLISTS) $(LOOP_NETLISTS)
+LAYOUTS = $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds) build/gds/att4db_loop.gds
 
 .PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor study calibrate mc mismatch
 
@@ -40,8 +41,16 @@ cells/rf_switch_lvs.spice: templates/rf_switch.spice.j2 lodestep/primitives/rf_s
 cells/ls_trace_model.spice: templates/ls_trace_model.spice.j2 lodestep/inductance.py lodestep/primitives/ls_trace.py lodestep/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.inductance
 
-cells/att4db_bit.spice: lodestep/design_point.toml templates/att4db_bit.spice.j2 templates/rf_switch.spice.j2 lodestep/bit.py lodestep/primitives/rf_switch.py lodestep/netlist.py | $(VENV_STAMP)
+LOOP_SOURCES = lodestep/design_point.toml templates/att4db_loop.spice.j2 templates/devices.j2 templates/rf_switch.spice.j2 \
+	lodestep/primitives/att4db_loop.py lodestep/primitives/mos.py lodestep/primitives/rf_switch.py lodestep/centroid.py \
+	lodestep/netlist.py
+
+cells/att4db_bit.spice: templates/att4db_bit.spice.j2 lodestep/bit.py $(LOOP_SOURCES) | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.bit $@
+
+# The loop with its replica, and without the isolbox line for signoff's LVS
+$(LOOP_NETLISTS) &: $(LOOP_SOURCES) | $(VENV_STAMP)
+	$(PYTHON) -m lodestep.primitives.att4db_loop
 
 VARIANT_SOURCES = lodestep/design_point.toml lodestep/variants.py lodestep/primitives/rf_switch.py \
 	lodestep/primitives/segmented_resistor.py
@@ -55,6 +64,10 @@ cells/%.spice: templates/%.spice.j2 lodestep/primitives/%.py lodestep/netlist.py
 $(VARIANTS:%=build/gds/%.gds): build/gds/%.gds: $(VARIANT_SOURCES) lodestep/layout/canvas.py lodestep/layout/build.py lodestep/kit.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r lodestep/layout/build.py -rd cell=$* -rd out=$@
+
+# The loop places the primitives at the design point's sizes and routes them
+build/gds/att4db_loop.gds: $(LOOP_SOURCES) lodestep/route.py lodestep/layout/place.py lodestep/primitives/segmented_resistor.py \
+	lodestep/primitives/guard_ring.py lodestep/primitives/mim.py lodestep/variants.py
 
 # The routed test cells place segmented_resistor and draw with the router
 $(ROUTED:%=build/gds/%.gds): lodestep/route.py lodestep/layout/place.py lodestep/primitives/segmented_resistor.py

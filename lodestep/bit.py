@@ -14,7 +14,7 @@ DESIGN_POINT = Path(__file__).resolve().parent / "design_point.toml"
 PORTS = ("RFIN", "RFOUT", "ATT", "ATT_N", "TRIM0", "TRIM1", "VDD", "VSS")
 SWITCHES = {"series": True, "shunt": False, "trim_switch": False, "drop": False, "replica": False}  # role: D-S resistor
 KINDS = ("divider", "drop", "replica")  # RF level: rppd divider, a diode drop below VDD, or the replica loop
-REPLICA = {"w": 5.0, "ng": 1}  # one finger of the switches
+REPLICA = att4db_loop.REPLICA
 CMIM_DENSITY = 1.5e-15  # F/um2 of cap_cmim at cap_typ
 CMIM_EDGE = 40e-18      # F/um of perimeter
 TRIM_BITS = 2
@@ -115,8 +115,7 @@ def bias_cell(point):
     if kind(point) == "drop":
         return switch_cell("drop", point)
     if kind(point) == "replica":
-        return switch_cell("replica", point) + netlist.render("att4db_loop.spice.j2",
-                                                              **att4db_loop.schematic(point["loop"]))
+        return netlist.render("att4db_loop.spice.j2", **att4db_loop.schematic(loop=point["loop"]))
     return ""
 
 

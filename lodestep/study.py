@@ -389,15 +389,11 @@ def drawn_boxes(point, folder):
                      length=bias["unit_length"])
         boxes.append(("island divider", 1, *size_))
     if bit.kind(point) == "replica":
-        values = point["loop"]
-        size_ = draw("rf_switch", "replica", w=bit.REPLICA["w"], ng=bit.REPLICA["ng"], bypass="false")
-        boxes.append(("replica switch", values["replicas"], *size_))
-        size_ = draw("segmented_resistor", "reference", connection="series", segments=values["reference"],
-                     width=values["unit_width"], length=values["unit_length"])
-        boxes.append((f"reference, {values['reference']} rppd units", values["replicas"], *size_))
-        side = round(math.sqrt(loop_devices(values)), 2)
-        boxes.append(("loop amplifier, bias, top resistors and Miller capacitor, four times their area (not drawn)",
-                      1, side, side))
+        # The loop is drawn whole, replicas in their guard rings included, from the point's own [loop]
+        written = folder / "loop_point.toml"
+        written.write_text(netlist.render("design_point.toml.j2", **point))
+        size_ = draw("att4db_loop", "loop", design_point=written)
+        boxes.append(("replica loop as drawn (att4db_loop), replicas in their guard rings", 1, *size_))
     if bit.kind(point) == "drop":
         size_ = draw("rf_switch", "drop", w=point["drop"]["w"], ng=point["drop"]["ng"], bypass="false")
         boxes.append(("drop device", 1, *size_))

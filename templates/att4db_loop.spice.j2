@@ -2,6 +2,7 @@
 {% set n = params.replicas %}
 {% set r = "R" if cdl else "XR" %}
 {% set x = "" if cdl else "X" %}
+{{ replica -}}
 .subckt att4db_loop {{ ports | join(" ") }}
 
 * BIAS CURRENT

@@ -3,7 +3,8 @@
 from lodestep.primitives import mos
 
 PORTS = ("VDD", "VSS", "RF", "RFS")  # RF is the output device's drain, RFS the bridge's return (joined in the bit)
-PARAMS = {}
+PARAMS = {"design_point": ""}  # a design point TOML; empty for the committed one
+REPLICA = {"w": 5.0, "ng": 1}  # one finger of the switches
 STARTUP = (0.15, 10.0)  # um, w and l of the start-up device
 DUMMIES = 1
 
@@ -47,6 +48,303 @@ def bias_segments(loop):
     return count, round(loop["bias_length"] / count, 3)
 
 
-def schematic(loop, cdl=False):
+def replica(cdl=False, isolbox=True):
+    """The replica finger's subckt: rf_switch at REPLICA, no drain-source resistor, its well tied to its source."""
+    from lodestep import netlist
+    from lodestep.primitives import rf_switch
+
+    values = {**rf_switch.PARAMS, **REPLICA, "bypass": False, "isolbox": isolbox}
+    return netlist.render("rf_switch.spice.j2", cell="att4db_replica", **rf_switch.schematic(**values, cdl=cdl, tied=True))
+
+
+def design_loop(design_point=""):
+    """The [loop] table of DESIGN_POINT, or of the committed design point."""
+    import tomllib
+
+    from lodestep import variants
+
+    with open(design_point or variants.DESIGN_POINT, "rb") as handle:
+        return tomllib.load(handle)["loop"]
+
+
+def schematic(design_point="", cdl=False, isolbox=True, loop=None):
+    """The loop with its replica subckt; ISOLBOX false leaves out the replica's isolbox line, which signoff refuses."""
+    loop = loop or design_loop(design_point)
     return {"params": loop, "devices": devices(loop), "bias_segments": bias_segments(loop), "cdl": cdl,
-            "ports": PORTS}
+            "ports": PORTS, "replica": replica(cdl, isolbox)}
+
+
+def write(folder=None):
+    """cells/att4db_loop.spice, and att4db_loop_lvs.spice without the isolbox line for signoff."""
+    from pathlib import Path
+
+    from lodestep import netlist
+
+    folder = Path(folder or netlist.CELLS)
+    generator = "lodestep.primitives.att4db_loop (lodestep/design_point.toml)"
+    written = []
+    for name, isolbox in (("att4db_loop", True), ("att4db_loop_lvs", False)):
+        written.append(folder / f"{name}.spice")
+        written[-1].write_text(netlist.schematic("att4db_loop", generator=generator, isolbox=isolbox))
+    return written
+
+
+# LAYOUT
+
+CHANNEL_PITCH = 1.2   # um between trunk centres in the routing channel
+POWER_PITCH = 1.6
+SPACE = 2.0           # um between parts
+RING_MARGIN = 1.0     # um from a replica's drawn box to its guard ring
+LANDING = 0.4         # um, the Metal3 to Metal4 landing at a trunk
+POWER = ("VDD", "VSS")
+TRUNKS = ("VSS", "VDD", "RF", "RFS", "gate", "mirror", "tail", "pbias", "sense", "ref")
+
+
+class Wiring:
+    """Metal3 stubs from part pins to vertical Metal4 trunks in one channel, with a check of spacing between nets."""
+
+    def __init__(self, canvas, left, nets):
+        from lodestep.route import wire_width
+
+        self.canvas, self.trunks, self.ends, self.landings = canvas, {}, {}, {}
+        self.shapes = {"Metal3": [], "Metal4": []}
+        x = left
+        for net in nets:
+            pitch = POWER_PITCH if net in POWER else CHANNEL_PITCH
+            self.trunks[net] = round(x + pitch / 2, 3)
+            x += pitch
+        self.right = x
+        self.width = {net: (1.0 if net in POWER else wire_width("Metal4")) for net in nets}
+
+    def connect(self, pin, net, lane=None):
+        """PIN to NET's trunk: along Metal3 at the pin's height, or first along Metal4 to LANE."""
+        from lodestep.route import Pin, route, via_stack
+
+        x = self.trunks[net]
+        start = pin
+        if lane is not None and abs(lane - pin.centre[1]) > 1e-6:
+            jog = route(self.canvas, pin, (pin.centre[0], lane), "Metal4")
+            self._keep("Metal4", net, jog)
+            half = jog.width / 2
+            start = Pin(net, "Metal4", (pin.centre[0] - half, lane - half, pin.centre[0] + half, lane + half))
+        stub = route(self.canvas, start, (x, start.centre[1]), "Metal3")
+        self._keep("Metal3", net, stub)
+        y = stub.points[-1][1]
+        across, tall = max(LANDING, self.width[net]) / 2, max(LANDING, stub.width) / 2
+        box = (round(x - across, 3), round(y - tall, 3), round(x + across, 3), round(y + tall, 3))
+        # A stub that lands next to another of its net shares that one's cuts, since two arrays would merge
+        near = [other for other in self.landings.get(net, []) if other[1] - 0.6 < box[3] and box[1] < other[3] + 0.6]
+        if near:
+            self.canvas.box("Metal3", *box)
+            self.canvas.box("Metal3", box[0], min(box[1], near[0][1]), box[2], max(box[3], near[0][3]))
+        else:
+            via_stack(self.canvas, "Metal3", "Metal4", box)
+            self.landings.setdefault(net, []).append(box)
+        self.shapes["Metal3"].append((box, net))
+        low, high = self.ends.get(net, (y, y))
+        self.ends[net] = (min(low, y), max(high, y))
+
+    def _keep(self, metal, net, found):
+        for box in found.boxes + found.fills:
+            self.shapes[metal].append((box, net))
+        for _, box, _ in found.stacks:
+            self.shapes[metal].append((box, net))
+
+    def draw_trunks(self, top):
+        """Each trunk from its lowest stub to TOP, where the ports sit; returns {net: top end box}."""
+        ends = {}
+        for net, x in self.trunks.items():
+            if net not in self.ends:
+                raise RuntimeError(f"att4db_loop: no pin reaches the {net} trunk")
+            low, _ = self.ends[net]
+            half = self.width[net] / 2
+            box = (round(x - half, 3), round(low - 0.3, 3), round(x + half, 3), top)
+            self.canvas.box("Metal4", *box)
+            self.shapes["Metal4"].append((box, net))
+            ends[net] = (box[0], top - 2 * half, box[2], top)
+        return ends
+
+    def check(self):
+        """Refuses shapes of two nets on one metal that come closer than the metal's space."""
+        import pya
+
+        from lodestep.route import minimum_space
+
+        for metal, shapes in self.shapes.items():
+            regions = {}
+            for box, net in shapes:
+                regions.setdefault(net, pya.Region()).insert(pya.DBox(*box).to_itype(0.001))
+            space = round(minimum_space(metal, 1.0) * 1000)
+            names = sorted(regions)
+            for index, first in enumerate(names):
+                grown = regions[first].merged().sized(space - 1)
+                for second in names[index + 1:]:
+                    clash = grown & regions[second]
+                    if not clash.is_empty():
+                        where = clash.bbox().to_dtype(0.001)
+                        raise RuntimeError(f"att4db_loop: {metal} of {first} and {second} come under {space} nm apart "
+                                           f"near {where}")
+
+
+def moved(placement, dx, dy):
+    """PLACEMENT shifted by (DX, DY) um, with its pins."""
+    import dataclasses
+
+    import pya
+
+    from lodestep.route import Pin
+
+    placement.instance.transform(pya.DCplxTrans(dx, dy))
+    pins = tuple(Pin(pin.net, pin.metal, (pin.box[0] + dx, pin.box[1] + dy, pin.box[2] + dx, pin.box[3] + dy),
+                     pin.owner) for pin in placement.pins)
+    return dataclasses.replace(placement, pins=pins)
+
+
+def put(canvas, primitive, x, y, align="left", **params):
+    """A primitive placed with its drawn box's lower left (or lower right, ALIGN 'right') corner at (X, Y)."""
+    from lodestep.layout.place import place
+
+    placement = place(canvas, primitive, 0, 0, **params)
+    left, bottom, right, _ = placement.bbox()
+    return moved(placement, round(x - (right if align == "right" else left), 3), round(y - bottom, 3))
+
+
+def nearest(placement, net, x):
+    """The pin of NET on PLACEMENT nearest to the channel at X."""
+    found = [pin for pin in placement.pins if pin.net == net]
+    if not found:
+        raise RuntimeError(f"{placement.name} has no pin {net}")
+    return min(found, key=lambda pin: abs(pin.centre[0] - x))
+
+
+def resistor_row(canvas, name, letters, width, length, nets):
+    """rppd bodies in the order of LETTERS with a dummy at each end; every top head on NETS['top'], the bottom heads
+    of A on NETS['A'] and of B on NETS['B'], each group joined by its own Metal2 bus under the row."""
+    import pya
+
+    from lodestep.layout.place import Placement, read_pins
+    from lodestep.layout.place import Sheet
+
+    sheet = Sheet(canvas, name)
+    metal = sheet.index("Metal1")
+    size = {"w": f"{width}u", "l": f"{length}u", "b": "0"}
+    row = "D" + letters + "D"
+    placed, x, spacing = [], 0.0, None
+    for letter in row:
+        instance = sheet.pcell("rppd", x, 0, **size)
+        if spacing is None:
+            spacing = float(instance.cell.pcell_parameters_by_name()["PSmin"].rstrip("u"))
+        heads = sorted((shape.dbbox().transformed(instance.dcplx_trans) for shape in instance.cell.shapes(metal).each()),
+                       key=lambda box: box.bottom)
+        placed.append((letter, heads[0], heads[-1]))
+        x = round(x + width + spacing, 3)
+
+    # TOP HEADS
+    # The dummies' bottom heads climb to the top strip outside the row, so that they sit on the top net whole.
+    _, low_left, high_left = placed[0]
+    _, low_right, high_right = placed[-1]
+    tie = 0.16
+    sheet.box("Metal1", low_left.left - tie - 0.2, high_left.bottom, high_right.right + 0.2 + tie, high_left.top)
+    sheet.box("Metal1", low_left.left - tie - 0.2, low_left.bottom, low_left.left - 0.2, high_left.top)
+    sheet.box("Metal1", low_left.left - 0.2, low_left.bottom, low_left.left, low_left.top)
+    sheet.box("Metal1", high_right.right + 0.2, low_right.bottom, high_right.right + 0.2 + tie, high_right.top)
+    sheet.box("Metal1", low_right.right, low_right.bottom, low_right.right + 0.2, low_right.top)
+
+    # BOTTOM BUSES
+    from lodestep.primitives.rf_switch import vias
+
+    bus = 0.5
+    levels = {"B": round(low_left.bottom - 1.2, 3), "A": round(low_left.bottom - 2.2, 3)}
+    first, last = placed[1][1].left, placed[-2][1].right
+    for letter, level in levels.items():
+        sheet.box("Metal2", first, level - bus, last, level)
+    for letter, low, _ in placed[1:-1]:
+        level = levels[letter]
+        centre = round((low.left + low.right) / 2, 3)
+        sheet.box("Metal1", centre - 0.25, level - bus, centre + 0.25, low.top)
+        vias(sheet, centre - 0.2, level - bus + 0.05, centre + 0.2, level - 0.05)
+    from lodestep.layout.place import port
+
+    for letter, level in levels.items():
+        port(sheet, "Metal2", nets[letter], first, level - bus, first + bus, level)
+        port(sheet, "Metal2", nets[letter], last - bus, level - bus, last, level)
+    port(sheet, "Metal1", nets["top"], low_left.left, high_left.bottom, low_left.left + 0.5, high_left.top)
+    port(sheet, "Metal1", nets["top"], high_right.right - 0.5, high_left.bottom, high_right.right, high_left.top)
+
+    instance = canvas.top.insert(pya.DCellInstArray(sheet.top.cell_index(), pya.DCplxTrans()))
+    pins = read_pins(canvas, sheet.top, pya.DCplxTrans(), name)
+    for layer_metal in ("Metal1", "Metal2"):
+        for purpose in (canvas.kit.pin(layer_metal), canvas.kit.layer(f"{layer_metal}.text")):
+            index = canvas.layout.find_layer(*purpose)
+            if index is not None:
+                texts = sheet.top.shapes(index)
+                for shape in list(texts.each(pya.Shapes.STexts)):
+                    texts.erase(shape)
+    return Placement(name, "resistor_row", instance, pins)
+
+
+def draw(canvas, design_point=""):
+    from lodestep.layout.place import place, port
+
+    loop = design_loop(design_point)
+    wiring = Wiring(canvas, 0.0, TRUNKS)
+    left_edge, right_edge = -SPACE, round(wiring.right + SPACE, 3)
+    parts = []  # (placement, {pin: net}, lanes)
+
+    # LEFT COLUMN: STRINGS, RESISTORS, REPLICAS
+    y = 0.0
+    for k in range(loop["replicas"]):
+        string = put(canvas, "segmented_resistor", left_edge, y, "right", connection="series",
+                     segments=loop["reference"], width=loop["unit_width"], length=loop["unit_length"])
+        parts.append((string, {"A": "ref", "B": "RFS", "VSS": "VSS"}, {}))
+        y = round(string.bbox()[3] + SPACE, 3)
+    count, length = bias_segments(loop)
+    bias = put(canvas, "segmented_resistor", left_edge, y, "right", connection="series", segments=count,
+               width=0.5, length=length)
+    parts.append((bias, {"A": "pbias", "B": "VSS", "VSS": "VSS"}, {}))
+    top = resistor_row(canvas, "att4db_loop_top", "AB" * (loop["replicas"] // 2) + "BA" * (loop["replicas"] // 2),
+                       loop["top"][0], loop["top"][1], {"top": "VDD", "A": "sense", "B": "ref"})
+    left, bottom, right, _ = top.bbox()
+    top = moved(top, round(bias.bbox()[0] - SPACE - right, 3), round(y - bottom, 3))
+    parts.append((top, {"VDD": "VDD", "sense": "sense", "ref": "ref"}, {}))
+    y = round(max(bias.bbox()[3], top.bbox()[3]) + SPACE, 3)
+    for k in range(loop["replicas"]):
+        replica = put(canvas, "rf_switch", left_edge - RING_MARGIN - 1.0, y + RING_MARGIN + 1.0, "right",
+                      w=REPLICA["w"], ng=REPLICA["ng"], bypass=False, tied=True)
+        x1, y1, x2, y2 = replica.bbox()
+        ring = place(canvas, "guard_ring", round(x1 - RING_MARGIN, 3), round(y1 - RING_MARGIN, 3),
+                     width=round(x2 - x1 + 2 * RING_MARGIN, 3), height=round(y2 - y1 + 2 * RING_MARGIN, 3),
+                     gap_width=0.0)
+        parts.append((replica, {"D": "sense", "S": "RFS", "B": "RFS", "G": "VDD", "VDD": "VDD", "VSS": "VSS"}, {}))
+        parts.append((ring, {"VSS": "VSS"}, {}))
+        y = round(y2 + 2 * RING_MARGIN + 1.0 + SPACE, 3)
+    height = y
+
+    # RIGHT COLUMN: OUTPUT, LOADS, START-UP, MILLER, TAIL, PAIR
+    y = 0.0
+    found = rows(loop)
+    for name in ("output", "load", "startup", "tail", "pair"):
+        values, nets, _ = found[name]
+        row = put(canvas, "mos", right_edge, y, **values)
+        parts.append((row, nets, {}))
+        y = round(row.bbox()[3] + SPACE, 3)
+    miller = put(canvas, "mim", right_edge, y, w=5.0, l=5.0)
+    parts.append((miller, {"A": "gate", "B": "RF"}, {}))
+    height = max(height, round(miller.bbox()[3] + SPACE, 3))
+
+    # WIRING
+    channel = (0.0 + wiring.right) / 2
+    for placement, nets, lanes in parts:
+        for pin_name, net in nets.items():
+            wiring.connect(nearest(placement, pin_name, channel), net, lanes.get(pin_name))
+    ends = wiring.draw_trunks(height)
+    wiring.check()
+
+    # PORTS
+    for net in PORTS:
+        port(canvas, "Metal4", net, *ends[net])
+
+
+if __name__ == "__main__":
+    for path in write():
+        print(path)
