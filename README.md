@@ -66,6 +66,7 @@ that everything that failed stands on `signoff/pending`, the list of what is not
 | `route_pair` | two single-segment rppd joined in series by a Metal2 route, their outer ends led to A and B on Metal3 | drc, lvs, pex |
 | `route_turns` | one rppd with A led out by a route that turns twice and B by one that turns once, on Metal2 | drc, lvs, pex |
 | `via_stack` | a via stack from Metal1 to TopMetal2 on one head of an rppd, led to B on TopMetal2; A on Metal1 | drc, lvs, pex |
+| `mim` | cap_cmim from the kit's PCell, 5 x 5 um by default (the Miller capacitor), with the top plate led to A on TopMetal1 and the bottom plate to B on Metal5, each pin 1.64 um (TM1.b) clear of the bottom plate; sides from 2.4 um, where the PCell's top plate first holds two Vmim cuts and meets TM1.a, up to the MIM.g area of 5625 um2 | drc, lvs, pex |
 
 `lodestep.route` draws Manhattan routes between the pins of cells placed with `lodestep.layout.place`, via
 stacks between any two metals from the kit's via rules, and widths from the DC and RF (RMS) current at the
