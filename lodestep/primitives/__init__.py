@@ -2,6 +2,9 @@
 and schematic(**params), the context of its netlist template."""
 
 
+BOOLEANS = {"1": True, "true": True, "yes": True, "0": False, "false": False, "no": False}
+
+
 def parameters(module, overrides="", base=None):
     values = {**module.PARAMS, **(base or {})}
     for item in filter(None, overrides.split(",")):
@@ -9,5 +12,10 @@ def parameters(module, overrides="", base=None):
         if key not in values:
             raise KeyError(f"{module.__name__} has no parameter {key}")
         kind = type(values[key])
-        values[key] = value.lower() in ("1", "true", "yes") if kind is bool else kind(value)
+        if kind is bool:
+            if value.lower() not in BOOLEANS:
+                raise ValueError(f"{module.__name__}: {key}={value} is neither true nor false")
+            values[key] = BOOLEANS[value.lower()]
+        else:
+            values[key] = kind(value)
     return values
