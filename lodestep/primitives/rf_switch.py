@@ -14,6 +14,7 @@ PARAMS = {
     "bypass_length": 6.1,
     "feed_length": 30.8,
     "bypass": True,  # drain-source resistor; off for a shunt switch whose island is fed through a resistor
+    "tied": False,  # no body resistor: the body tap is pin B, for a switch that carries no RF
     "isolbox": True,
 }
 
@@ -28,6 +29,7 @@ WELL_RING = 1.05
 MARGIN = 0.8
 TAP = 0.78
 ROW = 1.5
+LEAD_PITCH = 0.9  # Metal2 leads of 0.6 um, centre to centre
 
 
 def snap(value):
@@ -60,9 +62,16 @@ def isolbox_size(w, l, ng):
     return round(length + 2 * WELL_RING, 2), round(height + 2 * WELL_RING, 2)
 
 
+def flags(**values):
+    for name, value in values.items():
+        if not isinstance(value, bool):
+            raise ValueError(f"rf_switch: {name} must be true or false, not {value!r}")
+
+
 def schematic(w, l, ng, resistor_width, gate_length, body_length, bypass_length, feed_length, bypass, isolbox, cdl=False,
               tied=False, **_):
     """The template's values; TIED puts the p-well on the B terminal with no body resistor."""
+    flags(bypass=bypass, tied=tied, isolbox=isolbox)
     box_length, box_width = isolbox_size(w, l, ng)
     return {
         "w": w, "l": l, "ng": ng,
@@ -118,7 +127,8 @@ def port(canvas, net, x1, y1, x2, y2):
     canvas.text("Metal2.text", net, snap((x1 + x2) / 2), snap((y1 + y2) / 2))
 
 
-def draw(canvas, w, l, ng, resistor_width, gate_length, body_length, bypass_length, feed_length, bypass, **_):
+def draw(canvas, w, l, ng, resistor_width, gate_length, body_length, bypass_length, feed_length, bypass, tied, **_):
+    flags(bypass=bypass, tied=tied)
     height = finger(w, ng)
     width = activ_width(l, ng)
     inner_length, inner_height = interior(w, l, ng)
@@ -136,11 +146,13 @@ def draw(canvas, w, l, ng, resistor_width, gate_length, body_length, bypass_leng
     # GATE BUS
     top = ty + height
     first = tx + CONTACT_ENCLOSURE + CONTACT + CONTACT_TO_GATE
-    canvas.box("GatPoly", snap(first - 0.1), snap(top + 0.18), snap(first + (ng - 1) * step + l + 0.1), snap(top + 0.52))
+    bus = (snap(first - 0.1), snap(first + (ng - 1) * step + l + 0.1))
+    canvas.box("GatPoly", bus[0], snap(top + 0.18), bus[1], snap(top + 0.52))
     for index in range(ng):
         centre = snap(first + index * step + l / 2)
         canvas.box("Cont", snap(centre - CONTACT / 2), snap(top + 0.27), snap(centre + CONTACT / 2), snap(top + 0.43))
-    canvas.box("Metal1", snap(first - 0.1), snap(top + 0.22), snap(first + (ng - 1) * step + l + 0.1), snap(top + 0.48))
+    # A single finger's bus is short of the least Metal1 area (M1.d), so its Metal1 grows to the left
+    canvas.box("Metal1", min(bus[0], snap(bus[1] - 0.4)), snap(top + 0.22), bus[1], snap(top + 0.48))
 
     # SOURCE AND DRAIN BUSES
     split = snap(ty + height / 2)
@@ -165,14 +177,23 @@ def draw(canvas, w, l, ng, resistor_width, gate_length, body_length, bypass_leng
     above = snap(box_width - WELL_RING + ROW)
     gate_x = snap(tx + width * 0.3)
     body_x = snap(tx + width * 0.7)
+    via_x = gate_x
+    # With three fingers or fewer the gate and body leads would touch, so the gate lead jogs left from its bus
+    if body_x - gate_x < LEAD_PITCH:
+        via_x = snap(sum(bus) / 2)
+        gate_x = snap(body_x - LEAD_PITCH)
+        wire(canvas, "Metal2", gate_x, top + 0.35, via_x, top + 0.35)
     # One cut, well inside the 0.6 um wire: a 0.6 um window fits two cuts flush with the wire's edges whenever
     # the arithmetic comes out exact (rf_switch_trim at W = 20 um failed M2.c)
-    vias(canvas, gate_x - 0.25, top + 0.25, gate_x + 0.25, top + 0.45)
+    vias(canvas, via_x - 0.25, top + 0.25, via_x + 0.25, top + 0.45)
     wire(canvas, "Metal2", gate_x, top + 0.35, gate_x, above)
     landing(canvas, body_x, tap_y + TAP / 2, 0.6, 0.46)
     wire(canvas, "Metal2", body_x, tap_y + TAP / 2, body_x, above)
     gate_pin, _ = resistor(canvas, snap(gate_x - 0.7 - gate_length), above, gate_length, resistor_width)
-    _, body_pin = resistor(canvas, snap(body_x + 0.7), above, body_length, resistor_width)
+    if tied:
+        body_pin = body_x
+    else:
+        _, body_pin = resistor(canvas, snap(body_x + 0.7), above, body_length, resistor_width)
 
     # DRAIN-SOURCE RESISTOR
     below = snap(-WELL_RING - ROW)
