@@ -13,8 +13,9 @@ KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) KLAYOUT_P
 CELLS = rf_switch segmented_resistor ls_trace gsg_stub guard_ring route_pair route_turns via_stack
 ROUTED = route_pair route_turns via_stack
 # The design point's instances that a primitive's PARAMS is not (lodestep.variants)
-VARIANTS = rf_switch_shunt rf_switch_trim segmented_resistor_rp
-VARIANT_NETLISTS = $(VARIANTS:%=cells/%.spice) cells/rf_switch_shunt_lvs.spice cells/rf_switch_trim_lvs.spice
+VARIANTS = rf_switch_shunt rf_switch_trim rf_switch_replica segmented_resistor_rp
+VARIANT_NETLISTS = $(VARIANTS:%=cells/%.spice) cells/rf_switch_shunt_lvs.spice cells/rf_switch_trim_lvs.spice \
+	cells/rf_switch_replica_lvs.spice
 NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_model.spice cells/att4db_bit.spice \
 	$(VARIANT_NETLISTS)
 LAYOUTS = $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds)
@@ -40,7 +41,7 @@ cells/rf_switch_lvs.spice: templates/rf_switch.spice.j2 lodestep/primitives/rf_s
 cells/ls_trace_model.spice: templates/ls_trace_model.spice.j2 lodestep/inductance.py lodestep/primitives/ls_trace.py lodestep/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.inductance
 
-cells/att4db_bit.spice: lodestep/design_point.toml templates/att4db_bit.spice.j2 templates/rf_switch.spice.j2 lodestep/bit.py lodestep/primitives/rf_switch.py lodestep/netlist.py | $(VENV_STAMP)
+cells/att4db_bit.spice: lodestep/design_point.toml templates/att4db_bit.spice.j2 templates/rf_switch.spice.j2 lodestep/bit.py lodestep/variants.py lodestep/primitives/rf_switch.py lodestep/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.bit $@
 
 VARIANT_SOURCES = lodestep/design_point.toml lodestep/variants.py lodestep/primitives/rf_switch.py \

@@ -8,6 +8,7 @@ from lodestep.primitives import segmented_resistor
 
 # Read without lodestep.bit, whose netlist imports need jinja2, which KLayout's own Python lacks.
 DESIGN_POINT = Path(__file__).resolve().parent / "design_point.toml"
+REPLICA = {"w": 5.0, "ng": 1}  # the loop's switch finger; lodestep.bit takes it from here
 
 
 def design_point():
@@ -22,6 +23,7 @@ def table(point=None):
         "rf_switch_shunt": ("rf_switch", {"w": point["shunt"]["w"], "ng": point["shunt"]["ng"], "bypass": False}),
         "rf_switch_trim": ("rf_switch", {"w": point["trim_switch"]["w"], "ng": point["trim_switch"]["ng"],
                                          "bypass": False}),
+        "rf_switch_replica": ("rf_switch", {"w": REPLICA["w"], "ng": REPLICA["ng"], "bypass": False, "tied": True}),
         "segmented_resistor_rp": ("segmented_resistor", {"connection": "chain",
                                                          "groups": segmented_resistor.design_groups(point)}),
     }
@@ -39,7 +41,7 @@ def schematic(name, point=None, **overrides):
 
     primitive, values = find(name, point)
     return netlist.schematic(primitive, name=name, generator="lodestep.variants (lodestep/design_point.toml)",
-                             **values, **overrides)
+                             **{**values, **overrides})
 
 
 def write(folder=None):

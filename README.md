@@ -58,6 +58,7 @@ that everything that failed stands on `signoff/pending`, the list of what is not
 | `rf_switch` | M1: sg13_lv_nmos, W = 200 um in 40 fingers, L = 0.13 um, in an isolbox, with 20 kohm rhigh gate, body and drain-source resistors, a 100 kohm rhigh nBuLay feed from VDD, and its own p-taps | drc, lvs, pex |
 | `rf_switch_shunt` | `rf_switch` at M2 of the design point: W = 80 um in 16 fingers, no drain-source resistor | drc, lvs, pex |
 | `rf_switch_trim` | `rf_switch` at the trim switches' size: W = 20 um in 4 fingers, no drain-source resistor | drc, lvs, pex |
+| `rf_switch_replica` | `rf_switch` at the replica loop's finger: W = 5 um in 1 finger, no drain-source resistor, and `tied=true`, which leaves out the body resistor and leads the body tap to B | drc, lvs, pex |
 | `segmented_resistor` | rppd segments between two dummies: equal segments in series with taps or in parallel, or a chain of groups (`groups="WxLxN;..."`, each its own width, length and count in parallel) with a tap between groups; the default is Rs, four 5 x 0.7 um segments in parallel (12.6 ohm) | drc, lvs, pex; the planted spacing fault |
 | `segmented_resistor_rp` | the shunt chain of the design point: Rp (2 x 4 x 0.82 um), trim segment 0 (14 x 0.52 um) and trim segment 1 (10 x 0.56 um), with the taps T1 (the island) and T2 | drc, lvs, pex |
 | `ls_trace` | one-turn octagonal TopMetal2 loop in the kit's inductor2 geometry, w = 3 um, s = 2.1 um, d = 21 um, with 10 um leads and a compact IND marker, and its segment model (40.4 pH) | drc, lvs; the own IND XOR check |
