@@ -73,8 +73,9 @@ signoff:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-kit-lvs: build/gds/rf_switch.gds | $(VENV_STAMP)
+kit-lvs: build/gds/rf_switch.gds build/gds/rf_switch_replica.gds | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.kit_lvs rf_switch
+	$(PYTHON) -m lodestep.kit_lvs rf_switch_replica
 
 ind-xor: build/gds/ls_trace.gds | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.ind_xor build/gds/ls_trace.gds

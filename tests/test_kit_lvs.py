@@ -3,10 +3,12 @@ from pathlib import Path
 
 import pytest
 
+from lodestep import variants
 from lodestep.kit_lvs import LvsError, run
 from lodestep.netlist import ROOT, schematic
 
 LAYOUT = ROOT / "build" / "gds" / "rf_switch.gds"
+REPLICA = ROOT / "build" / "gds" / "rf_switch_replica.gds"
 
 
 def netlist(folder, change=None):
@@ -39,3 +41,19 @@ def test_a_changed_netlist_fails(tmp_path, name, change):
 def test_a_missing_layout_fails(tmp_path):
     with pytest.raises(LvsError, match="does not exist"):
         run(tmp_path / "none.gds", netlist(tmp_path), "rf_switch", tmp_path / "run")
+
+
+def replica_netlist(folder, **overrides):
+    path = Path(folder) / "rf_switch_replica.cdl"
+    path.write_text(variants.schematic("rf_switch_replica", cdl=True, **overrides))
+    return path
+
+
+def test_the_full_replica_matches_its_layout(tmp_path):
+    extracted = run(REPLICA, replica_netlist(tmp_path), "rf_switch_replica", tmp_path / "run")
+    assert "isolbox" in extracted.read_text().lower()
+
+
+def test_the_replica_with_a_body_resistor_fails(tmp_path):
+    with pytest.raises(LvsError, match="differ"):
+        run(REPLICA, replica_netlist(tmp_path, tied=False), "rf_switch_replica", tmp_path / "run")
