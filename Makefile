@@ -13,8 +13,9 @@ KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) KLAYOUT_P
 CELLS = rf_switch segmented_resistor ls_trace gsg_stub guard_ring route_pair route_turns via_stack mim
 ROUTED = route_pair route_turns via_stack
 # The design point's instances that a primitive's PARAMS is not (lodestep.variants)
-VARIANTS = rf_switch_shunt rf_switch_trim segmented_resistor_rp
-VARIANT_NETLISTS = $(VARIANTS:%=cells/%.spice) cells/rf_switch_shunt_lvs.spice cells/rf_switch_trim_lvs.spice
+VARIANTS = rf_switch_shunt rf_switch_trim rf_switch_replica segmented_resistor_rp
+VARIANT_NETLISTS = $(VARIANTS:%=cells/%.spice) cells/rf_switch_shunt_lvs.spice cells/rf_switch_trim_lvs.spice \
+	cells/rf_switch_replica_lvs.spice
 LOOP_NETLISTS = cells/att4db_loop.spice cells/att4db_loop_lvs.spice
 NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_model.spice cells/att4db_bit.spice \
 	$(VARIANT_NETLISTS) $(LOOP_NETLISTS)
@@ -43,7 +44,7 @@ cells/ls_trace_model.spice: templates/ls_trace_model.spice.j2 lodestep/inductanc
 
 LOOP_SOURCES = lodestep/design_point.toml templates/att4db_loop.spice.j2 templates/devices.j2 templates/rf_switch.spice.j2 \
 	lodestep/primitives/att4db_loop.py lodestep/primitives/mos.py lodestep/primitives/rf_switch.py lodestep/centroid.py \
-	lodestep/netlist.py
+	lodestep/variants.py lodestep/netlist.py
 
 cells/att4db_bit.spice: templates/att4db_bit.spice.j2 lodestep/bit.py $(LOOP_SOURCES) | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.bit $@
@@ -85,8 +86,9 @@ signoff:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-kit-lvs: build/gds/rf_switch.gds | $(VENV_STAMP)
+kit-lvs: build/gds/rf_switch.gds build/gds/rf_switch_replica.gds | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.kit_lvs rf_switch
+	$(PYTHON) -m lodestep.kit_lvs rf_switch_replica
 
 ind-xor: build/gds/ls_trace.gds | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.ind_xor build/gds/ls_trace.gds

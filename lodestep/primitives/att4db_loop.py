@@ -1,10 +1,10 @@
 """The replica loop that sets the bit's RF level, at the design point's sizes: its devices as the layout draws them."""
 
 from lodestep.primitives import mos
+from lodestep.variants import REPLICA
 
 PORTS = ("VDD", "VSS", "RF", "RFS")  # RF is the output device's drain, RFS the bridge's return (joined in the bit)
 PARAMS = {"design_point": ""}  # a design point TOML; empty for the committed one
-REPLICA = {"w": 5.0, "ng": 1}  # one finger of the switches
 STARTUP = (0.15, 10.0)  # um, w and l of the start-up device
 DUMMIES = 1
 
