@@ -53,8 +53,8 @@ def replica(cdl=False, isolbox=True):
     from lodestep import netlist
     from lodestep.primitives import rf_switch
 
-    values = {**rf_switch.PARAMS, **REPLICA, "bypass": False, "isolbox": isolbox}
-    return netlist.render("rf_switch.spice.j2", cell="att4db_replica", **rf_switch.schematic(**values, cdl=cdl, tied=True))
+    values = {**rf_switch.PARAMS, **REPLICA, "bypass": False, "isolbox": isolbox, "tied": True}
+    return netlist.render("rf_switch.spice.j2", cell="att4db_replica", **rf_switch.schematic(**values, cdl=cdl))
 
 
 def design_loop(design_point=""):
