@@ -181,7 +181,7 @@ class Wiring:
                 for second in names[index + 1:]:
                     clash = grown & regions[second]
                     if not clash.is_empty():
-                        where = clash.bbox().to_dtype(0.001)
+                        where = next(clash.each()).bbox().to_dtype(0.001)
                         raise RuntimeError(f"att4db_loop: {metal} of {first} and {second} come under {space} nm apart "
                                            f"near {where}")
 
@@ -215,6 +215,18 @@ def nearest(placement, net, x):
     if not found:
         raise RuntimeError(f"{placement.name} has no pin {net}")
     return min(found, key=lambda pin: abs(pin.centre[0] - x))
+
+
+def end(placement, net, x, length=0.5):
+    """The LENGTH um of a long horizontal pin of NET nearest to the channel at X, so that its landing stays small."""
+    import dataclasses
+
+    pin = nearest(placement, net, x)
+    x1, y1, x2, y2 = pin.box
+    if x2 - x1 <= length:
+        return pin
+    box = (x1, y1, round(x1 + length, 3), y2) if abs(x1 - x) < abs(x2 - x) else (round(x2 - length, 3), y1, x2, y2)
+    return dataclasses.replace(pin, box=box)
 
 
 def resistor_row(canvas, name, letters, width, length, nets):
@@ -298,15 +310,23 @@ def draw(canvas, design_point=""):
                      segments=loop["reference"], width=loop["unit_width"], length=loop["unit_length"])
         parts.append((string, {"A": "ref", "B": "RFS", "VSS": "VSS"}, {}))
         y = round(string.bbox()[3] + SPACE, 3)
-    count, length = bias_segments(loop)
-    bias = put(canvas, "segmented_resistor", left_edge, y, "right", connection="series", segments=count,
-               width=0.5, length=length)
-    parts.append((bias, {"A": "pbias", "B": "VSS", "VSS": "VSS"}, {}))
+    # The top resistors sit next to the channel with their buses below the bias resistor's pins, whose stubs
+    # pass over them
     top = resistor_row(canvas, "att4db_loop_top", "AB" * (loop["replicas"] // 2) + "BA" * (loop["replicas"] // 2),
                        loop["top"][0], loop["top"][1], {"top": "VDD", "A": "sense", "B": "ref"})
     left, bottom, right, _ = top.bbox()
-    top = moved(top, round(bias.bbox()[0] - SPACE - right, 3), round(y - bottom, 3))
+    top = moved(top, round(left_edge - right, 3), round(y - bottom, 3))
     parts.append((top, {"VDD": "VDD", "sense": "sense", "ref": "ref"}, {}))
+    buses = max(pin.box[3] for pin in top.pins if pin.net != "VDD")
+    count, length = bias_segments(loop)
+    bias = put(canvas, "segmented_resistor", round(top.bbox()[0] - SPACE, 3), y, "right", connection="series",
+               segments=count, width=0.5, length=length)
+    rail = nearest(bias, "VSS", 0.0).box
+    bias = moved(bias, 0.0, round(buses + 1.0 - rail[1], 3))
+    # The last segment ends on VSS: a strap joins its head to the row's own VSS rail below it
+    head, rail = nearest(bias, "B", 0.0).box, nearest(bias, "VSS", 0.0).box
+    canvas.box("Metal1", head[0], rail[3], head[2], head[1])
+    parts.append((bias, {"A": "pbias", "VSS": "VSS"}, {}))
     y = round(max(bias.bbox()[3], top.bbox()[3]) + SPACE, 3)
     for k in range(loop["replicas"]):
         replica = put(canvas, "rf_switch", left_edge - RING_MARGIN - 1.0, y + RING_MARGIN + 1.0, "right",
@@ -315,7 +335,10 @@ def draw(canvas, design_point=""):
         ring = place(canvas, "guard_ring", round(x1 - RING_MARGIN, 3), round(y1 - RING_MARGIN, 3),
                      width=round(x2 - x1 + 2 * RING_MARGIN, 3), height=round(y2 - y1 + 2 * RING_MARGIN, 3),
                      gap_width=0.0)
-        parts.append((replica, {"D": "sense", "S": "RFS", "B": "RFS", "G": "VDD", "VDD": "VDD", "VSS": "VSS"}, {}))
+        # G and B sit side by side on one height, so G leaves over the guard ring
+        lane = round(y2 + RING_MARGIN + 1.5, 3)
+        parts.append((replica, {"D": "sense", "S": "RFS", "B": "RFS", "G": "VDD", "VDD": "VDD", "VSS": "VSS"},
+                      {"G": lane}))
         parts.append((ring, {"VSS": "VSS"}, {}))
         y = round(y2 + 2 * RING_MARGIN + 1.0 + SPACE, 3)
     height = y
@@ -329,14 +352,15 @@ def draw(canvas, design_point=""):
         parts.append((row, nets, {}))
         y = round(row.bbox()[3] + SPACE, 3)
     miller = put(canvas, "mim", right_edge, y, w=5.0, l=5.0)
-    parts.append((miller, {"A": "gate", "B": "RF"}, {}))
+    # The top plate's pin faces away from the channel, so its stub leaves above the capacitor
+    parts.append((miller, {"A": "gate", "B": "RF"}, {"A": round(miller.bbox()[3] + 1.0, 3)}))
     height = max(height, round(miller.bbox()[3] + SPACE, 3))
 
     # WIRING
     channel = (0.0 + wiring.right) / 2
     for placement, nets, lanes in parts:
         for pin_name, net in nets.items():
-            wiring.connect(nearest(placement, pin_name, channel), net, lanes.get(pin_name))
+            wiring.connect(end(placement, pin_name, channel), net, lanes.get(pin_name))
     ends = wiring.draw_trunks(height)
     wiring.check()
 
