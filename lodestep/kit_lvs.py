@@ -29,6 +29,9 @@ def run(layout, netlist, cell, folder):
         if not path.is_file():
             raise LvsError(f"{path} does not exist")
     folder.mkdir(parents=True, exist_ok=True)
+    # The deck appends to its log, so a mismatch of an earlier run in FOLDER would stand in this run's verdict
+    log = folder / f"{layout.name.split('.')[0]}.log"
+    log.unlink(missing_ok=True)
     try:
         done = subprocess.run(command(layout, netlist, cell, folder), capture_output=True, text=True, timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
@@ -36,7 +39,6 @@ def run(layout, netlist, cell, folder):
     (folder / "run_lvs.out").write_text(done.stdout + done.stderr)
 
     # run_lvs.py exits 0 on a mismatch too, so the deck's own log decides
-    log = folder / f"{layout.name.split('.')[0]}.log"
     if done.returncode != 0 or not log.is_file():
         raise LvsError(f"run_lvs.py failed on {cell} (exit {done.returncode}); see {folder / 'run_lvs.out'}")
     text = log.read_text(errors="replace")
