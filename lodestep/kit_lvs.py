@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from lodestep import variants
 from lodestep.kit import kit
 from lodestep.netlist import ROOT, schematic
 
@@ -55,7 +56,9 @@ def main(arguments=None):
     folder = Path(options.folder or ROOT / "build" / "kit_lvs" / options.cell).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{options.cell}.cdl"
-    netlist.write_text(schematic(options.cell, cdl=True))
+    cells = variants.table()
+    netlist.write_text(variants.schematic(options.cell, cdl=True) if options.cell in cells
+                       else schematic(options.cell, cdl=True))
     try:
         extracted = run(ROOT / "build" / "gds" / f"{options.cell}.gds", netlist, options.cell, folder)
     except LvsError as error:

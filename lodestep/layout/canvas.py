@@ -57,10 +57,12 @@ class Canvas:
         text = pya.DText(net, pya.DTrans(pya.DVector((x1 + x2) / 2, (y1 + y2) / 2)))
         self.top.shapes(self.layout.layer(*self.kit.pin(metal))).insert(text)
 
-    def tap(self, x, y, length):
-        """Horizontal p+ substrate or well tap, TAP high, with one row of contacts under Metal1."""
+    def tap(self, x, y, length, implant=True):
+        """Horizontal p+ substrate or well tap, TAP high, with one row of contacts under Metal1; without the
+        IMPLANT (pSD) it is an n+ tap, for inside an NWell."""
         self.box("Activ", snap(x), snap(y), snap(x + length), snap(y + TAP))
-        self.box("pSD", snap(x - 0.03), snap(y - 0.03), snap(x + length + 0.03), snap(y + TAP + 0.03))
+        if implant:
+            self.box("pSD", snap(x - 0.03), snap(y - 0.03), snap(x + length + 0.03), snap(y + TAP + 0.03))
         count = math.floor((length - 2 * CONTACT_ENCLOSURE - CONTACT) / (CONTACT + CONTACT_SPACE)) + 1
         start = snap(x + (length - count * CONTACT - (count - 1) * CONTACT_SPACE) / 2)
         end = start + count * CONTACT + (count - 1) * CONTACT_SPACE
