@@ -10,10 +10,10 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) KLAYOUT_PATH=$(KIT_KLAYOUT) \
 	KLAYOUT_PYTHONPATH=$(CURDIR) PDK_ROOT=$(PDK_ROOT) klayout -zz
 
-CELLS = rf_switch segmented_resistor ls_trace gsg_stub guard_ring route_pair route_turns via_stack
+CELLS = rf_switch segmented_resistor ls_trace gsg_stub guard_ring route_pair route_turns via_stack mos
 ROUTED = route_pair route_turns via_stack
 # The design point's instances that a primitive's PARAMS is not (lodestep.variants)
-VARIANTS = rf_switch_shunt rf_switch_trim segmented_resistor_rp
+VARIANTS = rf_switch_shunt rf_switch_trim segmented_resistor_rp mos_pair mos_ratio
 VARIANT_NETLISTS = $(VARIANTS:%=cells/%.spice) cells/rf_switch_shunt_lvs.spice cells/rf_switch_trim_lvs.spice
 NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_model.spice cells/att4db_bit.spice \
 	$(VARIANT_NETLISTS)
@@ -44,10 +44,13 @@ cells/att4db_bit.spice: lodestep/design_point.toml templates/att4db_bit.spice.j2
 	$(PYTHON) -m lodestep.bit $@
 
 VARIANT_SOURCES = lodestep/design_point.toml lodestep/variants.py lodestep/primitives/rf_switch.py \
-	lodestep/primitives/segmented_resistor.py
+	lodestep/primitives/segmented_resistor.py lodestep/primitives/mos.py lodestep/centroid.py
 
-$(VARIANT_NETLISTS) &: $(VARIANT_SOURCES) templates/rf_switch.spice.j2 templates/segmented_resistor.spice.j2 lodestep/netlist.py | $(VENV_STAMP)
+$(VARIANT_NETLISTS) &: $(VARIANT_SOURCES) templates/rf_switch.spice.j2 templates/segmented_resistor.spice.j2 \
+		templates/mos.spice.j2 templates/devices.j2 lodestep/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.variants netlists
+
+cells/mos.spice: templates/devices.j2 lodestep/centroid.py
 
 cells/%.spice: templates/%.spice.j2 lodestep/primitives/%.py lodestep/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.netlist $*
@@ -55,6 +58,8 @@ cells/%.spice: templates/%.spice.j2 lodestep/primitives/%.py lodestep/netlist.py
 $(VARIANTS:%=build/gds/%.gds): build/gds/%.gds: $(VARIANT_SOURCES) lodestep/layout/canvas.py lodestep/layout/build.py lodestep/kit.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r lodestep/layout/build.py -rd cell=$* -rd out=$@
+
+build/gds/mos.gds: lodestep/centroid.py
 
 # The routed test cells place segmented_resistor and draw with the router
 $(ROUTED:%=build/gds/%.gds): lodestep/route.py lodestep/layout/place.py lodestep/primitives/segmented_resistor.py

@@ -24,7 +24,17 @@ def table(point=None):
                                          "bypass": False}),
         "segmented_resistor_rp": ("segmented_resistor", {"connection": "chain",
                                                          "groups": segmented_resistor.design_groups(point)}),
+        # The loop's input pair, and its tail beside the one-finger bias mirror
+        "mos_pair": ("mos", loop_row(point["loop"]["pair"], point["loop"]["pair"][2])),
+        "mos_ratio": ("mos", loop_row(point["loop"]["tail"], 1)),
     }
+
+
+def loop_row(device, second):
+    """A pmos pair row of DEVICE ([total w, l, fingers]) and a second device of SECOND fingers of its size."""
+    width, length, fingers = device
+    return {"kind": "pmos", "w": round(width / fingers, 3), "l": length, "fingers": f"{fingers},{second}",
+            "dummies": 1}
 
 
 def find(name, point=None):
