@@ -66,6 +66,9 @@ that everything that failed stands on `signoff/pending`, the list of what is not
 | `route_pair` | two single-segment rppd joined in series by a Metal2 route, their outer ends led to A and B on Metal3 | drc, lvs, pex |
 | `route_turns` | one rppd with A led out by a route that turns twice and B by one that turns once, on Metal2 | drc, lvs, pex |
 | `via_stack` | a via stack from Metal1 to TopMetal2 on one head of an rppd, led to B on TopMetal2; A on Metal1 | drc, lvs, pex |
+| `mos` | a row of sg13_lv_nmos or sg13_lv_pmos from the kit's PCells: one device as one multi-finger PCell, or a matched pair finger by finger in common-centroid order, with dummies at each end on B, Metal2 buses for the gates below the row and for the sources and drains above it, and p+ tap rails (nmos) or n+ tap rails in one NWell (pmos) on B; the default is one nmos of 4 fingers of 2 um, L = 0.5 um, with one dummy at each end | drc, lvs, pex |
+| `mos_pair` | `mos` at the loop's input pair: pmos, two devices of 2 fingers of 10 um, L = 1 um, in the order ABBA | drc, lvs, pex |
+| `mos_ratio` | `mos` at the loop's tail (A, 2 fingers) beside the bias mirror (B, 1 finger): pmos, 4 um fingers, L = 1 um, in the order ABA | drc, lvs, pex |
 
 `lodestep.route` draws Manhattan routes between the pins of cells placed with `lodestep.layout.place`, via
 stacks between any two metals from the kit's via rules, and widths from the DC and RF (RMS) current at the
@@ -75,6 +78,14 @@ finds a closed p+ ring on VSS around each isolbox of a layout and fails where on
 the allowed route gap, or not on VSS. The planted faults: a gate of `rf_switch` shorted to its source
 (caught by lvs), a spacing cut in `segmented_resistor` (caught by drc), and a bar across the Ls loop
 inside its marker (caught by the IND XOR check).
+
+In `mos` each finger of a pair is an ng=1 PCell of its own, and all fingers and dummies sit at one pitch (one
+Activ and Act.b), so both devices' centroids fall on the middle of the row. Every bus runs the full width of
+the cell and has a pin square at each end, the left ones on the cell's left edge. Above the row lie S and D,
+or S1, D1, S2 and D2 for a pair, in that order upwards. Below it lie G, or G1 and then G2. B is on Metal1 at
+the ends of the two tap rails, which lie outside the buses. The kit's KLayout deck purges the shorted dummies
+from the layout's netlist but keeps them in the CDL, so the CDL of `mos` leaves them out (`python -m
+lodestep.kit_lvs mos_pair`). signoff's LVS drops them on both sides.
 
 The generators are parametric: `klayout -zz -r lodestep/layout/build.py -rd cell=rf_switch -rd out=X.gds -rd
 params=w=96,ng=32` draws another instance, and `lodestep.netlist.schematic("rf_switch", w=96, ng=32)` gives its
