@@ -18,6 +18,9 @@
 * {{ params.reference }} Rs-sized units under the other; {{ n }} of each in parallel. The amplifier balances the bridge,
 * so a finger matches a string, and the drop across it is the top resistor's share of the gate drive, VDD less the
 * RF level. The arms return to RFS, which the bit joins to RF where the RF level is used.
+{# The top row's dummies sit with both heads on VDD #}
+{{ r }}top_dummy0 VDD VDD VSS rppd w={{ params.top[0] }}u l={{ params.top[1] }}u
+{{ r }}top_dummy1 VDD VDD VSS rppd w={{ params.top[0] }}u l={{ params.top[1] }}u
 {% for k in range(n) %}
 {{ r }}top_rep{{ k }} VDD sense VSS rppd w={{ params.top[0] }}u l={{ params.top[1] }}u
 {{ r }}top_ref{{ k }} VDD ref VSS rppd w={{ params.top[0] }}u l={{ params.top[1] }}u

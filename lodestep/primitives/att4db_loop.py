@@ -5,7 +5,7 @@ from lodestep.variants import REPLICA
 
 PORTS = ("VDD", "VSS", "RF", "RFS")  # RF is the output device's drain, RFS the bridge's return (joined in the bit)
 PARAMS = {"design_point": ""}  # a design point TOML; empty for the committed one
-STARTUP = (0.15, 10.0)  # um, w and l of the start-up device
+STARTUP = (0.3, 20.0)  # um, w and l of the start-up device: one contacted finger as weak as 0.15/10
 DUMMIES = 1
 
 
@@ -34,11 +34,11 @@ def rows(loop):
     }
 
 
-def devices(loop):
-    """Every MOS line of the loop, row by row."""
+def devices(loop, dummies=True):
+    """Every MOS line of the loop, row by row; without DUMMIES for the kit deck's CDL, as mos.schematic leaves them."""
     found = []
     for values, nets, names in rows(loop).values():
-        found += mos.devices(**values, nets=nets, names=names)
+        found += mos.devices(**{**values, "dummies": values["dummies"] if dummies else 0}, nets=nets, names=names)
     return found
 
 
@@ -70,7 +70,7 @@ def design_loop(design_point=""):
 def schematic(design_point="", cdl=False, isolbox=True, loop=None):
     """The loop with its replica subckt; ISOLBOX false leaves out the replica's isolbox line, which signoff refuses."""
     loop = loop or design_loop(design_point)
-    return {"params": loop, "devices": devices(loop), "bias_segments": bias_segments(loop), "cdl": cdl,
+    return {"params": loop, "devices": devices(loop, not cdl), "bias_segments": bias_segments(loop), "cdl": cdl,
             "ports": PORTS, "replica": replica(cdl, isolbox)}
 
 
@@ -97,7 +97,7 @@ SPACE = 2.0           # um between parts
 RING_MARGIN = 1.0     # um from a replica's drawn box to its guard ring
 LANDING = 0.4         # um, the Metal3 to Metal4 landing at a trunk
 POWER = ("VDD", "VSS")
-TRUNKS = ("VSS", "VDD", "RF", "RFS", "gate", "mirror", "tail", "pbias", "sense", "ref")
+TRUNKS = ("RFS", "VSS", "VDD", "sense", "ref", "pbias", "RF", "gate", "mirror", "tail")  # left-only, shared, right-only
 
 
 class Wiring:
