@@ -17,9 +17,8 @@ def subckt(text, name):
     return found.group(0)
 
 
-def width_of(lines, prefix):
-    return sum(float(re.search(r"w=([\d.]+)u", line).group(1)) for line in lines
-               if line.split()[0].startswith(prefix) and "dummy" not in line)
+def width_of(devices, prefix):
+    return sum(device[6] for device in devices if device[0].startswith(prefix) and "dummy" not in device[0])
 
 
 # NETLIST
@@ -48,7 +47,7 @@ def test_split_opens_the_bridge_return_only():
 
 
 def test_rows_keep_the_design_widths():
-    lines = [" ".join(map(str, device)) for device in att4db_loop.devices(LOOP)]
+    lines = att4db_loop.devices(LOOP)
     for prefix, size in (("Min_rep", LOOP["pair"]), ("Min_ref", LOOP["pair"]), ("Mload_rep", LOOP["load"]),
                          ("Mload_ref", LOOP["load"]), ("Mtail", LOOP["tail"]), ("Mout", LOOP["output"])):
         assert width_of(lines, prefix) == pytest.approx(size[0]), prefix

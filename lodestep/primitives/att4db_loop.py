@@ -27,8 +27,11 @@ def rows(loop):
         "tail": ({"kind": "pmos", "w": tail[0], "l": tail[1], "fingers": f"{tail[2]},1", "dummies": DUMMIES},
                  {"D1": "tail", "G1": "pbias", "S1": "VDD", "D2": "pbias", "G2": "pbias", "S2": "VDD", "B": "VDD"},
                  ("Mtail", "Mbias")),
-        "output": ({"kind": "nmos", "w": output[0], "l": output[1], "fingers": str(output[2]), "dummies": DUMMIES},
-                   {"D": "RF", "G": "gate", "S": "VSS", "B": "VSS"}, "Mout"),
+        # The output device is drawn as two rows of half its fingers, to keep the column narrow
+        "output": ({"kind": "nmos", "w": output[0], "l": output[1], "fingers": str(output[2] // 2),
+                    "dummies": DUMMIES}, {"D": "RF", "G": "gate", "S": "VSS", "B": "VSS"}, "Mout_a"),
+        "output_b": ({"kind": "nmos", "w": output[0], "l": output[1], "fingers": str(output[2] - output[2] // 2),
+                      "dummies": DUMMIES}, {"D": "RF", "G": "gate", "S": "VSS", "B": "VSS"}, "Mout_b"),
         "startup": ({"kind": "nmos", "w": STARTUP[0], "l": STARTUP[1], "fingers": "1", "dummies": 0},
                     {"D": "VDD", "G": "RF", "S": "gate", "B": "VSS"}, "Mstart"),
     }
@@ -96,6 +99,9 @@ POWER_PITCH = 1.6
 SPACE = 2.0           # um between parts
 RING_MARGIN = 1.0     # um from a replica's drawn box to its guard ring
 LANDING = 0.4         # um, the Metal3 to Metal4 landing at a trunk
+LANE_STEP = 0.8       # um between the heights tried for a stub that would come too close to another net
+LANE_TRIES = 8        # heights tried above and below the pin
+SPACE_WIDE = 0.24     # um, Metal3 and Metal4 next to a wire over 0.3 um wide (Mn.e), kept everywhere
 POWER = ("VDD", "VSS")
 TRUNKS = ("RFS", "VSS", "VDD", "sense", "ref", "pbias", "RF", "gate", "mirror", "tail")  # left-only, shared, right-only
 
@@ -117,38 +123,87 @@ class Wiring:
         self.width = {net: (1.0 if net in POWER else wire_width("Metal4")) for net in nets}
 
     def connect(self, pin, net, lane=None):
-        """PIN to NET's trunk: along Metal3 at the pin's height, or first along Metal4 to LANE."""
-        from lodestep.route import Pin, route, via_stack
+        """PIN to NET's trunk along Metal3: at the pin's height, or at LANE, or at the first height near the pin
+        that clears every other net's metal, reached from the pin along Metal4."""
+        from lodestep.route import RouteError
 
-        x = self.trunks[net]
+        heights = [lane] if lane is not None else [None] + [
+            round(pin.centre[1] + sign * step * LANE_STEP, 3) for step in range(1, LANE_TRIES + 1) for sign in (1, -1)]
+        for height in heights:
+            try:
+                plans = self._plan(pin, net, height)
+            except RouteError:
+                continue
+            if not any(self._clashes(metal, box, net) for metal, box in self._boxes(plans)):
+                self._draw(plans, net)
+                return
+        raise RuntimeError(f"att4db_loop: no height near {pin} clears a way to the {net} trunk")
+
+    def _plan(self, pin, net, height):
+        from lodestep.route import Pin, plan
+
+        jog = None
         start = pin
-        if lane is not None and abs(lane - pin.centre[1]) > 1e-6:
-            jog = route(self.canvas, pin, (pin.centre[0], lane), "Metal4")
-            self._keep("Metal4", net, jog)
+        if height is not None and abs(height - pin.centre[1]) > 1e-6:
+            jog = plan(pin, (pin.centre[0], height), "Metal4")
             half = jog.width / 2
-            start = Pin(net, "Metal4", (pin.centre[0] - half, lane - half, pin.centre[0] + half, lane + half))
-        stub = route(self.canvas, start, (x, start.centre[1]), "Metal3")
-        self._keep("Metal3", net, stub)
-        y = stub.points[-1][1]
+            start = Pin(net, "Metal4", (pin.centre[0] - half, height - half, pin.centre[0] + half, height + half))
+        stub = plan(start, (self.trunks[net], start.centre[1]), "Metal3")
+        x, y = stub.points[-1]
         across, tall = max(LANDING, self.width[net]) / 2, max(LANDING, stub.width) / 2
         box = (round(x - across, 3), round(y - tall, 3), round(x + across, 3), round(y + tall, 3))
+        return jog, stub, box
+
+    @staticmethod
+    def _boxes(plans):
+        from lodestep.route import STACK
+
+        jog, stub, landing = plans
+        found = [("Metal3", landing)]
+        for route in filter(None, (jog, stub)):
+            found += [(route.metal, box) for box in route.boxes + route.fills]
+            for pin, box, _ in route.stacks:
+                low, high = sorted((STACK.index(pin.metal), STACK.index(route.metal)))
+                found += [(metal, box) for metal in STACK[low:high + 1] if metal in ("Metal3", "Metal4")]
+        return found
+
+    def _clashes(self, metal, box, net):
+        if metal not in self.shapes:
+            return False
+        for other, owner in self.shapes[metal]:
+            if owner == net:
+                continue
+            dx = max(other[0] - box[2], box[0] - other[2], 0.0)
+            dy = max(other[1] - box[3], box[1] - other[3], 0.0)
+            if (dx * dx + dy * dy) ** 0.5 < SPACE_WIDE - 1e-6:
+                return True
+        return False
+
+    def _draw(self, plans, net):
+        from lodestep.route import draw_stack, via_stack
+
+        jog, stub, box = plans
+        for route in filter(None, (jog, stub)):
+            for shape in route.boxes + route.fills:
+                self.canvas.box(route.metal, *shape)
+            for pin, landing, arrays in route.stacks:
+                draw_stack(self.canvas, pin.metal, route.metal, landing, arrays)
+        for metal, shape in self._boxes(plans):
+            self.shapes[metal].append((shape, net))
+
         # A stub that lands next to another of its net shares that one's cuts, since two arrays would merge
         near = [other for other in self.landings.get(net, []) if other[1] - 0.6 < box[3] and box[1] < other[3] + 0.6]
         if near:
+            joined = (box[0], min(box[1], near[0][1]), box[2], max(box[3], near[0][3]))
             self.canvas.box("Metal3", *box)
-            self.canvas.box("Metal3", box[0], min(box[1], near[0][1]), box[2], max(box[3], near[0][3]))
+            self.canvas.box("Metal3", *joined)
+            self.shapes["Metal3"].append((joined, net))
         else:
             via_stack(self.canvas, "Metal3", "Metal4", box)
             self.landings.setdefault(net, []).append(box)
-        self.shapes["Metal3"].append((box, net))
+        y = stub.points[-1][1]
         low, high = self.ends.get(net, (y, y))
         self.ends[net] = (min(low, y), max(high, y))
-
-    def _keep(self, metal, net, found):
-        for box in found.boxes + found.fills:
-            self.shapes[metal].append((box, net))
-        for _, box, _ in found.stacks:
-            self.shapes[metal].append((box, net))
 
     def draw_trunks(self, top):
         """Each trunk from its lowest stub to TOP, where the ports sit; returns {net: top end box}."""
@@ -168,13 +223,11 @@ class Wiring:
         """Refuses shapes of two nets on one metal that come closer than the metal's space."""
         import pya
 
-        from lodestep.route import minimum_space
-
         for metal, shapes in self.shapes.items():
             regions = {}
             for box, net in shapes:
                 regions.setdefault(net, pya.Region()).insert(pya.DBox(*box).to_itype(0.001))
-            space = round(minimum_space(metal, 1.0) * 1000)
+            space = round(SPACE_WIDE * 1000)
             names = sorted(regions)
             for index, first in enumerate(names):
                 grown = regions[first].merged().sized(space - 1)
@@ -340,13 +393,16 @@ def draw(canvas, design_point=""):
         parts.append((replica, {"D": "sense", "S": "RFS", "B": "RFS", "G": "VDD", "VDD": "VDD", "VSS": "VSS"},
                       {"G": lane}))
         parts.append((ring, {"VSS": "VSS"}, {}))
+        # The ring keeps its VSS text in the top cell, where lodestep.ring_check looks for it
+        x, y_text = ring.pin("VSS").centre
+        canvas.text("Metal1.text", "VSS", x, y_text)
         y = round(y2 + 2 * RING_MARGIN + 1.0 + SPACE, 3)
     height = y
 
     # RIGHT COLUMN: OUTPUT, LOADS, START-UP, MILLER, TAIL, PAIR
     y = 0.0
     found = rows(loop)
-    for name in ("output", "load", "startup", "tail", "pair"):
+    for name in ("output", "output_b", "load", "startup", "tail", "pair"):
         values, nets, _ = found[name]
         row = put(canvas, "mos", right_edge, y, **values)
         parts.append((row, nets, {}))
