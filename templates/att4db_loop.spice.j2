@@ -33,8 +33,7 @@ Xreplica{{ k }} sense RFS VDD RFS VDD VSS att4db_replica
 {% endfor %}
 
 * AMPLIFIER, OUTPUT AND START-UP
-* Matched pairs are listed finger by finger in their rows' common-centroid order, with a dummy on the bulk at each
-* end. With RF near VDD the input pair is cut off and nothing drives the gate; the weak start-up device lifts it.
+* Matched pairs are listed finger by finger; the rows' dummies are drawn but not listed. With RF near VDD the input pair is cut off and nothing drives the gate; the weak start-up device lifts it.
 {{ mos(devices, cdl) -}}
 {{ x }}Cmiller gate RF cap_cmim w=5u l=5u
 .ends att4db_loop

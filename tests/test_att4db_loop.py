@@ -59,7 +59,9 @@ def test_matched_rows_are_listed_finger_by_finger():
     fingers = [name for name in devices if name.startswith("Min_rep_") and "dummy" not in name]
     assert len(fingers) == LOOP["pair"][2]
     assert all(devices[name][8] == 1 for name in fingers)
-    assert devices["Min_rep_dummy0"][1:5] == ("tail",) * 4
+    assert not any("dummy" in name for name in devices)
+    drawn = {device[0]: device for device in att4db_loop.devices(LOOP, dummies=True)}
+    assert drawn["Min_rep_dummy0"][1:5] == ("tail",) * 4
 
 
 def test_bias_resistor_segments_add_up():

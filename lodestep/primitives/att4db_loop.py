@@ -37,8 +37,13 @@ def rows(loop):
     }
 
 
-def devices(loop, dummies=True):
-    """Every MOS line of the loop, row by row; without DUMMIES for the kit deck's CDL, as mos.schematic leaves them."""
+def devices(loop, dummies=False):
+    """Every MOS line of the loop, row by row, with the rows' DUMMIES if asked.
+
+    The loop's netlists leave the dummies out. Both LVS decks drop a device whose terminals are all on one net,
+    and four such terminals of one PSP device stall ngspice's operating point: at ss_cold and 1.32 V the bit's
+    AC runs needed source stepping for every state with them, and gmin stepping alone without them.
+    """
     found = []
     for values, nets, names in rows(loop).values():
         found += mos.devices(**{**values, "dummies": values["dummies"] if dummies else 0}, nets=nets, names=names)
@@ -73,7 +78,7 @@ def design_loop(design_point=""):
 def schematic(design_point="", cdl=False, isolbox=True, loop=None):
     """The loop with its replica subckt; ISOLBOX false leaves out the replica's isolbox line, which signoff refuses."""
     loop = loop or design_loop(design_point)
-    return {"params": loop, "devices": devices(loop, not cdl), "bias_segments": bias_segments(loop), "cdl": cdl,
+    return {"params": loop, "devices": devices(loop), "bias_segments": bias_segments(loop), "cdl": cdl,
             "ports": PORTS, "replica": replica(cdl, isolbox)}
 
 
