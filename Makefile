@@ -91,9 +91,10 @@ signoff:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-kit-lvs: build/gds/rf_switch.gds build/gds/rf_switch_replica.gds | $(VENV_STAMP)
+kit-lvs: build/gds/rf_switch.gds build/gds/rf_switch_replica.gds build/gds/att4db_loop.gds | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.kit_lvs rf_switch
 	$(PYTHON) -m lodestep.kit_lvs rf_switch_replica
+	$(PYTHON) -m lodestep.kit_lvs att4db_loop
 
 ind-xor: build/gds/ls_trace.gds | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.ind_xor build/gds/ls_trace.gds

@@ -57,3 +57,34 @@ def test_the_full_replica_matches_its_layout(tmp_path):
 def test_the_replica_with_a_body_resistor_fails(tmp_path):
     with pytest.raises(LvsError, match="differ"):
         run(REPLICA, replica_netlist(tmp_path, tied=False), "rf_switch_replica", tmp_path / "run")
+
+
+# THE REPLICA LOOP
+
+LOOP = ROOT / "build" / "gds" / "att4db_loop.gds"
+
+
+def loop_netlist(folder, change=None):
+    text = schematic("att4db_loop", cdl=True)
+    if change:
+        changed = change(text)
+        assert changed != text
+        text = changed
+    path = Path(folder) / "att4db_loop.cdl"
+    path.write_text(text)
+    return path
+
+
+def test_the_full_loop_matches_its_layout(tmp_path):
+    extracted = run(LOOP, loop_netlist(tmp_path), "att4db_loop", tmp_path / "run").read_text()
+    assert len(re.findall(r"(?m)^D\S* .* isolbox ", extracted)) == variants.design_point()["loop"]["replicas"]
+
+
+@pytest.mark.parametrize("name, change", [
+    ("pair_gates_swapped", lambda text: re.sub(r"(?m)^(Min_rep_0 mirror) sense ", r"\1 ref ", text)),
+    ("miller_plates_swapped", lambda text: re.sub(r"(?m)^Cmiller gate RF ", "Cmiller RF gate ", text)),
+    ("reference_unit_missing", lambda text: re.sub(r"(?m)^Rref0_3 .*\n", "", text)),
+])
+def test_a_changed_loop_netlist_fails(tmp_path, name, change):
+    with pytest.raises(LvsError, match="differ"):
+        run(LOOP, loop_netlist(tmp_path, change), "att4db_loop", tmp_path / name)
