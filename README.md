@@ -71,6 +71,7 @@ that everything that failed stands on `signoff/pending`, the list of what is not
 | `mos` | a row of sg13_lv_nmos or sg13_lv_pmos from the kit's PCells: one device as one multi-finger PCell, or a matched pair finger by finger in common-centroid order, with dummies at each end on B, Metal2 buses for the gates below the row and for the sources and drains above it, and p+ tap rails (nmos) or n+ tap rails in one NWell (pmos) on B; the default is one nmos of 4 fingers of 2 um, L = 0.5 um, with one dummy at each end | drc, lvs, pex |
 | `mos_pair` | `mos` at the loop's input pair: pmos, two devices of 2 fingers of 10 um, L = 1 um, in the order ABBA | drc, lvs, pex |
 | `mos_ratio` | `mos` at the loop's tail (A, 2 fingers) beside the bias mirror (B, 1 finger): pmos, 4 um fingers, L = 1 um, in the order ABA | drc, lvs, pex |
+| `att4db_loop` | the replica loop at the design point, placed and routed from `rf_switch` (tied), `segmented_resistor`, `mos`, `mim` and `guard_ring`: ports VDD, VSS, RF (the output device's drain) and RFS (the bridge's return), which the bit joins | drc, lvs (without the isolbox lines), pex with wiring R; `make kit-lvs` on the full netlist; `lodestep.ring_check` |
 
 `lodestep.route` draws Manhattan routes between the pins of cells placed with `lodestep.layout.place`, via
 stacks between any two metals from the kit's via rules, and widths from the DC and RF (RMS) current at the
