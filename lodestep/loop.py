@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from lodestep import bit, checks, netlist, spice
+from lodestep.benches import Isolbox
 
 PORT_BLOCK = 10e-12   # F, the next stage's coupling capacitor at each port
 PHASE_MARGIN_DEG = 45.0
@@ -17,6 +18,8 @@ SETTLED = 0.01        # of VDD, the RF level's distance from its operating point
 GAIN_START, GAIN_STOP, PER_DECADE = 1e3, 1e10, 40
 STEP_RISE, STEP_AT, STEP_EDGE, STEP_STOP = 0.01, 100e-9, 0.1e-9, 400e-9  # V and s, the supply step
 LOOP_NODES = ("rf_bias", "xloop.sense", "xloop.ref", "xloop.gate", "xloop.tail", "xloop.mirror", "xloop.pbias")
+TRACED = ("xbit.rf_bias", "xbit.xloop.sense", "xbit.xloop.ref", "xbit.xloop.gate")  # the start-up's waveforms
+INSIDE = "xbit.xloop."  # the loop's instance in every bench of the bit
 
 
 class LoopError(RuntimeError):
@@ -47,40 +50,107 @@ class Gain:
         return crossing, 180.0 + at
 
 
+@dataclass(frozen=True)
+class Netlist:
+    """The bit's netlist as the loop benches run it, closed and opened at the bridge's return, and the name in it of
+    each node inside the loop that the benches read, keyed by the schematic's name."""
+    closed: str
+    opened: str
+    nodes: dict
+
+    def name(self, node):
+        if not node.startswith(INSIDE):
+            return node
+        inner = node.removeprefix(INSIDE)
+        if inner not in self.nodes:
+            raise LoopError(f"the loop's node table has no {inner}")
+        return INSIDE + self.nodes[inner]
+
+    def renamed(self, run):
+        boxes = [Isolbox(self.name(box.well), self.name(box.nring), box.well_level, box.nring_level)
+                 for box in run["boxes"]]
+        return {**run, "boxes": boxes, "printed": [self.name(node) for node in run["printed"]]}
+
+    def schematic_names(self, values):
+        back = {INSIDE + node: INSIDE + inner for inner, node in self.nodes.items()}
+        return {back.get(name, name): value for name, value in values.items()}
+
+
+def inner_nodes(point):
+    """The nodes inside the loop that the benches read, by the schematic's names."""
+    return (*(node.removeprefix("xloop.") for node in LOOP_NODES if node.startswith("xloop.")),
+            *(f"xreplica{k}.nring" for k in range(point["loop"]["replicas"])))
+
+
+def schematic(point):
+    return Netlist(bit.schematic(point), bit.schematic(point, split=True), {node: node for node in inner_nodes(point)})
+
+
 def _check_replica(point):
     if bit.kind(point) != "replica":
         raise LoopError(f"the design point's RF level is a {bit.kind(point)}, not the replica loop")
 
 
-def _deck(point, corner, folder, state, mode, **extra):
+def _deck(point, corner, folder, state, mode, code=None, cell=None, header=None, **extra):
+    """(run, {node: V} of the bench, {node: V} of its start-up), by the schematic's node names. CELL, a Netlist,
+    stands in for the schematic; HEADER, a file of models and a seed, for the corner's models."""
     _check_replica(point)
-    folder = Path(folder)
+    cell = cell or schematic(point)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    cell = folder / "att4db_bit.spice"
-    cell.write_text(bit.schematic(point))
+    path = folder / "att4db_bit.spice"
+    path.write_text(cell.closed)
     model = (netlist.CELLS / "ls_trace_model.spice").resolve()
-    run, = bit.plan(point, corner, (point["trim"]["power_on"],), (state,))
+    code = point["trim"]["power_on"] if code is None else code
+    run, = bit.plan(point, corner, (code,), (state,))
     run = {**run, "printed": sorted({*run["printed"], *(f"xbit.{node}" for node in LOOP_NODES)})}
+    named = cell.renamed(run)
+    signoff = {"header": Path(header).resolve(), "netlist": path} if header else None
+    levels = {}
     if mode != "startup":
         # The start-up runs the closed loop; the loop-gain bench opens it only for AC.
-        settled = bit.settled(run, corner, folder, cell.resolve(), model)
-        run = {**run, "boxes": bit.settled_boxes(run["boxes"], settled)}
+        levels = bit.settled(named, corner, folder, path, model, signoff)
+        named = {**named, "boxes": bit.settled_boxes(named["boxes"], levels)}
         if mode == "gain":
-            cell.write_text(bit.schematic(point, split=True))
-    deck = netlist.render("loop_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(), run=run,
-                          mode=mode, block=PORT_BLOCK, **extra)
-    return run, spice.run(deck, folder, mode)
+            path.write_text(cell.opened)
+    deck = netlist.render("loop_att4db_bit.sp.j2", corner=corner, model=model, cell=path, run=named, mode=mode,
+                          block=PORT_BLOCK, signoff=signoff, traced=[cell.name(node) for node in TRACED], **extra)
+    values = spice.run(deck, folder, mode)
+    if mode in ("op", "gain"):
+        log = folder / f"{mode}.out"
+        values = printed(log.read_text(), [*named["printed"], "supply_current"], log)
+    return run, cell.schematic_names(values), cell.schematic_names(levels)
 
 
-def operating_point(point, corner, folder, state="reference"):
+def printed(log, names, where="log"):
+    """{name: value} of the 'name = value' lines of NAMES in LOG; a missing name, or a line of one that does not
+    read as a finite number, fails."""
+    wanted = {name.lower(): name for name in names}
+    found = {}
+    for line in log.splitlines():
+        name = line.partition("=")[0].strip().lower()
+        if "=" not in line or name not in wanted:
+            continue
+        match = spice.FIGURE.match(line)
+        if not match or not math.isfinite(float(match[2])):
+            raise LoopError(f"{where}: unparsed line '{line.strip()}'")
+        found[wanted[name]] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LoopError(f"{where}: no figure for {', '.join(missing)}")
+    return found
+
+
+def operating_point(point, corner, folder, state="reference", code=None, cell=None, header=None):
     """{node: V} of the loop at CORNER in STATE, after the well and junction checks."""
-    run, values = _deck(point, corner, folder, state, "op")
+    run, values, levels = _deck(point, corner, folder, state, "op", code, cell, header)
     declared = [node for box in run["boxes"] for node in box.levels]
     checks.well_voltages({node: values[node] for node in declared if node in values}, declared, corner.vdd)
     checks.forward_bias(_junctions(values, point))
     missing = [node for node in run["printed"] if node not in values]
     if missing:
         raise LoopError(f"no operating point for {', '.join(missing)}")
+    bit.agrees({f"op.{node}": value for node, value in values.items()}, "op", levels, corner)
     return values
 
 
@@ -89,17 +159,17 @@ def _junctions(values, point):
     return bit.junctions(prefixed, "run", point)
 
 
-def gain(point, corner, folder, state="reference"):
+def gain(point, corner, folder, state="reference", code=None, cell=None):
     """The loop gain, broken where the replica and reference branches return to the RF level."""
-    _, values = _deck(point, corner, folder, state, "gain", start=GAIN_START, stop=GAIN_STOP, per_decade=PER_DECADE)
+    _deck(point, corner, folder, state, "gain", code, cell, start=GAIN_START, stop=GAIN_STOP, per_decade=PER_DECADE)
     path = Path(folder) / "gain.txt"
     rows = _read(path, 3)
     return Gain(rows[:, 0], rows[:, 1] + 1j * rows[:, 2])
 
 
-def startup(point, corner, folder, state="reference"):
+def startup(point, corner, folder, state="reference", code=None, cell=None):
     """(time, RF level) from a run in which the supply and lines rise from 0 V."""
-    _deck(point, corner, folder, state, "startup", ramp=RAMP, step=STARTUP_STEP, stop=STARTUP_STOP)
+    _deck(point, corner, folder, state, "startup", code, cell, ramp=RAMP, step=STARTUP_STEP, stop=STARTUP_STOP)
     rows = _read(Path(folder) / "startup.txt", 5)
     return rows[:, 0], rows[:, 1]
 

@@ -1,7 +1,12 @@
 * att4db_bit at {{ corner.name }}: replica loop, {{ mode }}, {{ run.state }} state
 {% from "nodesets.j2" import nodesets %}
+{% if signoff %}
+* MODELS OF ONE MISMATCH SAMPLE
+.include {{ signoff.header }}
+{% else %}
 {% include "corner.spice.j2" %}
 .include {{ model }}
+{% endif %}
 .include {{ cell }}
 
 * SUPPLY AND LINES
@@ -44,7 +49,8 @@ set wr_singlescale
 set wr_vecnames
 {% if mode == "startup" %}
 tran {{ '%g' % step }} {{ '%g' % stop }}
-wrdata startup.txt v(xbit.rf_bias) v(xbit.xloop.sense) v(xbit.xloop.ref) v(xbit.xloop.gate)
+wrdata startup.txt{% for node in traced %} v({{ node }}){% endfor %}
+
 {% elif mode == "supply_step" %}
 tran {{ '%g' % step }} {{ '%g' % stop }}
 wrdata supply_step.txt v(xbit.rf_bias) v(vdd)
