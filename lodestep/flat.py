@@ -117,3 +117,36 @@ def of_file(path, top, instance, connections):
     if not path.is_file():
         raise NetlistError(f"{path} is missing")
     return devices(path.read_text(), top, instance, connections)
+
+
+def flattened(text, top, leave_out=()):
+    """Subckt TOP of TEXT as one subckt, named as an extraction names it: a net inside instance X becomes X_NET
+    and a device D inside it X_D. Kit devices of the models in LEAVE_OUT are left out."""
+    cells = subcircuits(text)
+    leave_out = {model.lower() for model in leave_out}
+    lines = []
+
+    def walk(name, prefix, local):
+        if name not in cells:
+            raise NetlistError(f"no subckt {name}")
+        for number, words in cells[name][1]:
+            if not words[0].lower().startswith("x"):
+                raise NetlistError(f"line {number}: {words[0]} is not a subckt or kit device instance")
+            plain = [word for word in words[1:] if "=" not in word]
+            if len(plain) < 2:
+                raise NetlistError(f"line {number}: {words[0]} names no model")
+            model, pins = plain[-1], plain[:-1]
+            nets = [pin if pin == "0" else local.get(pin.lower(), f"{prefix}{pin.lower()}") for pin in pins]
+            if model.lower() in cells:
+                ports = cells[model.lower()][0]
+                if len(ports) != len(nets):
+                    raise NetlistError(f"line {number}: {model} has {len(ports)} ports, given {len(nets)}")
+                walk(model.lower(), f"{prefix}{words[0].lower()}_", dict(zip(ports, nets)))
+            elif model.lower() not in leave_out:
+                lines.append(" ".join([f"{prefix}{words[0]}", *nets, model, *(word for word in words[1:] if "=" in word)]))
+
+    if top.lower() not in cells:
+        raise NetlistError(f"no subckt {top}")
+    ports = cells[top.lower()][0]
+    walk(top.lower(), "", {port: port for port in ports})
+    return "\n".join([f".subckt {top} {' '.join(ports)}", *lines, f".ends {top}"]) + "\n"

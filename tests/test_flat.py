@@ -63,3 +63,17 @@ def test_garbled_netlist_fails(text):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(NetlistError):
         flat.of_file(tmp_path / "none.spice", "outer", "xdut", ["p1", "p2", "0"])
+
+
+def test_flattened_names_nets_as_an_extraction():
+    text = flat.flattened(CASE, "outer", leave_out=("cap_cmim",))
+    assert text.splitlines() == [
+        ".subckt outer in out vss",
+        "x1_XM1 in x1_gate mid x1_well sg13_lv_nmos w=2.0u l=0.13u ng=1",
+        "x1_XR1 in x1_gate vss rhigh w=0.5u l=6.1u",
+        "x2_XM1 mid x2_gate out x2_well sg13_lv_nmos w=2.0u l=0.13u ng=1",
+        "x2_XR1 mid x2_gate vss rhigh w=0.5u l=6.1u",
+        ".ends outer",
+    ]
+    with pytest.raises(NetlistError):
+        flat.flattened(CASE.replace("X1 IN mid VSS inner", "X1 IN mid inner"), "outer")
