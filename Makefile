@@ -19,7 +19,7 @@ NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_mod
 	$(VARIANT_NETLISTS)
 LAYOUTS = $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor study calibrate mc mismatch
+.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor study calibrate mc mismatch loop-pex
 
 all: netlists layouts
 
@@ -97,6 +97,18 @@ mc: cells/att4db_bit.spice cells/ls_trace_model.spice | $(VENV_STAMP)
 # Mismatch of the step by device group at tt (120 seeds) and ss_cold (60 seeds): doc/mismatch.md
 mismatch: cells/att4db_bit.spice cells/ls_trace_model.spice | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.mismatch build/mismatch $(or $(JOBS),4)
+
+# Replica loop on a netlist of its own inside the bit, beside the schematic's loop: doc/loop_pex.md.
+# NETLIST=build/loop_pex/att4db_loop_stand_in.spice runs the schematic's loop flattened in its place.
+NETLIST ?= build/extracted/att4db_loop.spice
+loop-pex: $(NETLIST) cells/att4db_bit.spice cells/ls_trace_model.spice calibration/trim_codes.csv | $(VENV_STAMP)
+	$(PYTHON) -m lodestep.loop_pex $(NETLIST) build/loop_pex $(or $(JOBS),4)
+
+build/extracted/att4db_loop.spice: build/gds/att4db_loop.gds
+	signoff extract signoff/att4db_bit.toml att4db_loop
+
+build/loop_pex/att4db_loop_stand_in.spice: cells/att4db_bit.spice lodestep/loop_pex.py lodestep/flat.py | $(VENV_STAMP)
+	$(PYTHON) -m lodestep.loop_pex stand-in $@
 
 review-cases: | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.review build/review
