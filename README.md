@@ -205,6 +205,46 @@ miss (`lodestep:miss:loop_balance`). The output device's current is the bridge's
 loads carry a few uA from the tail, so the amplifier balances a little off its inputs' match, by an amount
 that moves with temperature. At about 0.03 dB of step per mV, one code per process takes up what remains.
 
+### Replica loop on its own netlist
+
+The loop is laid out as a sign-off cell of its own, `att4db_loop`, and `make loop-pex` runs the benches of
+`lodestep.loop` inside the bit twice: once with the schematic's loop, and once with a given netlist of the
+loop (`NETLIST`, by default `build/extracted/att4db_loop.spice`) in place of the `att4db_loop` and
+`att4db_replica` subckts. The rest of the bit is the schematic's. Each column gives, at the five locked
+corners with the process's trim code, the RF level in the reference state, the unity-gain frequency and phase
+margin of the loop gain in both states, and the start-up from 0 V, and at tt the RF level's sigma over seeds
+1 to 30 with the kit's `_mismatch` sections (the header of `lodestep.mismatch`). It writes `doc/loop_pex.md`
+and exits 1 after writing it when a run fails, a figure is missing or unreadable, a phase margin is under
+45 deg, or a start-up does not settle. `JOBS` sets the number of parallel runs (4 by default), each with one
+ngspice thread in a folder of its own under `build/loop_pex`.
+
+`signoff extract signoff/att4db_bit.toml att4db_loop` writes the extraction from `build/gds/att4db_loop.gds`.
+It is flat, keeps the schematic's port order (VDD VSS RF RFS), and holds no isolbox, because signoff
+compares the loop without that line. The bench therefore adds each replica's isolbox back
+(`XD<k> RFS <nBuLay node> VSS isolbox l=4.51u w=10.5u`, the size that `rf_switch` gives the replica), between
+RFS, which is the replica's tied well, and its nBuLay node. A netlist that already holds one isolbox per
+replica, such as the schematic's, gets none. The nodes inside the loop that the benches read are looked up
+in the table `NODES` of `lodestep/loop_pex.py`, which assumes that a net inside an instance (x1/n) becomes
+x1_n:
+
+| schematic | extraction |
+|---|---|
+| sense, ref, gate, tail, mirror, pbias | the same |
+| xreplica0.nring, xreplica1.nring | xreplica0_nring, xreplica1_nring |
+
+The run stops before any simulation when the netlist has no `att4db_loop`, when its ports differ from the
+schematic's, when a node of the table is not in it (the error names the node), or on a line that it cannot
+read, such as a statement outside a subckt.
+
+Until the layout exists, `make loop-pex NETLIST=build/loop_pex/att4db_loop_stand_in.spice` runs a stand-in:
+the schematic's loop flattened by `lodestep.flat.flattened` as the extraction names its nets, with the
+isolbox lines left out. Its figures equal the schematic's to every printed digit at all five corners, the
+Monte Carlo samples included, and the run took 103 s with `JOBS=2` on two cores. `doc/loop_pex.md` is that
+run, so its second column is the stand-in and not an extraction. The RF level's sigma at tt is 8.3 mV there,
+and the same seeds on the loop before e638c5d give 6.4 mV. That commit changed the count and order of the
+loop's instances, so the seeds draw other samples, and the two figures lie 1.4 standard errors apart.
+`make mc SAMPLES=300` would tell whether the loop as laid out matches worse.
+
 ### Trim
 
 Rp is trimmed by two binary-weighted rppd segments in the shunt arm (14.7 and 21.6 ohm), each shorted by an
