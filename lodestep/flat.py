@@ -143,7 +143,8 @@ def flattened(text, top, leave_out=()):
                     raise NetlistError(f"line {number}: {model} has {len(ports)} ports, given {len(nets)}")
                 walk(model.lower(), f"{prefix}{words[0].lower()}_", dict(zip(ports, nets)))
             elif model.lower() not in leave_out:
-                lines.append(" ".join([f"{prefix}{words[0]}", *nets, model, *(word for word in words[1:] if "=" in word)]))
+                params = [word for word in words[1:] if "=" in word]
+                lines.append(" ".join([f"{prefix}{words[0]}", *nets, model, *params]))
 
     if top.lower() not in cells:
         raise NetlistError(f"no subckt {top}")

@@ -1,4 +1,4 @@
-"""The replica loop on a netlist of its own inside the bit, beside the schematic's loop, and the report of make loop-pex."""
+"""The replica loop inside the bit on a netlist of its own beside the schematic's, and the report of make loop-pex."""
 
 import shutil
 import subprocess
@@ -391,10 +391,11 @@ def report(found, failures, given, label_text, revision, codes, path=REPORT):
         mine = {key[1:]: value for key, value in found["margin_deg"].items() if key[0] == column}
         if mine:
             margins[column] = worst(mine)
-    text = netlist.render("loop_pex.md.j2", tables=tables(found, list(codes)), failures=failures, netlist=relative(given),
-                          label=label_text, commit=revision, margins=margins, limit=loop.PHASE_MARGIN_DEG,
-                          settled=loop.SETTLED, seeds=SEEDS, mc_corner=MC_CORNER, codes=codes,
-                          box=replica_box(), stand_in=label_text == "stand-in")
+    command = "make loop-pex" + ("" if Path(given).resolve() == EXTRACTED else f" NETLIST={relative(given)}")
+    text = netlist.render("loop_pex.md.j2", tables=tables(found, list(codes)), failures=failures, command=command,
+                          netlist=relative(given), label=label_text, stand_in=label_text == "stand-in",
+                          commit=revision, codes=codes, margins=margins, limit=loop.PHASE_MARGIN_DEG,
+                          settled=loop.SETTLED, seeds=SEEDS, mc_corner=MC_CORNER, box=replica_box())
     Path(path).write_text(text)
 
 
