@@ -194,6 +194,30 @@ def bit_netlist(point, text, nodes, where):
     return loop.Netlist(closed + given, opened + given, {node: nodes[node] for node in inner})
 
 
+def feed_nodes(text, where, replicas):
+    """{xreplicaK.nring: node} of a flat loop whose nBuLay nodes carry the extractor's own names, found as the far
+    ends of the feed resistors from VDD (rhigh at rf_switch's feed length), in name order. Empty when the loop
+    names them as the schematic does. With wiring R the VDD end is a node of VDD's own network (VDD__...)."""
+    from lodestep.primitives import rf_switch
+
+    cells = subckts(text, where)
+    if LOOP not in cells or all(has_node(cells, NODES[f"xreplica{k}.nring"], where) for k in range(replicas)):
+        return {}
+    feed = f"l={rf_switch.PARAMS['feed_length']:g}u"
+    def supply(node):
+        return node == "vdd" or node.startswith("vdd__")
+
+    found = sorted({nodes[1] if supply(nodes[0]) else nodes[0]
+                    for _, words in cells[LOOP].elements
+                    for nodes in [[word.lower() for word in words[1:3]]]
+                    if len(words) > 4 and words[4].lower() == "rhigh" and feed in words
+                    and supply(nodes[0]) != supply(nodes[1])})
+    if len(found) != replicas:
+        raise loop.LoopError(f"{where}: {len(found)} feed resistors from VDD in {LOOP}, the loop has {replicas} "
+                             f"replicas")
+    return {f"xreplica{k}.nring": node for k, node in enumerate(found)}
+
+
 def schematic_loop(point):
     """The schematic's own loop, as a netlist given to bit_netlist, and its node table."""
     _, text = split_cells(bit.schematic(point), CELLS)
@@ -414,7 +438,9 @@ def main(arguments):
         text = read_netlist(given)
         schematic_text, schematic_nodes = schematic_loop(point)
         cells = {"schematic": bit_netlist(point, schematic_text, schematic_nodes, "the schematic"),
-                 "extracted": bit_netlist(point, text, NODES, relative(given))}
+                 "extracted": bit_netlist(point, text, {**NODES, **feed_nodes(text, relative(given),
+                                                                                  point["loop"]["replicas"])},
+                                          relative(given))}
     except loop.LoopError as error:
         print(f"make loop-pex: {error}", file=sys.stderr)
         return 1

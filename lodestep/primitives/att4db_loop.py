@@ -100,14 +100,17 @@ def write(folder=None):
 # LAYOUT
 
 CHANNEL_PITCH = 1.2   # um between trunk centres in the routing channel
-POWER_PITCH = 1.6
+TRUNK_SPACE = 0.6
+# The bridge's return carries every arm's current past the others', so its trunk and stubs are wide
+TRUNK_WIDTH = {"VSS": 1.0, "VDD": 1.0, "RFS": 4.0, "sense": 1.0, "ref": 1.0}
+STUB_WIDTH = {"RFS": 2.0, "sense": 1.0, "ref": 1.0}
+BRIDGE = ("RFS", "sense", "ref")  # nets whose wiring R adds to a finger or a string, where their current flows
 SPACE = 2.0           # um between parts
 RING_MARGIN = 1.0     # um from a replica's drawn box to its guard ring
 LANDING = 0.4         # um, the Metal3 to Metal4 landing at a trunk
 LANE_STEP = 0.8       # um between the heights tried for a stub that would come too close to another net
 LANE_TRIES = 8        # heights tried above and below the pin
 SPACE_WIDE = 0.24     # um, Metal3 and Metal4 next to a wire over 0.3 um wide (Mn.e), kept everywhere
-POWER = ("VDD", "VSS")
 TRUNKS = ("RFS", "VSS", "VDD", "sense", "ref", "pbias", "RF", "gate", "mirror", "tail")  # left-only, shared, right-only
 
 
@@ -120,14 +123,14 @@ class Wiring:
         self.canvas, self.trunks, self.ends, self.landings = canvas, {}, {}, {}
         self.shapes = {"Metal3": [], "Metal4": []}
         x = left
+        self.width = {net: TRUNK_WIDTH.get(net, wire_width("Metal4")) for net in nets}
         for net in nets:
-            pitch = POWER_PITCH if net in POWER else CHANNEL_PITCH
+            pitch = max(CHANNEL_PITCH, self.width[net] + TRUNK_SPACE)
             self.trunks[net] = round(x + pitch / 2, 3)
             x += pitch
         self.right = x
-        self.width = {net: (1.0 if net in POWER else wire_width("Metal4")) for net in nets}
 
-    def connect(self, pin, net, lane=None):
+    def connect(self, pin, net, lane=None, wide=False):
         """PIN to NET's trunk along Metal3: at the pin's height, or at LANE, or at the first height near the pin
         that clears every other net's metal, reached from the pin along Metal4."""
         from lodestep.route import RouteError
@@ -136,7 +139,7 @@ class Wiring:
             round(pin.centre[1] + sign * step * LANE_STEP, 3) for step in range(1, LANE_TRIES + 1) for sign in (1, -1)]
         for height in heights:
             try:
-                plans = self._plan(pin, net, height)
+                plans = self._plan(pin, net, height, STUB_WIDTH.get(net) if wide else None)
             except RouteError:
                 continue
             if not any(self._clashes(metal, box, net) for metal, box in self._boxes(plans)):
@@ -144,7 +147,7 @@ class Wiring:
                 return
         raise RuntimeError(f"att4db_loop: no height near {pin} clears a way to the {net} trunk")
 
-    def _plan(self, pin, net, height):
+    def _plan(self, pin, net, height, width=None):
         from lodestep.route import Pin, plan
 
         jog = None
@@ -153,7 +156,7 @@ class Wiring:
             jog = plan(pin, (pin.centre[0], height), "Metal4")
             half = jog.width / 2
             start = Pin(net, "Metal4", (pin.centre[0] - half, height - half, pin.centre[0] + half, height + half))
-        stub = plan(start, (self.trunks[net], start.centre[1]), "Metal3")
+        stub = plan(start, (self.trunks[net], start.centre[1]), "Metal3", width=width)
         x, y = stub.points[-1]
         across, tall = max(LANDING, self.width[net]) / 2, max(LANDING, stub.width) / 2
         box = (round(x - across, 3), round(y - tall, 3), round(x + across, 3), round(y + tall, 3))
@@ -185,7 +188,7 @@ class Wiring:
         return False
 
     def _draw(self, plans, net):
-        from lodestep.route import draw_stack, via_stack
+        from lodestep.route import draw_stack, fills, via_stack
 
         jog, stub, box = plans
         for route in filter(None, (jog, stub)):
@@ -193,7 +196,13 @@ class Wiring:
                 self.canvas.box(route.metal, *shape)
             for pin, landing, arrays in route.stacks:
                 draw_stack(self.canvas, pin.metal, route.metal, landing, arrays)
-        for metal, shape in self._boxes(plans):
+        # A jog's landing and its stub's end can leave a notch under the space between them; fill it
+        drawn = self._boxes(plans)
+        for metal in ("Metal3", "Metal4"):
+            for shape in fills([box for layer, box in drawn if layer == metal], metal):
+                self.canvas.box(metal, *shape)
+                drawn.append((metal, shape))
+        for metal, shape in drawn:
             self.shapes[metal].append((shape, net))
 
         # A stub that lands next to another of its net shares that one's cuts, since two arrays would merge
@@ -258,11 +267,11 @@ def moved(placement, dx, dy):
     return dataclasses.replace(placement, pins=pins)
 
 
-def put(canvas, primitive, x, y, align="left", **params):
+def put(canvas, primitive, x, y, align="left", rotation=0, mirror=False, **params):
     """A primitive placed with its drawn box's lower left (or lower right, ALIGN 'right') corner at (X, Y)."""
     from lodestep.layout.place import place
 
-    placement = place(canvas, primitive, 0, 0, **params)
+    placement = place(canvas, primitive, 0, 0, rotation=rotation, mirror=mirror, **params)
     left, bottom, right, _ = placement.bbox()
     return moved(placement, round(x - (right if align == "right" else left), 3), round(y - bottom, 3))
 
@@ -361,15 +370,10 @@ def draw(canvas, design_point=""):
     left_edge, right_edge = -SPACE, round(wiring.right + SPACE, 3)
     parts = []  # (placement, {pin: net}, lanes)
 
-    # LEFT COLUMN: STRINGS, RESISTORS, REPLICAS
-    y = 0.0
-    for k in range(loop["replicas"]):
-        string = put(canvas, "segmented_resistor", left_edge, y, "right", connection="series",
-                     segments=loop["reference"], width=loop["unit_width"], length=loop["unit_length"])
-        parts.append((string, {"A": "ref", "B": "RFS", "VSS": "VSS"}, {}))
-        y = round(string.bbox()[3] + SPACE, 3)
+    # LEFT COLUMN: RESISTORS, THEN THE BRIDGE
     # The top resistors sit next to the channel with their buses below the bias resistor's pins, whose stubs
     # pass over them
+    y = 0.0
     top = resistor_row(canvas, "att4db_loop_top", "AB" * (loop["replicas"] // 2) + "BA" * (loop["replicas"] // 2),
                        loop["top"][0], loop["top"][1], {"top": "VDD", "A": "sense", "B": "ref"})
     left, bottom, right, _ = top.bbox()
@@ -386,22 +390,37 @@ def draw(canvas, design_point=""):
     canvas.box("Metal1", head[0], rail[3], head[2], head[1])
     parts.append((bias, {"A": "pbias", "VSS": "VSS"}, {}))
     y = round(max(bias.bbox()[3], top.bbox()[3]) + SPACE, 3)
-    for k in range(loop["replicas"]):
+
+    # BRIDGE
+    # The strings lie between the two replicas, so that every finger and string returns to RFS over a short
+    # stretch of its wide trunk: a few ohms there would add to a 350 ohm arm and move the RF level. The replicas
+    # are mirrored to bring their sources to the channel.
+    def replica_at(y):
         replica = put(canvas, "rf_switch", left_edge - RING_MARGIN - 1.0, y + RING_MARGIN + 1.0, "right",
-                      w=REPLICA["w"], ng=REPLICA["ng"], bypass=False, tied=True)
+                      rotation=180, mirror=True, w=REPLICA["w"], ng=REPLICA["ng"], bypass=False, tied=True)
         x1, y1, x2, y2 = replica.bbox()
         ring = place(canvas, "guard_ring", round(x1 - RING_MARGIN, 3), round(y1 - RING_MARGIN, 3),
                      width=round(x2 - x1 + 2 * RING_MARGIN, 3), height=round(y2 - y1 + 2 * RING_MARGIN, 3),
                      gap_width=0.0)
-        # G and B sit side by side on one height, so G leaves over the guard ring
-        lane = round(y2 + RING_MARGIN + 1.5, 3)
-        parts.append((replica, {"D": "sense", "S": "RFS", "B": "RFS", "G": "VDD", "VDD": "VDD", "VSS": "VSS"},
-                      {"G": lane}))
+        # G and B sit side by side on one height, so G leaves over the guard ring first and B finds its own way
+        parts.append((replica, {"D": "sense", "S": "RFS", "G": "VDD", "B": "RFS", "VDD": "VDD", "VSS": "VSS"},
+                      {"G": round(y2 + RING_MARGIN + 1.5, 3)}))
         parts.append((ring, {"VSS": "VSS"}, {}))
         # The ring keeps its VSS text in the top cell, where lodestep.ring_check looks for it
         x, y_text = ring.pin("VSS").centre
         canvas.text("Metal1.text", "VSS", x, y_text)
-        y = round(y2 + 2 * RING_MARGIN + 1.0 + SPACE, 3)
+        return round(y2 + 2 * RING_MARGIN + 1.0 + SPACE, 3)
+
+    replicas = loop["replicas"]
+    for k in range(replicas):
+        if k == replicas // 2:
+            for _ in range(replicas):
+                string = put(canvas, "segmented_resistor", left_edge, y, "right", connection="series",
+                             segments=loop["reference"], width=loop["unit_width"], length=loop["unit_length"])
+                # The rail leaves from its far end, below the wide stub from A
+                parts.append((string, {"A": "ref", "B": "RFS", "VSS": "VSS"}, {"VSS": "far"}))
+                y = round(string.bbox()[3] + SPACE, 3)
+        y = replica_at(y)
     height = y
 
     # RIGHT COLUMN: OUTPUT, LOADS, START-UP, MILLER, TAIL, PAIR
@@ -421,7 +440,17 @@ def draw(canvas, design_point=""):
     channel = (0.0 + wiring.right) / 2
     for placement, nets, lanes in parts:
         for pin_name, net in nets.items():
-            wiring.connect(end(placement, pin_name, channel), net, lanes.get(pin_name))
+            # The bridge's nets land on the whole pin, for as many cuts as it holds
+            lane = lanes.get(pin_name)
+            wide = net in BRIDGE and placement.primitive in ("segmented_resistor", "rf_switch", "resistor_row")
+            if wide:
+                pin = nearest(placement, pin_name, channel)
+            elif lane == "far":
+                left, _, right, _ = placement.bbox()
+                pin, lane = end(placement, pin_name, left if abs(right - channel) < abs(left - channel) else right), None
+            else:
+                pin = end(placement, pin_name, channel)
+            wiring.connect(pin, net, lane, wide)
     ends = wiring.draw_trunks(height)
     wiring.check()
 
