@@ -152,7 +152,7 @@ def test_shared_gate_drive_puts_the_block_under_m2(kind):
     assert len(re.findall(r"^Xtrim\d \S+ \S+ TRIM\d rf_bias ", body, re.M)) == 2
     assert re.search(r"^XMbody_on rf_bias ATT_N series_body ", body, re.M)
     assert re.search(r"^XRbody_off series_body VSS VSS rhigh ", body, re.M)
-    assert ("Xloop VDD VSS rf_bias att4db_loop" in body) == (kind == "replica")
+    assert ("Xloop VDD VSS rf_bias rf_bias att4db_loop" in body) == (kind == "replica")
     assert ("Xdrop VDD rf_bias VDD rf_bias" in body) == (kind == "drop")
     assert bit.terminals(point)["xshunt"] == ("xbit.tap2", "xbit.foot")
 
@@ -161,4 +161,5 @@ def test_only_the_loop_gain_bench_splits_the_loop():
     point = with_bias("replica")
     assert not re.search(r"^[LCV]split|^Vinject", bit.schematic(point), re.M)
     split = bit.schematic(point, split=True)
-    assert re.search(r"^Lsplit RF split ", split, re.M) and re.search(r"^Vinject inject 0 ", split, re.M)
+    assert re.search(r"^Xloop VDD VSS rf_bias split att4db_loop$", split, re.M)
+    assert re.search(r"^Lsplit rf_bias split ", split, re.M) and re.search(r"^Vinject inject 0 ", split, re.M)

@@ -4,6 +4,7 @@ import pytest
 
 from lodestep import bit, flat, netlist, p1db
 from lodestep.flat import NetlistError
+from lodestep.primitives import att4db_loop
 
 CASE = """* two levels
 .subckt inner A B VSS
@@ -36,9 +37,11 @@ def test_scaled_numbers(text, value):
 def test_the_bits_schematic_holds_every_device():
     found = flat.of_file(netlist.CELLS / "att4db_bit.spice", "att4db_bit", "xbit", p1db.PORTS)
     kinds = collections.Counter(device.model for device in found)
-    # M1, M2, two trim switches, the body switch, each replica finger and eight loop devices
-    replicas = bit.load()["loop"]["replicas"]
-    assert kinds["sg13_lv_nmos"] + kinds["sg13_lv_pmos"] == 13 + replicas
+    # M1, M2, two trim switches, the body switch, each replica finger and the loop's fingers as drawn
+    loop = bit.load()["loop"]
+    replicas = loop["replicas"]
+    assert len(att4db_loop.devices(loop)) == 14
+    assert kinds["sg13_lv_nmos"] + kinds["sg13_lv_pmos"] == 5 + replicas + 14
     assert kinds["isolbox"] == 4 + replicas
     assert kinds["inductor"] == 2
     assert kinds["cap_cmim"] == 3

@@ -257,10 +257,10 @@ def test_report_lists_a_breakdown_that_misses_the_whole(tmp_path):
     assert "The shares miss the whole" in (tmp_path / "mismatch.md").read_text()
 
 
-@pytest.mark.xfail(strict=True, raises=CheckError, reason="lodestep:miss:attenuating_start")
 def test_first_bridge_attempt_at_ss_cold_seed_1_runs_inside_the_rails(tmp_path):
     # the study's first loop attempt with the code it gave ss_cold: the attenuating run, whose nodesets come from
     # the reference state's start-up, settled with an nBuLay above VDD and the ports 0.14 V above the RF level
+    # when the loop's netlist listed each device whole; with the fingers listed as drawn it stays inside the rails
     from lodestep import study
 
     point = bit.load()

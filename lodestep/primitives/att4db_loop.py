@@ -13,7 +13,7 @@ def rows(loop):
     """{row: (mos parameters, nets, names)} of the loop's MOS rows, matched pairs in common-centroid order."""
     def finger(size):
         width, length, count = size
-        return round(width / count, 3), length, count
+        return width / count, length, count
 
     pair, load, tail, output = (finger(loop[name]) for name in ("pair", "load", "tail", "output"))
     return {

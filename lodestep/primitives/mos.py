@@ -33,21 +33,22 @@ def counts(fingers):
     return found
 
 
-def check(kind, w, l, fingers, dummies):
+def check(kind, w, l, fingers, dummies, drawable=True):
+    """The finger counts; DRAWABLE also asks for sizes on the grid and a pair that can be centred."""
     if kind not in KINDS:
         raise ValueError(f"mos kind must be one of {KINDS}, not {kind!r}")
     for name, value, least in (("w", w, 0.15), ("l", l, 0.13)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < least:
             raise ValueError(f"mos {name} must be at least {least} um, not {value!r}")
-    if abs(w / FINGER_GRID - round(w / FINGER_GRID)) > 1e-6:
+    if drawable and abs(w / FINGER_GRID - round(w / FINGER_GRID)) > 1e-6:
         raise ValueError(f"mos finger width {w:g} um is off the {FINGER_GRID:g} um grid")
     # Half a length off this grid would put the gate's centre, and so its contact, off the drawing grid
-    if abs(l / FINGER_GRID - round(l / FINGER_GRID)) > 1e-6:
+    if drawable and abs(l / FINGER_GRID - round(l / FINGER_GRID)) > 1e-6:
         raise ValueError(f"mos length {l:g} um is off the {FINGER_GRID:g} um grid")
     if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
         raise ValueError(f"mos dummies must be a count of at least 0 at each end, not {dummies!r}")
     found = counts(fingers)
-    if len(found) == 2:
+    if drawable and len(found) == 2:
         centroid.order(*found)
     return found
 
@@ -67,17 +68,18 @@ def devices(kind, w, l, fingers, dummies, nets=None, names=None):
 
     One device is one multi-finger PCell. A pair is drawn finger by finger in its centroid order, so each finger is
     its own device here too, and a dummy is a finger with every terminal on the bulk. NETS maps the ports to the
-    parent's nets and NAMES the devices ('M1' or ('M1', 'M2') by default; a CDL reader refuses a bare 'M').
+    parent's nets and NAMES the devices ('M1' or ('M1', 'M2') by default; a CDL reader refuses a bare 'M'). The
+    sizes need not be drawable here, so that the sizing study can simulate attempts that no layout holds.
     """
-    found = check(kind, w, l, fingers, dummies)
+    found = check(kind, w, l, fingers, dummies, drawable=False)
     nets = {port: port for port in ports(fingers)} | (nets or {})
     model = MODELS[kind]
     bulk = nets["B"]
-    w, l = round(w, 3), round(l, 3)
+    total, w, l = round(w * found[0], 3), round(w, 3), round(l, 3)
     lines = []
     if len(found) == 1:
         name = names or "M1"
-        lines.append((name, nets["D"], nets["G"], nets["S"], bulk, model, round(w * found[0], 3), l, found[0]))
+        lines.append((name, nets["D"], nets["G"], nets["S"], bulk, model, total, l, found[0]))
         first = name
     else:
         first = names[0] if names else "M1"
