@@ -83,7 +83,7 @@ def test_divider_point_has_no_loop(tmp_path):
 
 # The amplifier's systematic offset passes 1 mV where the output device's current density strays furthest from
 # the loads' (listed as lodestep:miss:loop_balance)
-UNBALANCED = {"ss_hot", "ff_hot"}
+UNBALANCED = {"ff_hot"}
 BALANCE = [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="lodestep:miss:loop_balance"))
            if name in UNBALANCED else name for name in LOCKED]
 

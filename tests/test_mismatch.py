@@ -6,7 +6,6 @@ import numpy as np
 import pytest
 
 from lodestep import bit, command, corners, mismatch
-from lodestep.checks import CheckError
 from lodestep.mismatch import Breakdown, MismatchError, Share
 
 from test_command import environment, signoff_header

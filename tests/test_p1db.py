@@ -195,7 +195,8 @@ def test_pair_maxima_take_every_terminal():
     waves["v(xbit.tap2)"] = np.array([0.0, -0.2, 0.3, 0.1])
     pairs = p1db.pair_maxima(waves, found)
     mos = [device for device in found if device.model in p1db.MOS]
-    assert len(mos) == 13 + bit.load()["loop"]["replicas"]
+    # M1, M2, two trim switches, the body switch, each replica finger and the loop's fingers as drawn
+    assert len(mos) == 5 + bit.load()["loop"]["replicas"] + 14
     assert len(pairs) == 4 * len(mos)
     assert pairs["xbit.xshunt.xm1 gate-drain"] == pytest.approx(1.4)
     assert pairs["xbit.xshunt.xm1 gate-source"] == pytest.approx(1.1)
@@ -248,7 +249,7 @@ def test_reverse_bias_of_each_junction_against_worked_arithmetic():
     waves["v(xbit.xloop.pbias)"] = np.full(4, 0.2)
     rated = p1db.rated_maxima(waves, found)
     assert rated["mos_junction_v"]["xbit.xseries.xm1 body-drain"] == pytest.approx(0.7)
-    assert rated["mos_junction_v"]["xbit.xloop.xmbias body-drain"] == pytest.approx(1.0)
+    assert rated["mos_junction_v"]["xbit.xloop.xmbias_0 body-drain"] == pytest.approx(1.0)
     # rppd of the series arm, 0.7 um long: 0.7 V across 260 ohm/sq gives 1e3 * 0.7 / (260 * 0.7) mA/um
     assert rated["rppd_ma_per_um"]["xbit.xrs1_0"] == pytest.approx(1e3 / 260, rel=1e-6)
 
