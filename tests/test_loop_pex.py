@@ -172,3 +172,35 @@ def test_report_of_a_failed_run(tmp_path):
     assert "| ss_cold | attenuating | 70.0 | 40.0 | -30.00 |" in text
     assert "The least phase margin with the extracted netlist is 40.0 deg (ss_cold, attenuating)." in text
     assert "- extracted: phase margin 40.00 deg at ss_cold, attenuating, under 45 deg" in text
+
+
+# THE EXTRACTION
+
+EXTRACTED_SHIFT = 5e-3  # V at tt; doc/loop_pex.md gives +1.55 mV, from the bridge's wiring R (README)
+
+
+def test_feed_nodes_find_the_extractor_names(point):
+    text = (".subckt att4db_loop VDD VSS RF RFS\n"
+            "X1 VDD__label2xt6 well_b_dw VSS rhigh l=30.8u w=0.5u b=0\n"
+            "X2 well_a_dw VDD VSS rhigh l=30.8u w=0.5u b=0\n"
+            "X3 VDD gate_r VSS rhigh l=6.1u w=0.5u b=0\n"
+            ".ends att4db_loop\n")
+    assert loop_pex.feed_nodes(text, "case", 2) == {"xreplica0.nring": "well_a_dw", "xreplica1.nring": "well_b_dw"}
+    with pytest.raises(LoopError, match="1 feed resistors"):
+        loop_pex.feed_nodes(text.replace("X2 well_a_dw VDD", "X2 well_a_dw other"), "case", 2)
+
+
+def test_extracted_rf_level_at_tt(tmp_path, point):
+    """signoff's extraction of the drawn loop inside the bit, against the schematic, at tt."""
+    import subprocess
+
+    done = subprocess.run(["signoff", "extract", "signoff/att4db_bit.toml", "att4db_loop"], cwd=loop_pex.ROOT,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    text = loop_pex.read_netlist(loop_pex.EXTRACTED)
+    nodes = {**loop_pex.NODES, **loop_pex.feed_nodes(text, "extraction", point["loop"]["replicas"])}
+    cell = loop_pex.bit_netlist(point, text, nodes, "extraction")
+    tt = corners.by_name("tt")
+    extracted = loop.operating_point(point, tt, tmp_path / "extracted", code=calibrate.code("tt"), cell=cell)
+    schematic = loop.operating_point(point, tt, tmp_path / "schematic", code=calibrate.code("tt"))
+    assert abs(extracted["xbit.rf_bias"] - schematic["xbit.rf_bias"]) < EXTRACTED_SHIFT
