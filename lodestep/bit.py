@@ -231,6 +231,29 @@ def plan(point, corner, codes=CODES, states=STATES):
     return runs
 
 
+def by_state(runs):
+    """RUNS in groups of one state each, in their order. Each state gets its own start-up and deck: the attenuating
+    runs, with nodesets from the reference state's start-up, settled on an isolbox's false point (nBuLay above
+    VDD) in make study at tt, -40 C and 1.2 V."""
+    groups = {}
+    for run in runs:
+        groups.setdefault(run["state"], []).append(run)
+    return list(groups.values())
+
+
+def level_nodes(run):
+    """The RF level and the nodes that sit at it through resistors (ports, island, taps), which RUN prints. With
+    the isolboxes' nodesets alone, the attenuating state's second trim code settled with the ports and the island
+    65 mV below the RF level and an nBuLay above VDD (make study, tt at -40 C and 1.2 V)."""
+    declared = {node for box in run["boxes"] for node in box.levels}
+    return ["xbit.rf_bias", *(node for node in run["printed"] if node not in declared and node != "xbit.rf_bias")]
+
+
+def start_folder(folder, index, state):
+    """The first state's start-up runs in FOLDER, as before; every other state's in a folder of its own."""
+    return Path(folder) if index == 0 else Path(folder) / f"startup_{state}"
+
+
 def nodeset_levels(runs):
     """The isolbox nodes of RUNS, each with the first run's guess of its level. A deck holds one nodeset per
     node, and the benches take the levels from a start-up (settled)."""
@@ -252,7 +275,7 @@ def settled(run, corner, folder, cell=None, model=None, signoff=None):
     from lodestep import checks, spice
 
     declared = [node for box in run["boxes"] for node in box.levels]
-    nodes = [*declared, "xbit.rf_bias"]
+    nodes = [*declared, *level_nodes(run)]
     deck = netlist.render("startup_att4db_bit.sp.j2", corner=corner, run=run, nodes=nodes, model=model, cell=cell,
                           signoff=signoff, ramp=RAMP, step=SETTLE_STEP, stop=SETTLE_STOP,
                           early=SETTLE_STOP - SETTLE_WINDOW)
@@ -308,11 +331,14 @@ def sp(point, corner, folder, codes=CODES, states=STATES, model=None, text=None,
     model = Path(model or netlist.CELLS / "ls_trace_model.spice").resolve()
 
     runs = plan(point, corner, codes, states)
-    levels = settled(runs[0], corner, folder, cell.resolve(), model, signoff)
-    nodesets = {node: levels[node] for node in nodeset_levels(runs)}
-    deck = netlist.render("sp_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(), runs=runs,
-                          levels=nodesets, points=POINTS, start=START, stop=STOP, signoff=signoff)
-    values = spice.run(deck, folder, "sp")
+    values, starts = {}, {}
+    for index, group in enumerate(by_state(runs)):
+        state = group[0]["state"]
+        starts[state] = settled(group[0], corner, start_folder(folder, index, state), cell.resolve(), model, signoff)
+        nodesets = {node: starts[state][node] for node in [*nodeset_levels(group), *level_nodes(group[0])]}
+        deck = netlist.render("sp_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(), runs=group,
+                              levels=nodesets, points=POINTS, start=START, stop=STOP, signoff=signoff)
+        values.update(spice.run(deck, folder, "sp" if index == 0 else f"sp_{state}"))
 
     sweeps = {}
     for run in runs:
@@ -321,7 +347,6 @@ def sp(point, corner, folder, codes=CODES, states=STATES, model=None, text=None,
                  if f"{prefix}.{node}" in values}
         checks.well_voltages(wells, [node for box in run["boxes"] for node in box.levels], corner.vdd)
         checks.forward_bias(junctions(values, prefix, point))
-        if run["state"] == runs[0]["state"]:
-            agrees(values, prefix, levels, corner)
+        agrees(values, prefix, starts[run["state"]], corner)
         sweeps[run["state"], run["code"]] = sparams.read(folder, prefix)
     return sweeps, values

@@ -61,11 +61,14 @@ def sp(point, corner, folder, codes=bit.CODES, states=bit.STATES, model=None):
     model = Path(model or netlist.CELLS / "ls_trace_model.spice").resolve()
 
     planned = bit.plan(point, corner, codes, states)
-    settled = bit.settled(planned[0], corner, folder, cell.resolve(), model)
-    levels = {node: settled[node] for node in bit.nodeset_levels(planned)}
-    deck = netlist.render("sp_check_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(),
-                          runs=planned, levels=levels, points=bit.POINTS, start=bit.START, stop=bit.STOP)
-    values = spice.run(deck, folder, "sp_check")
+    values = {}
+    for index, group in enumerate(bit.by_state(planned)):
+        state = group[0]["state"]
+        settled = bit.settled(group[0], corner, bit.start_folder(folder, index, state), cell.resolve(), model)
+        levels = {node: settled[node] for node in [*bit.nodeset_levels(group), *bit.level_nodes(group[0])]}
+        deck = netlist.render("sp_check_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(),
+                              runs=group, levels=levels, points=bit.POINTS, start=bit.START, stop=bit.STOP)
+        values.update(spice.run(deck, folder, "sp_check" if index == 0 else f"sp_check_{state}"))
 
     networks = {}
     for run in planned:

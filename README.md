@@ -219,45 +219,83 @@ miss (`lodestep:miss:loop_balance`). The output device's current is the bridge's
 loads carry a few uA from the tail, so the amplifier balances a little off its inputs' match, by an amount
 that moves with temperature. At about 0.03 dB of step per mV, one code per process takes up what remains.
 
-### Replica loop on its own netlist
+### The loop laid out
 
-The loop is laid out as a sign-off cell of its own, `att4db_loop`, and `make loop-pex` runs the benches of
-`lodestep.loop` inside the bit twice: once with the schematic's loop, and once with a given netlist of the
-loop (`NETLIST`, by default `build/extracted/att4db_loop.spice`) in place of the `att4db_loop` and
+`att4db_loop` is drawn by `lodestep/primitives/att4db_loop.py` from the design point's `[loop]` and placed
+and routed from the library's primitives. Its ports are VDD, VSS, RF (the output device's drain) and RFS
+(the bridge's return), on Metal4 at the top of the cell. The bit joins RF and RFS at `rf_bias`, and the
+loop-gain bench opens the loop between them.
+
+| part | drawn as |
+|---|---|
+| replica fingers | two `rf_switch` cells at W = 5 um in 1 finger, `tied=true`, mirrored so that their sources face the routing, each in a closed `guard_ring` on VSS |
+| reference strings | two `segmented_resistor` rows of seven 5 x 0.7 um rppd units in series, between the two replicas |
+| top resistors | one row of four 1 x 25 um rppd in the order ABBA (replica, reference), with a dummy on VDD at each end |
+| bias resistor | a `segmented_resistor` row of eight 0.5 x 25 um rppd in series |
+| input pair | `mos`: pmos, two devices of two 10 um fingers, L = 1 um, ABBA, in their own n-well on `tail` |
+| mirror loads | `mos`: nmos, two devices of two 4 um fingers, L = 4 um, ABBA |
+| tail and bias device | `mos`: pmos, 4 um fingers, L = 1 um, ABA (tail two fingers, bias device one) |
+| output device | two `mos` rows of 16 fingers of 8.5 um, L = 2 um |
+| start-up device | `mos`: nmos, 0.3/20 um |
+| Miller capacitor | `mim`, 5 x 5 um |
+
+Every MOS row has one dummy at each end with all its terminals on the bulk. The dummies are drawn but not
+listed in the netlists: both LVS decks drop a device whose terminals are all on one net, and with them
+listed ngspice's operating point of the bit needed source stepping at ss_cold and 1.32 V (a `make study`
+run stopped there). The start-up device was 0.15/10 um in the study; the kit's PCell draws a 0.15 um finger
+with 0.3 um contact heads, which `mos` does not draw, so it is one 0.3/20 um finger of the same W/L.
+
+The routing is a channel of vertical Metal4 trunks, one for each net, between the two columns of parts. Each
+pin leaves on Metal3 at its own height for its net's trunk, and a stub that would come within 0.24 um of
+another net first moves along Metal4 to a free height near its pin. The bridge's currents (about 0.1 mA in
+each arm) flow through the wiring between a finger or a string and the points where the amplifier senses,
+so that wiring adds to a 350 ohm arm. Our first extraction, with minimum-width wires and one cut in each via
+of those stacks, put the RF level 48 mV above the schematic's at tt: the strings returned to RFS through
+about 70 ohm of narrow trunk, against 20 to 36 ohm for the replicas. The strings now lie between the two
+replicas, RFS has a 4 um trunk, and the bridge's stubs are 1 to 2 um wide and land on their whole pins with
+as many cuts as those hold.
+
+signoff passes drc, lvs (59 devices and 4 ports, compared without the isolbox lines) and pex on the cell,
+with wiring R (`parasitics = "rc"`). `make kit-lvs` and `tests/test_kit_lvs.py` match the full netlist,
+isolbox lines included, with the kit's deck, and a swapped input, swapped MIM plates or a missing reference
+unit fail there. `lodestep.ring_check` finds a closed p+ ring on VSS around each replica.
+
+The drawn cell is LOOP_SIZE. The study's estimate for the amplifier, bias, top resistors and Miller capacitor
+alone was about 25 x 25 um, and for the whole loop 3546 um2 (four times the device areas with the replicas'
+isolboxes and the strings). The two replicas take most of the difference: each `rf_switch` cell is 34 x 19
+um, set by its 100 kohm nBuLay feed resistor, and its ring adds 2 um on each side. `doc/sizing.md` now
+counts the loop as drawn.
+
+### Replica loop after extraction
+
+`make loop-pex` runs the benches of `lodestep.loop` inside the bit twice: once with the schematic's loop,
+and once with a given netlist of the loop (`NETLIST`, by default `build/extracted/att4db_loop.spice`, which
+`signoff extract signoff/att4db_bit.toml att4db_loop` writes) in place of the `att4db_loop` and
 `att4db_replica` subckts. The rest of the bit is the schematic's. Each column gives, at the five locked
 corners with the process's trim code, the RF level in the reference state, the unity-gain frequency and phase
 margin of the loop gain in both states, and the start-up from 0 V, and at tt the RF level's sigma over seeds
-1 to 30 with the kit's `_mismatch` sections (the header of `lodestep.mismatch`). It writes `doc/loop_pex.md`
-and exits 1 after writing it when a run fails, a figure is missing or unreadable, a phase margin is under
-45 deg, or a start-up does not settle. `JOBS` sets the number of parallel runs (4 by default), each with one
-ngspice thread in a folder of its own under `build/loop_pex`.
+1 to 30 with the kit's `_mismatch` sections. It writes `doc/loop_pex.md` and exits 1 after writing it when a
+run fails, a figure is missing or unreadable, a phase margin is under 45 deg, or a start-up does not settle.
+`JOBS` sets the number of parallel runs, each with one ngspice thread in a folder of its own under
+`build/loop_pex`.
 
-`signoff extract signoff/att4db_bit.toml att4db_loop` writes the extraction from `build/gds/att4db_loop.gds`.
-It is flat, keeps the schematic's port order (VDD VSS RF RFS), and holds no isolbox, because signoff
-compares the loop without that line. The bench therefore adds each replica's isolbox back
-(`XD<k> RFS <nBuLay node> VSS isolbox l=4.51u w=10.5u`, the size that `rf_switch` gives the replica), between
-RFS, which is the replica's tied well, and its nBuLay node. A netlist that already holds one isolbox per
-replica, such as the schematic's, gets none. The nodes inside the loop that the benches read are looked up
-in the table `NODES` of `lodestep/loop_pex.py`, which assumes that a net inside an instance (x1/n) becomes
-x1_n:
+The extraction is flat, keeps the schematic's port order and holds no isolbox, because signoff compares the
+loop without that line. The bench adds each replica's isolbox back (`XD<k> RFS <nBuLay node> VSS isolbox
+l=4.51u w=10.5u`) between RFS, the replica's tied well, and its nBuLay node. Magic names the nBuLay nodes by
+their place (`well_n12_64_50_03_dw`), so they are found as the far ends of the two 30.8 um rhigh feeds from
+VDD; the other nodes that the benches read keep the schematic's names (table `NODES` in
+`lodestep/loop_pex.py`). The run stops before any simulation when the netlist has no `att4db_loop`, when its
+ports differ from the schematic's, when a node is not in it, or on a line that it cannot read.
+`make loop-pex NETLIST=build/loop_pex/att4db_loop_stand_in.spice` runs the schematic's loop flattened as a
+second path through the same code; its figures equal the schematic's to every printed digit.
 
-| schematic | extraction |
-|---|---|
-| sense, ref, gate, tail, mirror, pbias | the same |
-| xreplica0.nring, xreplica1.nring | xreplica0_nring, xreplica1_nring |
+LOOP_PEX_TABLE
 
-The run stops before any simulation when the netlist has no `att4db_loop`, when its ports differ from the
-schematic's, when a node of the table is not in it (the error names the node), or on a line that it cannot
-read, such as a statement outside a subckt.
-
-Until the layout exists, `make loop-pex NETLIST=build/loop_pex/att4db_loop_stand_in.spice` runs a stand-in:
-the schematic's loop flattened by `lodestep.flat.flattened` as the extraction names its nets, with the
-isolbox lines left out. Its figures equal the schematic's to every printed digit at all five corners, the
-Monte Carlo samples included, and the run took 103 s with `JOBS=2` on two cores. `doc/loop_pex.md` is that
-run, so its second column is the stand-in and not an extraction. The RF level's sigma at tt is 8.3 mV there,
-and the same seeds on the loop before e638c5d give 6.4 mV. That commit changed the count and order of the
-loop's instances, so the seeds draw other samples, and the two figures lie 1.4 standard errors apart.
-`make mc SAMPLES=300` would tell whether the loop as laid out matches worse.
+The RF level after extraction sits a little above the schematic's at every corner: the fingers' own source
+and drain wiring inside `rf_switch` (about 7 ohm to the RFS trunk) is more than the strings' (about 3 ohm),
+so each finger reads a little more resistive than in the schematic and the loop lowers its gate drive. At
+about 0.03 dB of step per mV, ff_hot's shift is about 0.15 dB. `tests/test_loop_pex.py` extracts the loop
+and holds the RF level at tt within 5 mV of the schematic's.
 
 ### Trim
 
