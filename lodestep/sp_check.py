@@ -61,10 +61,11 @@ def sp(point, corner, folder, codes=bit.CODES, states=bit.STATES, model=None):
     model = Path(model or netlist.CELLS / "ls_trace_model.spice").resolve()
 
     planned = bit.plan(point, corner, codes, states)
-    values = {}
+    values, starts = {}, {}
     for index, group in enumerate(bit.by_state(planned)):
         state = group[0]["state"]
-        settled = bit.settled(group[0], corner, bit.start_folder(folder, index, state), cell.resolve(), model)
+        settled = starts[state] = bit.settled(group[0], corner, bit.start_folder(folder, index, state),
+                                              cell.resolve(), model)
         levels = {node: settled[node] for node in [*bit.nodeset_levels(group), *bit.level_nodes(group[0])]}
         deck = netlist.render("sp_check_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(),
                               runs=group, levels=levels, points=bit.POINTS, start=bit.START, stop=bit.STOP)
@@ -77,8 +78,7 @@ def sp(point, corner, folder, codes=bit.CODES, states=bit.STATES, model=None):
         wells = {node: values[f"{prefix}.{node}"] for node in nodes if f"{prefix}.{node}" in values}
         checks.well_voltages(wells, nodes, corner.vdd)
         checks.forward_bias(bit.junctions(values, prefix, point))
-        if run["state"] == planned[0]["state"]:
-            bit.agrees(values, prefix, settled, corner)
+        bit.agrees(values, prefix, starts[run["state"]], corner)
         freq, s = read(folder / f"{prefix}_sp.txt")
         networks[run["state"], run["code"]] = network(freq, s, f"sp {prefix}")
     return networks
