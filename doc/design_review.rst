@@ -341,8 +341,14 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        issue brings the blocks to 18180 um2 (91%) in ``doc/sizing.md``, with the loop's amplifier, bias, top
        resistors and Miller MIM counted at four times their device area (3546 um2, not drawn). With the
        keep-out and the rings that is about 20800 um2, past the core, so the floorplan must place the loop
-       tighter than that estimate or over other blocks. Open: ``att4db_bit:spec:core_width`` and
-       ``core_height``.
+       tighter than that estimate or over other blocks. The loop is now drawn (``att4db_loop``, the
+       replica loop issue): 115.0 x 96.3 um, 11079 um2 with its replicas, strings and guard rings, where
+       the estimate and the separately counted replicas and strings came to about 5100 um2. Each replica's
+       ``rf_switch`` cell is 34 x 19 um, set by its 30.8 um nBuLay feed resistor, and the routing channel
+       takes 17 um of the width. With the drawn loop the blocks come to about 24000 um2 before keep-out,
+       rings and routing, past the 20000 um2 core, so the bit's floorplan must shrink the loop (fold the
+       feed resistors, place the amplifier rows side by side, route over the resistors) or place it over
+       other blocks. Open: ``att4db_bit:spec:core_width`` and ``core_height``.
    * - S1
      - Wiring inductance outside Ls is missing from the signed-off netlist
      - high

@@ -232,12 +232,13 @@ def plan(point, corner, codes=CODES, states=STATES):
 
 
 def by_state(runs):
-    """RUNS in groups of one state each, in their order. Each state gets its own start-up and deck: the attenuating
-    runs, with nodesets from the reference state's start-up, settled on an isolbox's false point (nBuLay above
-    VDD) in make study at tt, -40 C and 1.2 V."""
+    """RUNS in groups of one state and code each, in their order. Each gets its own start-up and deck. With the
+    reference state's start-up, the attenuating runs settled on a false point (nBuLay above VDD, the ports off
+    the RF level) in make study at tt, -40 C and 1.2 V, and with the start-up of one attenuating code, the
+    next code did so in a sign-off Monte Carlo sample (ss_cold, sample 15: the ports 140 mV above the RF level)."""
     groups = {}
     for run in runs:
-        groups.setdefault(run["state"], []).append(run)
+        groups.setdefault((run["state"], run["code"]), []).append(run)
     return list(groups.values())
 
 
@@ -249,9 +250,9 @@ def level_nodes(run):
     return ["xbit.rf_bias", *(node for node in run["printed"] if node not in declared and node != "xbit.rf_bias")]
 
 
-def start_folder(folder, index, state):
-    """The first state's start-up runs in FOLDER, as before; every other state's in a folder of its own."""
-    return Path(folder) if index == 0 else Path(folder) / f"startup_{state}"
+def start_folder(folder, index, name):
+    """The first run's start-up runs in FOLDER, as before; every other run's in a folder of its own."""
+    return Path(folder) if index == 0 else Path(folder) / f"startup_{name}"
 
 
 def nodeset_levels(runs):
@@ -294,6 +295,19 @@ def settled(run, corner, folder, cell=None, model=None, signoff=None):
     return levels
 
 
+def held(values, run, point, corner, start):
+    """Raises CheckError unless RUN's operating point keeps its wells inside the rails, its junctions off and every
+    node at its START-up's level."""
+    from lodestep import checks
+
+    prefix = run["name"]
+    nodes = [node for box in run["boxes"] for node in box.levels]
+    checks.well_voltages({node: values[f"{prefix}.{node}"] for node in nodes if f"{prefix}.{node}" in values}, nodes,
+                         corner.vdd)
+    checks.forward_bias(junctions(values, prefix, point))
+    agrees(values, prefix, start, corner)
+
+
 def agrees(values, prefix, levels, corner):
     """Raises CheckError when a bench's operating point under PREFIX lies away from the start-up's LEVELS."""
     from lodestep import checks
@@ -331,22 +345,29 @@ def sp(point, corner, folder, codes=CODES, states=STATES, model=None, text=None,
     model = Path(model or netlist.CELLS / "ls_trace_model.spice").resolve()
 
     runs = plan(point, corner, codes, states)
-    values, starts = {}, {}
+    values, sweeps = {}, {}
     for index, group in enumerate(by_state(runs)):
-        state = group[0]["state"]
-        starts[state] = settled(group[0], corner, start_folder(folder, index, state), cell.resolve(), model, signoff)
-        nodesets = {node: starts[state][node] for node in [*nodeset_levels(group), *level_nodes(group[0])]}
-        deck = netlist.render("sp_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(), runs=group,
-                              levels=nodesets, points=POINTS, start=START, stop=STOP, signoff=signoff)
-        values.update(spice.run(deck, folder, "sp" if index == 0 else f"sp_{state}"))
+        name = group[0]["name"]
+        start = settled(group[0], corner, start_folder(folder, index, name), cell.resolve(), model, signoff)
+        nodesets = {node: start[node] for node in [*nodeset_levels(group), *level_nodes(group[0])]}
 
-    sweeps = {}
-    for run in runs:
-        prefix = run["name"]
-        wells = {node: values[f"{prefix}.{node}"] for box in run["boxes"] for node in box.levels
-                 if f"{prefix}.{node}" in values}
-        checks.well_voltages(wells, [node for box in run["boxes"] for node in box.levels], corner.vdd)
-        checks.forward_bias(junctions(values, prefix, point))
-        agrees(values, prefix, starts[run["state"]], corner)
-        sweeps[run["state"], run["code"]] = sparams.read(folder, prefix)
+        # The plain Newton solve of the operating point took the attenuating state of sample 15 at ss_cold to
+        # a point with the ports 140 mV above the RF level, while starting from gmin stepping (noopiter) left
+        # a high-impedance well some mV off in other samples. A run away from its start-up is run once more
+        # from gmin stepping, and held to the same checks.
+        for noopiter in (False, True):
+            deck = netlist.render("sp_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(), runs=group,
+                                  levels=nodesets, points=POINTS, start=START, stop=STOP, signoff=signoff,
+                                  noopiter=noopiter)
+            found = spice.run(deck, folder, ("sp" if index == 0 else f"sp_{name}") + ("_noopiter" if noopiter else ""))
+            try:
+                for run in group:
+                    held(found, run, point, corner, start)
+                break
+            except checks.CheckError:
+                if noopiter:
+                    raise
+        values.update(found)
+        for run in group:
+            sweeps[run["state"], run["code"]] = sparams.read(folder, run["name"])
     return sweeps, values

@@ -63,13 +63,13 @@ def sp(point, corner, folder, codes=bit.CODES, states=bit.STATES, model=None):
     planned = bit.plan(point, corner, codes, states)
     values, starts = {}, {}
     for index, group in enumerate(bit.by_state(planned)):
-        state = group[0]["state"]
-        settled = starts[state] = bit.settled(group[0], corner, bit.start_folder(folder, index, state),
-                                              cell.resolve(), model)
+        name = group[0]["name"]
+        settled = starts[name] = bit.settled(group[0], corner, bit.start_folder(folder, index, name),
+                                             cell.resolve(), model)
         levels = {node: settled[node] for node in [*bit.nodeset_levels(group), *bit.level_nodes(group[0])]}
         deck = netlist.render("sp_check_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(),
                               runs=group, levels=levels, points=bit.POINTS, start=bit.START, stop=bit.STOP)
-        values.update(spice.run(deck, folder, "sp_check" if index == 0 else f"sp_check_{state}"))
+        values.update(spice.run(deck, folder, "sp_check" if index == 0 else f"sp_check_{name}"))
 
     networks = {}
     for run in planned:
@@ -78,7 +78,7 @@ def sp(point, corner, folder, codes=bit.CODES, states=bit.STATES, model=None):
         wells = {node: values[f"{prefix}.{node}"] for node in nodes if f"{prefix}.{node}" in values}
         checks.well_voltages(wells, nodes, corner.vdd)
         checks.forward_bias(bit.junctions(values, prefix, point))
-        bit.agrees(values, prefix, starts[run["state"]], corner)
+        bit.agrees(values, prefix, starts[run["name"]], corner)
         freq, s = read(folder / f"{prefix}_sp.txt")
         networks[run["state"], run["code"]] = network(freq, s, f"sp {prefix}")
     return networks

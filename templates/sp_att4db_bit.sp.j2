@@ -28,6 +28,10 @@ cport2 p2 rfout 1u
 
 * The default vntol of 1 uV left a well fed at 0 V at -0.7 uV in some runs, which the rails check refuses.
 .options vntol=1n
+{% if noopiter %}
+* A second try: the operating point starts from gmin stepping.
+.options noopiter
+{% endif %}
 {% for node, level in levels.items() %}
 .nodeset v({{ node }})={{ '%.6g' % level }}
 {% endfor %}

@@ -232,9 +232,11 @@ def test_sample_12_at_ss_cold_settles_inside_the_rails(tmp_path, capsys):
     assert 0.25 < float(printed["rf_level_v"]) < 0.35
 
 
-@pytest.mark.parametrize("guess", ["start-up", "fixed"])
+@pytest.mark.parametrize("guess", ["start-up", "fixed", "fixed, gmin stepping"])
 def test_sample_12_at_ss_cold_on_the_earlier_bit(tmp_path, guess):
-    # the earlier bit's sp deck with its nodesets from a start-up, and with every well guessed at 0.4 VDD
+    # the earlier bit's sp deck with its nodesets from a start-up, and with every well guessed at 0.4 VDD; the
+    # plain Newton solve takes the fixed guess to the isolbox's false point, and the second try of the bench,
+    # from gmin stepping, does not
     header = signoff_header(tmp_path, "ss_cold", 12)
     corner = corners.by_name("ss_cold")
     run = earlier_run(corner, 3)
@@ -244,7 +246,8 @@ def test_sample_12_at_ss_cold_on_the_earlier_bit(tmp_path, guess):
         levels = bit.settled(run, corner, tmp_path / "startup", signoff=files)
         levels = {node: levels[node] for node in bit.nodeset_levels([run])}
     deck = netlist.render("sp_att4db_bit.sp.j2", corner=corner, model=None, cell=None, runs=[run], levels=levels,
-                          points=bit.POINTS, start=bit.START, stop=bit.STOP, signoff=files)
+                          points=bit.POINTS, start=bit.START, stop=bit.STOP, signoff=files,
+                          noopiter=guess == "fixed, gmin stepping")
     from lodestep import checks
 
     values = spice.run(deck, tmp_path / "sp", "sp")

@@ -4,7 +4,7 @@
 The replica loop that sets the RF level of `att4db_bit` was run inside the bit twice, once with the
 schematic's own loop and once with `build/extracted/att4db_loop.spice` in place of the `att4db_loop` and
 `att4db_replica` subckts, the rest of the bit being the schematic's. Both columns come from the same
-benches (`lodestep.loop`), run by `make loop-pex` at commit 1bcde47-dirty.
+benches (`lodestep.loop`), run by `make loop-pex` at commit 85a3366.
 
 ## Method
 
@@ -24,7 +24,7 @@ benches (`lodestep.loop`), run by `make loop-pex` at commit 1bcde47-dirty.
 The phase margin must be at least 45 deg at every corner and in both states, and every start-up
 must settle.
 The least phase margin with the schematic's loop is 64.5 deg (ss_cold, reference).
-The least phase margin with the extracted netlist is 66.2 deg (ss_cold, reference).
+The least phase margin with the extracted netlist is 66.1 deg (ss_cold, reference).
 
 ## Figures
 
@@ -32,41 +32,41 @@ The least phase margin with the extracted netlist is 66.2 deg (ss_cold, referenc
 
 | corner | schematic (V) | extracted (V) | difference (mV) |
 |---|---|---|---|
-| tt | 0.4377 | 0.4392 | +1.55 |
-| ss_cold | 0.2768 | 0.2775 | +0.65 |
-| ss_hot | 0.2807 | 0.2837 | +3.00 |
-| ff_cold | 0.5821 | 0.5832 | +1.13 |
-| ff_hot | 0.5584 | 0.5633 | +4.86 |
+| tt | 0.4377 | 0.4405 | +2.80 |
+| ss_cold | 0.2768 | 0.2783 | +1.53 |
+| ss_hot | 0.2807 | 0.2850 | +4.31 |
+| ff_cold | 0.5821 | 0.5846 | +2.48 |
+| ff_hot | 0.5584 | 0.5654 | +6.99 |
 
 ### Unity-gain frequency of the loop gain
 
 | corner | state | schematic (MHz) | extracted (MHz) | difference (MHz) |
 |---|---|---|---|---|
-| tt | reference | 7.57 | 6.61 | -0.96 |
-| tt | attenuating | 7.70 | 6.72 | -0.98 |
-| ss_cold | reference | 10.00 | 8.73 | -1.27 |
-| ss_cold | attenuating | 10.14 | 8.85 | -1.30 |
-| ss_hot | reference | 3.41 | 2.91 | -0.50 |
-| ss_hot | attenuating | 3.44 | 2.94 | -0.51 |
-| ff_cold | reference | 11.60 | 10.12 | -1.47 |
-| ff_cold | attenuating | 11.81 | 10.29 | -1.51 |
-| ff_hot | reference | 3.62 | 3.24 | -0.39 |
-| ff_hot | attenuating | 3.65 | 3.26 | -0.39 |
+| tt | reference | 7.57 | 6.68 | -0.90 |
+| tt | attenuating | 7.70 | 6.78 | -0.92 |
+| ss_cold | reference | 10.00 | 8.80 | -1.20 |
+| ss_cold | attenuating | 10.14 | 8.92 | -1.22 |
+| ss_hot | reference | 3.41 | 2.95 | -0.46 |
+| ss_hot | attenuating | 3.44 | 2.97 | -0.47 |
+| ff_cold | reference | 11.60 | 10.22 | -1.37 |
+| ff_cold | attenuating | 11.81 | 10.39 | -1.41 |
+| ff_hot | reference | 3.62 | 3.27 | -0.36 |
+| ff_hot | attenuating | 3.65 | 3.29 | -0.36 |
 
 ### Phase margin
 
 | corner | state | schematic (deg) | extracted (deg) | difference (deg) |
 |---|---|---|---|---|
-| tt | reference | 68.3 | 69.6 | +1.22 |
-| tt | attenuating | 68.9 | 70.1 | +1.23 |
-| ss_cold | reference | 64.5 | 66.2 | +1.72 |
-| ss_cold | attenuating | 64.8 | 66.6 | +1.73 |
-| ss_hot | reference | 74.3 | 75.1 | +0.84 |
-| ss_hot | attenuating | 74.8 | 75.6 | +0.78 |
-| ff_cold | reference | 66.8 | 68.0 | +1.24 |
-| ff_cold | attenuating | 67.2 | 68.5 | +1.25 |
-| ff_hot | reference | 74.7 | 74.5 | -0.22 |
-| ff_hot | attenuating | 75.4 | 75.0 | -0.36 |
+| tt | reference | 68.3 | 69.4 | +1.07 |
+| tt | attenuating | 68.9 | 69.9 | +1.07 |
+| ss_cold | reference | 64.5 | 66.1 | +1.55 |
+| ss_cold | attenuating | 64.8 | 66.4 | +1.56 |
+| ss_hot | reference | 74.3 | 75.0 | +0.72 |
+| ss_hot | attenuating | 74.8 | 75.5 | +0.66 |
+| ff_cold | reference | 66.8 | 67.8 | +1.07 |
+| ff_cold | attenuating | 67.2 | 68.3 | +1.08 |
+| ff_hot | reference | 74.7 | 74.5 | -0.26 |
+| ff_hot | attenuating | 75.4 | 75.0 | -0.39 |
 
 ### Start-up from 0 V to within 1% of VDD, reference state
 
@@ -76,13 +76,13 @@ The least phase margin with the extracted netlist is 66.2 deg (ss_cold, referenc
 | ss_cold | 2.23 | 2.42 | +0.19 |
 | ss_hot | 1.20 | 1.21 | +0.01 |
 | ff_cold | 1.01 | 1.02 | +0.00 |
-| ff_hot | 1.07 | 1.09 | +0.02 |
+| ff_hot | 1.07 | 1.08 | +0.02 |
 
 ### Sigma of the RF level over the Monte Carlo samples
 
 | corner | schematic (mV) | extracted (mV) | difference (mV) |
 |---|---|---|---|
-| tt | 6.07 | 5.59 | -0.48 |
+| tt | 6.07 | 5.55 | -0.52 |
 
 ## Result
 
