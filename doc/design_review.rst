@@ -327,7 +327,11 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        sample 12 at ss_cold now settles with the RF level at 0.301 V, where the fixed guess still fails, and
        on the present bit at 0.300 V (``tests/test_command.py``). No sample of the 150 in the sign-off run
        at 9a2a59f or of the 300 of ``make mc`` at a14623d was lost. The bridge loop ties each replica's
-       well to its source, so it has no well node of its own. Closed.
+       well to its source, so it has no well node of its own. The attenuating state showed the same
+       kind of point in the replica loop issue (ports 65 to 140 mV off the RF level, an nBuLay above VDD):
+       the sp bench now runs a start-up for each state and code, sets nodesets on the nodes at the RF
+       level too, and runs a run once more from gmin stepping when its operating point fails the checks.
+       Closed.
    * - 24
      - The area table leaves out the loops' keep-out and the guard rings
      - low

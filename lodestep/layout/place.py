@@ -88,16 +88,23 @@ def place(canvas, primitive, x=0.0, y=0.0, rotation=0, mirror=False, name=None, 
     instance = canvas.top.insert(pya.DCellInstArray(sheet.top.cell_index(), trans))
     pins = read_pins(canvas, sheet.top, trans, name)
 
-    # The kit's LVS deck names nets by texts on the pin and text purposes at any depth, so a child's labels
-    # would name or join the parent's nets (a series join became a port "A|B"). The child keeps its pin shapes.
+    drop_texts(canvas, sheet.top)
+    return Placement(name, primitive, instance, pins)
+
+
+def drop_texts(canvas, cell):
+    """Removes CELL's texts on every metal's pin and text purposes.
+
+    The kit's LVS deck names nets by texts on the pin and text purposes at any depth, so a child's labels
+    would name or join the parent's nets (a series join became a port "A|B"). The child keeps its pin shapes.
+    """
     for metal in STACK:
         for purpose in (canvas.kit.pin(metal), canvas.kit.layer(f"{metal}.text")):
             layer = canvas.layout.find_layer(*purpose)
             if layer is not None:
-                texts = sheet.top.shapes(layer)
+                texts = cell.shapes(layer)
                 for shape in list(texts.each(pya.Shapes.STexts)):
                     texts.erase(shape)
-    return Placement(name, primitive, instance, pins)
 
 
 def read_pins(canvas, cell, trans=None, owner=""):

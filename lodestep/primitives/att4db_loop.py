@@ -301,8 +301,7 @@ def resistor_row(canvas, name, letters, width, length, nets):
     of A on NETS['A'] and of B on NETS['B'], each group joined by its own Metal2 bus under the row."""
     import pya
 
-    from lodestep.layout.place import Placement, read_pins
-    from lodestep.layout.place import Sheet
+    from lodestep.layout.place import Placement, Sheet, drop_texts, read_pins
 
     sheet = Sheet(canvas, name)
     metal = sheet.index("Metal1")
@@ -352,13 +351,7 @@ def resistor_row(canvas, name, letters, width, length, nets):
 
     instance = canvas.top.insert(pya.DCellInstArray(sheet.top.cell_index(), pya.DCplxTrans()))
     pins = read_pins(canvas, sheet.top, pya.DCplxTrans(), name)
-    for layer_metal in ("Metal1", "Metal2"):
-        for purpose in (canvas.kit.pin(layer_metal), canvas.kit.layer(f"{layer_metal}.text")):
-            index = canvas.layout.find_layer(*purpose)
-            if index is not None:
-                texts = sheet.top.shapes(index)
-                for shape in list(texts.each(pya.Shapes.STexts)):
-                    texts.erase(shape)
+    drop_texts(canvas, sheet.top)
     return Placement(name, "resistor_row", instance, pins)
 
 

@@ -212,10 +212,12 @@ carries no RF, so its p-well is tied to its source.
 | supply current (mA) | 0.431 (ss_hot) | 0.512 (ff_hot) |
 
 The figures are the study's loop benches at the five corners in the reference state (`make study`,
-section Mismatch of the replica loop in `doc/sizing.md`). `tests/test_loop.py` holds the loop's operating
-point, phase margin and start-up from 0 V at the five corners, and times a supply step against the loop
-gain's unity-gain frequency. It also holds each finger within 1 mV of its string, which ss_hot and ff_hot
-miss (`lodestep:miss:loop_balance`). The output device's current is the bridge's, about 0.46 mA, while the
+section Mismatch of the replica loop in `doc/sizing.md`), on the loop before it was laid out. The loop as
+drawn (fingers listed as the rows draw them, start-up device 0.3/20 um) gives an RF level of 0.277 V
+(ss_cold) to 0.582 V (ff_cold) and phase margins of 64.5 to 74.7 deg (`make loop-pex` at 85a3366, schematic
+column). `tests/test_loop.py` holds the loop's operating point, phase margin and start-up from 0 V at the
+five corners, and times a supply step against the loop gain's unity-gain frequency. It also holds each
+finger within 1 mV of its string, which ff_hot misses at -1.73 mV (`lodestep:miss:loop_balance`). The output device's current is the bridge's, about 0.46 mA, while the
 loads carry a few uA from the tail, so the amplifier balances a little off its inputs' match, by an amount
 that moves with temperature. At about 0.03 dB of step per mV, one code per process takes up what remains.
 
@@ -260,11 +262,17 @@ with wiring R (`parasitics = "rc"`). `make kit-lvs` and `tests/test_kit_lvs.py` 
 isolbox lines included, with the kit's deck, and a swapped input, swapped MIM plates or a missing reference
 unit fail there. `lodestep.ring_check` finds a closed p+ ring on VSS around each replica.
 
-The drawn cell is LOOP_SIZE. The study's estimate for the amplifier, bias, top resistors and Miller capacitor
+The drawn cell is 115.0 x 96.3 um (11079 um2, `build/gds/att4db_loop.gds` at 85a3366). The study's estimate for the amplifier, bias, top resistors and Miller capacitor
 alone was about 25 x 25 um, and for the whole loop 3546 um2 (four times the device areas with the replicas'
 isolboxes and the strings). The two replicas take most of the difference: each `rf_switch` cell is 34 x 19
-um, set by its 100 kohm nBuLay feed resistor, and its ring adds 2 um on each side. `doc/sizing.md` now
-counts the loop as drawn.
+um, set by its 100 kohm nBuLay feed resistor, and its ring adds 2 um on each side. `make study` now draws
+the loop for its area table and records a fifth loop attempt, "as laid out" (the loads in two fingers each,
+the output device in 32 fingers on the 10 nm grid, the bias resistor in eight segments). It was not rerun to
+the end at this commit: two runs stopped on the attenuating state's false point, which the sp bench now
+avoids, and the third was stopped for time. `doc/sizing.md` is therefore still the run of the mismatch issue (0e01f95 with the changes of 9b5c091), with
+the loop's estimate in its area table. With the drawn loop in place of that estimate and of the separately
+counted replicas and strings (about 5100 um2), the blocks come to about 24000 um2, past the 20000 um2 core
+(design review row 24).
 
 ### Replica loop after extraction
 
@@ -289,13 +297,25 @@ ports differ from the schematic's, when a node is not in it, or on a line that i
 `make loop-pex NETLIST=build/loop_pex/att4db_loop_stand_in.spice` runs the schematic's loop flattened as a
 second path through the same code; its figures equal the schematic's to every printed digit.
 
-LOOP_PEX_TABLE
+| corner | RF level, schematic (V) | after extraction (V) | shift (mV) | phase margin, reference, schematic / extracted (deg) | start-up, schematic / extracted (us) |
+|---|---|---|---|---|---|
+| tt | 0.4377 | 0.4405 | +2.80 | 68.3 / 69.4 | 1.06 / 1.07 |
+| ss_cold | 0.2768 | 0.2783 | +1.53 | 64.5 / 66.1 | 2.23 / 2.42 |
+| ss_hot | 0.2807 | 0.2850 | +4.31 | 74.3 / 75.0 | 1.20 / 1.21 |
+| ff_cold | 0.5821 | 0.5846 | +2.48 | 66.8 / 67.8 | 1.01 / 1.02 |
+| ff_hot | 0.5584 | 0.5654 | +6.99 | 74.7 / 74.5 | 1.07 / 1.08 |
 
-The RF level after extraction sits a little above the schematic's at every corner: the fingers' own source
-and drain wiring inside `rf_switch` (about 7 ohm to the RFS trunk) is more than the strings' (about 3 ohm),
-so each finger reads a little more resistive than in the schematic and the loop lowers its gate drive. At
-about 0.03 dB of step per mV, ff_hot's shift is about 0.15 dB. `tests/test_loop_pex.py` extracts the loop
-and holds the RF level at tt within 5 mV of the schematic's.
+The figures are `make loop-pex` at 85a3366, each corner with its process's trim code; the attenuating
+state's phase margins are in `doc/loop_pex.md`. At tt the RF level's sigma over seeds 1 to 30 is 6.07 mV on
+the schematic and 5.55 mV after extraction.
+
+The RF level after extraction sits a little above the schematic's at every corner. In the extraction's
+RFS network about 7 ohm lies between each finger's source and the trunk, against about 3 ohm for each
+string, so each finger reads a little more resistive than in the schematic and the loop lowers its gate
+drive. The shift grows where the finger's on resistance is least (ff_hot). At about 0.03 dB of step per
+mV, ff_hot's 7 mV is about 0.2 dB of step, half of what the trim leaves each side of the window; the bit's
+own switches will carry wiring of their own after extraction, which the bit's layout issue weighs.
+`tests/test_loop_pex.py` extracts the loop and holds the RF level at tt within 5 mV of the schematic's.
 
 ### Trim
 
@@ -402,6 +422,16 @@ ss_cold runs the sign-off bench with the RF level at 0.280 V (code 2). Two detai
 inside its run, because tt sample 62 ended its run a hair before 5 us and the measure at the very end found
 nothing. It runs at an abstol of 0.1 nA, because with the default 1 pA samples 7, 25 and 26 at ff_cold
 went on at steps of tens of ps after the ramp and ran past the 600 s limit.
+
+The sp bench runs one start-up and one deck for each state and trim code, and its nodesets cover the RF
+level and the nodes that sit at it through resistors (ports, island, taps) as well as the isolboxes. With
+one start-up for the whole bench, `make study` found the attenuating state at tt, -40 C and 1.2 V with the
+ports 65 mV below the RF level and an nBuLay above VDD; with one start-up for each state, sample 15 at
+ss_cold put its second attenuating code at the ports 140 mV above the RF level, from nodesets at that run's
+own start-up. There ngspice's first plain Newton solve is what goes astray: starting from gmin stepping
+(`.options noopiter`) finds the start-up's point. Starting every run that way left a high-impedance well a
+few mV off its start-up in three other samples, so a run whose operating point fails the checks above is run
+once more from gmin stepping and held to the same checks (`lodestep.bit.sp`).
 
 ### Stress at 5 dBm
 
@@ -528,26 +558,25 @@ gave 8.09 to 8.64 deg for the uncompensated bit at cap bcs (`make study` at 082c
 
 ### Figures
 
-The sp rows below come from `signoff sim` of the sp bench at each of the five corners on the schematic,
-on the tree of the commit that brings this text, each corner with its process's code. The p1db rows are
-those of the sign-off run of `.ci/run` at 9a2a59f, on the earlier loop and switch sizes; `.ci/run` judges
-them again on every commit.
+The rows below come from `signoff run signoff/att4db_bit.toml --only spec` on the schematic, on the tree of
+the commit that brings this text, each corner with its process's code; `.ci/run` judges them again on every
+commit.
 
 | row | limit | worst on the schematic | corner | status |
 |---|---|---|---|---|
-| step_min | 3.5 dB or more | 3.880 dB | ss_hot | met |
-| step_max | 4.5 dB or less | 4.125 dB | ss_cold | met |
-| step_mc_min | 3.5 dB or more | 3.789 dB | ss_hot | met |
-| step_mc_max | 4.5 dB or less | 4.225 dB | ss_cold | met |
-| il_ref | 3.0 dB or less | 1.382 dB | ss_hot | met |
-| phase_err | 3.0 deg or less | 1.398 deg | ss_hot | met |
-| rl_in_ref, rl_out_ref | 10 dB or more | 13.76, 13.74 dB | tt | met |
-| rl_in_att, rl_out_att | 10 dB or more | 24.42, 24.34 dB | ss_cold | met |
-| p1db_ref, p1db_att | 5 dBm or more | 16 dBm or more | every corner | met (9a2a59f) |
-| phase_err_25g (stretch) | 1.0 deg or less | 1.398 deg | ss_hot | missed (and 1.326 deg at ss_cold) |
-| p1db_ref_18dbm, p1db_att_18dbm (stretch) | 18 dBm or more | 16 dBm or more | every corner | not decided (9a2a59f) |
-| step_untrimmed_min (stretch) | 3.75 dB or more | 3.824 dB | ss_hot | met |
-| step_untrimmed_max (stretch) | 4.25 dB or less | 4.136 dB | ff_cold | met |
+| step_min | 3.5 dB or more | 3.888 dB | ss_hot | met |
+| step_max | 4.5 dB or less | 4.130 dB | ss_cold | met |
+| step_mc_min | 3.5 dB or more | 3.798 dB | ss_hot | met |
+| step_mc_max | 4.5 dB or less | 4.215 dB | ss_cold | met |
+| il_ref | 3.0 dB or less | 1.379 dB | ss_hot | met |
+| phase_err | 3.0 deg or less | 1.399 deg | ss_hot | met |
+| rl_in_ref, rl_out_ref | 10 dB or more | 13.75, 13.74 dB | tt | met |
+| rl_in_att, rl_out_att | 10 dB or more | 24.45, 24.37 dB | ss_cold | met |
+| p1db_ref, p1db_att | 5 dBm or more | 16 dBm or more | every corner | met |
+| phase_err_25g (stretch) | 1.0 deg or less | 1.399 deg | ss_hot | missed (2 of 5 corners outside) |
+| p1db_ref_18dbm, p1db_att_18dbm (stretch) | 18 dBm or more | 16 dBm or more | every corner | not decided |
+| step_untrimmed_min (stretch) | 3.75 dB or more | 3.832 dB | ss_hot | met |
+| step_untrimmed_max (stretch) | 4.25 dB or less | 4.139 dB | ff_cold | met |
 
 At 5 dBm (9a2a59f) the worst thin-oxide pair equals VDD at every corner (1.32 V at ff), and the rated figures stay far
 inside the kit's: 1.39 V of reverse bias across a p-well to nBuLay junction and 1.68 V across nBuLay to
