@@ -19,9 +19,9 @@ VARIANT_NETLISTS = $(VARIANTS:%=cells/%.spice) cells/rf_switch_shunt_lvs.spice c
 LOOP_NETLISTS = cells/att4db_loop.spice cells/att4db_loop_lvs.spice
 NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_model.spice cells/att4db_bit.spice \
 	$(VARIANT_NETLISTS) $(LOOP_NETLISTS)
-LAYOUTS = $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds) build/gds/att4db_loop.gds
+LAYOUTS = $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds) build/gds/att4db_loop.gds build/gds/att4db_bit.gds
 
-.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor study calibrate mc mismatch loop-pex
+.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor ring-check study calibrate mc mismatch loop-pex
 
 all: netlists layouts
 
@@ -73,6 +73,11 @@ $(VARIANTS:%=build/gds/%.gds): build/gds/%.gds: $(VARIANT_SOURCES) lodestep/layo
 build/gds/att4db_loop.gds: $(LOOP_SOURCES) lodestep/route.py lodestep/layout/place.py lodestep/primitives/segmented_resistor.py \
 	lodestep/primitives/guard_ring.py lodestep/primitives/mim.py lodestep/variants.py
 
+# The bit places the loop and the primitives at the design point's sizes, and routes them
+build/gds/att4db_bit.gds: $(LOOP_SOURCES) lodestep/primitives/att4db_loop.py lodestep/route.py lodestep/layout/place.py \
+	lodestep/primitives/segmented_resistor.py lodestep/primitives/guard_ring.py lodestep/primitives/mim.py \
+	lodestep/primitives/ls_trace.py
+
 build/gds/mos.gds: lodestep/centroid.py
 
 # The routed test cells place segmented_resistor and draw with the router
@@ -91,13 +96,20 @@ signoff:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-kit-lvs: build/gds/rf_switch.gds build/gds/rf_switch_replica.gds build/gds/att4db_loop.gds | $(VENV_STAMP)
+kit-lvs: build/gds/rf_switch.gds build/gds/rf_switch_replica.gds build/gds/att4db_loop.gds build/gds/att4db_bit.gds \
+		| $(VENV_STAMP)
 	$(PYTHON) -m lodestep.kit_lvs rf_switch
 	$(PYTHON) -m lodestep.kit_lvs rf_switch_replica
 	$(PYTHON) -m lodestep.kit_lvs att4db_loop
+	$(PYTHON) -m lodestep.kit_lvs att4db_bit
 
-ind-xor: build/gds/ls_trace.gds | $(VENV_STAMP)
+ind-xor: build/gds/ls_trace.gds build/gds/att4db_bit.gds | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.ind_xor build/gds/ls_trace.gds
+	$(PYTHON) -m lodestep.ind_xor build/gds/att4db_bit.gds
+
+ring-check: build/gds/att4db_bit.gds build/gds/att4db_loop.gds | $(VENV_STAMP)
+	$(PYTHON) -m lodestep.ring_check build/gds/att4db_bit.gds
+	$(PYTHON) -m lodestep.ring_check build/gds/att4db_loop.gds
 
 clean:
 	rm -rf build

@@ -103,30 +103,31 @@ def cmim_farads(w, l, density=CMIM_DENSITY):
     return density * w * l + CMIM_EDGE * 2 * (w + l)
 
 
-def switch_cell(role, point):
+def switch_cell(role, point, cdl=False):
     size = REPLICA if role == "replica" else point[role]
     # The replica carries no RF, so its well is tied to its source (design review row 23)
     values = {**rf_switch.PARAMS, "w": size["w"], "ng": size["ng"], "bypass": SWITCHES[role], "tied": role == "replica"}
     return netlist.render("rf_switch.spice.j2", cell=f"att4db_{role.removesuffix('_switch')}",
-                          **rf_switch.schematic(**values))
+                          **rf_switch.schematic(**values, cdl=cdl))
 
 
-def bias_cell(point):
+def bias_cell(point, cdl=False):
     if kind(point) == "drop":
-        return switch_cell("drop", point)
+        return switch_cell("drop", point, cdl)
     if kind(point) == "replica":
-        return netlist.render("att4db_loop.spice.j2", **att4db_loop.schematic(loop=point["loop"]))
+        return netlist.render("att4db_loop.spice.j2", **att4db_loop.schematic(loop=point["loop"], cdl=cdl))
     return ""
 
 
-def schematic(point=None, split=False):
-    """The bit's netlist; SPLIT opens the replica loop for the loop-gain bench, with ideal elements."""
+def schematic(point=None, split=False, cdl=False):
+    """The bit's netlist; SPLIT opens the replica loop for the loop-gain bench, with ideal elements. CDL gives the
+    form that the kit's LVS deck reads."""
     point = point or load()
     context = {
-        "series": switch_cell("series", point),
-        "shunt": switch_cell("shunt", point),
-        "trim_cell": switch_cell("trim_switch", point),
-        "bias_cell": bias_cell(point), "kind": kind(point), "split": split,
+        "series": switch_cell("series", point, cdl),
+        "shunt": switch_cell("shunt", point, cdl),
+        "trim_cell": switch_cell("trim_switch", point, cdl),
+        "bias_cell": bias_cell(point, cdl), "kind": kind(point), "split": split, "cdl": cdl,
         "drop": point.get("drop"),
         "trim": {"bits": [resistor(bit) for bit in point["trim"]["bit"]]},
         "bias": point["bias"],

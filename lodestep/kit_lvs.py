@@ -57,8 +57,13 @@ def main(arguments=None):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{options.cell}.cdl"
     cells = variants.table()
-    netlist.write_text(variants.schematic(options.cell, cdl=True) if options.cell in cells
-                       else schematic(options.cell, cdl=True))
+    if options.cell == "att4db_bit":
+        from lodestep import bit
+
+        netlist.write_text(bit.schematic(cdl=True))
+    else:
+        netlist.write_text(variants.schematic(options.cell, cdl=True) if options.cell in cells
+                           else schematic(options.cell, cdl=True))
     try:
         extracted = run(ROOT / "build" / "gds" / f"{options.cell}.gds", netlist, options.cell, folder)
     except LvsError as error:

@@ -1,6 +1,7 @@
+{% set x = "" if cdl else "X" %}
 {% macro rppd(name, plus, minus, resistor) %}
 {% for index in range(resistor.segments) %}
-XR{{ name }}_{{ index }} {{ plus }} {{ minus }} VSS rppd w={{ resistor.width }}u l={{ resistor.length }}u
+{{ x }}R{{ name }}_{{ index }} {{ plus }} {{ minus }} VSS rppd w={{ resistor.width }}u l={{ resistor.length }}u
 {% endfor %}
 {% endmacro %}
 {% macro chain(name, top, middle, bottom, units, unit) %}
@@ -11,7 +12,7 @@ XR{{ name }}_{{ index }} {{ plus }} {{ minus }} VSS rppd w={{ resistor.width }}u
 {% endfor %}
 {% do nodes.append(bottom) %}
 {% for index in range(count) %}
-XR{{ name }}{{ index }} {{ nodes[index] }} {{ nodes[index + 1] }} VSS rppd w={{ unit.unit_width }}u l={{ unit.unit_length }}u
+{{ x }}R{{ name }}{{ index }} {{ nodes[index] }} {{ nodes[index + 1] }} VSS rppd w={{ unit.unit_width }}u l={{ unit.unit_length }}u
 {% endfor %}
 {% endmacro %}
 {{ series }}
@@ -26,7 +27,7 @@ XR{{ name }}{{ index }} {{ nodes[index] }} {{ nodes[index + 1] }} VSS rppd w={{ 
 {% elif kind == "drop" %}
 Xdrop VDD rf_bias VDD rf_bias VDD VSS att4db_drop
 {% for index in range(drop.sink) %}
-XRsink{{ index }} {{ "rf_bias" if loop.first else "sink_" ~ index }} {{ "VSS" if loop.last else "sink_" ~ (index + 1) }} VSS rppd w={{ drop.unit_width }}u l={{ drop.unit_length }}u
+{{ x }}Rsink{{ index }} {{ "rf_bias" if loop.first else "sink_" ~ index }} {{ "VSS" if loop.last else "sink_" ~ (index + 1) }} VSS rppd w={{ drop.unit_width }}u l={{ drop.unit_length }}u
 {% endfor %}
 {% else %}
 Xloop VDD VSS rf_bias {{ "split" if split else "rf_bias" }} att4db_loop
@@ -37,9 +38,9 @@ Csplit split inject 1G
 Vinject inject 0 dc 0 ac 1
 {% endif %}
 {% endif %}
-XCbias rf_bias VSS cap_cmim w={{ bias.decoupling[0] }}u l={{ bias.decoupling[1] }}u
-XRfin rf_bias RFIN VSS rhigh w=0.5u l={{ bias.feed_length }}u
-XRfout rf_bias RFOUT VSS rhigh w=0.5u l={{ bias.feed_length }}u
+{{ x }}Cbias rf_bias VSS cap_cmim w={{ bias.decoupling[0] }}u l={{ bias.decoupling[1] }}u
+{{ x }}Rfin rf_bias RFIN VSS rhigh w=0.5u l={{ bias.feed_length }}u
+{{ x }}Rfout rf_bias RFOUT VSS rhigh w=0.5u l={{ bias.feed_length }}u
 
 * SERIES SWITCH
 Xseries RFIN RFOUT ATT_N series_body VDD VSS att4db_series
@@ -48,20 +49,20 @@ Xseries RFIN RFOUT ATT_N series_body VDD VSS att4db_series
 {% else %}
 * The body is pulled to VSS by 200 kohm, not by a device: a pull-down NMOS with its gate on ATT had its drain
 * swing by 19 mV below VSS at 5 dBm, which put 1.339 V across its gate and drain at ff.
-XMbody_on rf_bias ATT_N series_body VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XRbody_off series_body VSS VSS rhigh w=0.5u l=61.6u
+{{ x }}Mbody_on rf_bias ATT_N series_body VSS sg13_lv_nmos w=1u l=0.13u ng=1
+{{ x }}Rbody_off series_body VSS VSS rhigh w=0.5u l=61.6u
 {% endif %}
 
 * T ARMS
 {{ rppd("s1", "RFIN", "arm_in", rs) }}
-XL1 arm_in mid VSS inductor w={{ ls.w }}u s={{ ls.s }}u d={{ ls.d }}u nr_r=1
-XL2 mid arm_out VSS inductor w={{ ls.w }}u s={{ ls.s }}u d={{ ls.d }}u nr_r=1
+{{ x }}L1 arm_in mid VSS inductor w={{ ls.w }}u s={{ ls.s }}u d={{ ls.d }}u nr_r=1
+{{ x }}L2 mid arm_out VSS inductor w={{ ls.w }}u s={{ ls.s }}u d={{ ls.d }}u nr_r=1
 {{ rppd("s2", "arm_out", "RFOUT", rs) }}
 
 * SHUNT ARM
 {% if kind == "divider" %}
 {{ rppd("p", "mid", "block", rp) }}
-XCblock block island cap_cmim w={{ dc_block.w }}u l={{ dc_block.l }}u
+{{ x }}Cblock block island cap_cmim w={{ dc_block.w }}u l={{ dc_block.l }}u
 {% else %}
 {{ rppd("p", "mid", "island", rp) }}
 {% endif %}
@@ -77,10 +78,10 @@ Xshunt tap{{ trim.bits | length }} VSS ATT VSS VDD VSS att4db_shunt
 
 * ISLAND BIAS
 {{ chain("island", "ATT_N", "island_bias", "VSS", {"top": 1, "bottom": 1}, bias) }}
-XRisland island_bias island VSS rhigh w=0.5u l={{ bias.feed_length }}u
+{{ x }}Risland island_bias island VSS rhigh w=0.5u l={{ bias.feed_length }}u
 {% else %}
 Xshunt tap{{ trim.bits | length }} foot ATT rf_bias VDD VSS att4db_shunt
-XCblock foot VSS cap_cmim w={{ dc_block.w }}u l={{ dc_block.l }}u
-XRfoot rf_bias foot VSS rhigh w=0.5u l={{ bias.feed_length }}u
+{{ x }}Cblock foot VSS cap_cmim w={{ dc_block.w }}u l={{ dc_block.l }}u
+{{ x }}Rfoot rf_bias foot VSS rhigh w=0.5u l={{ bias.feed_length }}u
 {% endif %}
 .ends att4db_bit
