@@ -96,12 +96,10 @@ signoff:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-kit-lvs: build/gds/rf_switch.gds build/gds/rf_switch_replica.gds build/gds/att4db_loop.gds build/gds/att4db_bit.gds \
-		| $(VENV_STAMP)
-	$(PYTHON) -m lodestep.kit_lvs rf_switch
-	$(PYTHON) -m lodestep.kit_lvs rf_switch_replica
-	$(PYTHON) -m lodestep.kit_lvs att4db_loop
-	$(PYTHON) -m lodestep.kit_lvs att4db_bit
+# The kit's LVS deck on the cells that hold an isolbox, against their full netlists; KIT_LVS names some of them
+KIT_LVS ?= rf_switch rf_switch_replica att4db_loop att4db_bit
+kit-lvs: $(KIT_LVS:%=build/gds/%.gds) | $(VENV_STAMP)
+	for cell in $(KIT_LVS); do $(PYTHON) -m lodestep.kit_lvs $$cell || exit 1; done
 
 ind-xor: build/gds/ls_trace.gds build/gds/att4db_bit.gds | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.ind_xor build/gds/ls_trace.gds

@@ -352,7 +352,13 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        takes 17 um of the width. With the drawn loop the blocks come to about 24000 um2 before keep-out,
        rings and routing, past the 20000 um2 core, so the bit's floorplan must shrink the loop (fold the
        feed resistors, place the amplifier rows side by side, route over the resistors) or place it over
-       other blocks. Open: ``att4db_bit:spec:core_width`` and ``core_height``.
+       other blocks. The bit is now drawn whole (``make build/gds/att4db_bit.gds``, README section The
+       bit laid out): the DC block and the decoupling lie over the loop, the two loops keep 15 um
+       between them and 10 um of free metal around them, and every isolbox has a closed ring. It is
+       286.1 x 100.0 um. The loop (115.0 um) and the two loops with their keep-out (107.0 um) side by side
+       already take 222 um, so no arrangement of the other blocks reaches 200 um; the README records the
+       plan's three attempts. Height met; ``att4db_bit:spec:core_width`` stays open at 286.1 um until the
+       loop is redrawn smaller.
    * - S1
      - Wiring inductance outside Ls is missing from the signed-off netlist
      - high
@@ -386,7 +392,7 @@ the reviewers' figures, and the project has not rerun them.
 - The junctions stay reverse-biased throughout at 5 dBm.
 - The two loops couple by about 1% of Ls. The project's segment sum gives 1.9% with 10 um of free space
   between them (row 11).
-- The core area holds with the loop at its drawn size.
+- The core area holds with the loop at its drawn size. The bit as drawn here does not bear this out (row 24).
 - A command bench can add series inductance to a wire, because signoff keeps element and net names in an
   own extracted netlist.
 - Isolbox leakage is about 10 pA at 125 C.

@@ -89,23 +89,19 @@ def rhigh(canvas, x, y, length, width=0.5):
             Pin("B", "Metal2", (round(right - 0.3, 3), round(y - 0.23, 3), round(right + 0.3, 3), round(y + 0.23, 3))))
 
 
-def ringed(canvas, parts, primitive, x, y, nets, lanes=None, align="left", **params):
-    """PRIMITIVE placed with its guard ring's lower left (or lower right) corner at (X, Y); the switch and the ring
-    go into PARTS with their nets; returns (placement, ring box)."""
+def ringed(canvas, parts, placement, nets):
+    """A closed guard ring around PLACEMENT; both go into PARTS, the switch with NETS; returns the ring's box."""
     from lodestep.layout.place import place
-    from lodestep.primitives.att4db_loop import put
 
-    inset = RING_MARGIN + 1.0
-    placement = put(canvas, primitive, x + inset if align == "left" else x - inset, y + inset, align, **params)
     x1, y1, x2, y2 = placement.bbox()
     ring = place(canvas, "guard_ring", round(x1 - RING_MARGIN, 3), round(y1 - RING_MARGIN, 3),
                  width=round(x2 - x1 + 2 * RING_MARGIN, 3), height=round(y2 - y1 + 2 * RING_MARGIN, 3), gap_width=0.0)
-    parts.append((placement, nets, lanes or {}))
-    parts.append((ring, {"VSS": "VSS"}, {}))
     # lodestep.ring_check finds each ring by its VSS text in the top cell
     x_text, y_text = ring.pin("VSS").centre
     canvas.text("Metal1.text", "VSS", x_text, y_text)
-    return placement, ring.bbox()
+    parts.append((placement, nets, {}))
+    parts.append((ring, {"VSS": "VSS"}, {}))
+    return ring.bbox()
 
 
 def draw(canvas, design_point=""):
@@ -144,13 +140,7 @@ def draw(canvas, design_point=""):
     series = put(canvas, "rf_switch", 0, 0, rotation=180, mirror=True, **switch(point, "series"))
     x1, y1, x2, y2 = series.bbox()
     series = moved(series, round(middle - (x1 + x2) / 2, 3), round(RING_MARGIN + 1.0 - y1, 3))
-    x1, y1, x2, y2 = series.bbox()
-    ring = place(canvas, "guard_ring", round(x1 - RING_MARGIN, 3), round(y1 - RING_MARGIN, 3),
-                 width=round(x2 - x1 + 2 * RING_MARGIN, 3), height=round(y2 - y1 + 2 * RING_MARGIN, 3), gap_width=0.0)
-    x_text, y_text = ring.pin("VSS").centre
-    canvas.text("Metal1.text", "VSS", x_text, y_text)
-    parts.append((series, {"G": "ATT_N", "B": "series_body", "VDD": "VDD", "VSS": "VSS"}, {}))
-    parts.append((ring, {"VSS": "VSS"}, {}))
+    ringed(canvas, parts, series, {"G": "ATT_N", "B": "series_body", "VDD": "VDD", "VSS": "VSS"})
 
     # T ARMS AND SHUNT CHAIN
     rs = {"connection": "parallel", "segments": point["rs"]["segments"], "width": point["rs"]["width"],
@@ -181,16 +171,9 @@ def draw(canvas, design_point=""):
         inset = RING_MARGIN + 1.0
         placement = put(canvas, "rf_switch", column + inset, y + inset, rotation=180 if mirrored else 0,
                         mirror=mirrored, **values)
-        x1, y1, x2, y2 = placement.bbox()
-        ring = place(canvas, "guard_ring", round(x1 - RING_MARGIN, 3), round(y1 - RING_MARGIN, 3),
-                     width=round(x2 - x1 + 2 * RING_MARGIN, 3), height=round(y2 - y1 + 2 * RING_MARGIN, 3),
-                     gap_width=0.0)
-        x_text, y_text = ring.pin("VSS").centre
-        canvas.text("Metal1.text", "VSS", x_text, y_text)
-        parts.append((placement, {"G": gate, "B": "rf_bias", "VDD": "VDD", "VSS": "VSS"}, {}))
-        parts.append((ring, {"VSS": "VSS"}, {}))
+        box = ringed(canvas, parts, placement, {"G": gate, "B": "rf_bias", "VDD": "VDD", "VSS": "VSS"})
         found[name] = placement
-        y = round(y2 + RING_MARGIN + 1.0 + SPACE, 3)
+        y = round(box[3] + SPACE, 3)
     column_right = round(max(placement.bbox()[2] for placement in found.values()) + RING_MARGIN + 1.0, 3)
 
     # BODY SWITCH AND BIAS RESISTORS

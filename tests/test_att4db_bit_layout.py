@@ -1,0 +1,68 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from lodestep import bit, ind_xor, ring_check
+from lodestep.kit_lvs import LvsError, run
+from lodestep.netlist import ROOT
+from lodestep.primitives import att4db_bit
+
+LAYOUT = ROOT / "build" / "gds" / "att4db_bit.gds"
+SWITCHES = 4  # series, shunt and two trim switches, each in its own ring
+REPLICAS = 2
+
+
+def netlist(folder, change=None):
+    text = bit.schematic(cdl=True)
+    if change:
+        changed = change(text)
+        assert changed != text
+        text = changed
+    path = Path(folder) / "att4db_bit.cdl"
+    path.write_text(text)
+    return path
+
+
+def test_the_whole_bit_matches_its_full_schematic(tmp_path):
+    extracted = run(LAYOUT, netlist(tmp_path), "att4db_bit", tmp_path / "run").read_text()
+    assert len(re.findall(r"(?m)^D\S* .* isolbox ", extracted)) == SWITCHES + REPLICAS
+    assert len(re.findall(r"(?m)^\S+ .* inductor ", extracted)) == 2
+
+
+@pytest.mark.parametrize("name, change", [
+    ("block_plates_swapped", lambda text: re.sub(r"(?m)^Cblock foot VSS ", "Cblock VSS foot ", text)),
+    ("trim_segment_moved", lambda text: re.sub(r"(?m)^(Rt0_0 island) tap1 ", r"\1 tap2 ", text)),
+    ("loop_missing", lambda text: re.sub(r"(?m)^L2 .*\n", "", text)),
+    ("feed_to_the_wrong_port", lambda text: re.sub(r"(?m)^Rfout rf_bias RFOUT ", "Rfout rf_bias RFIN ", text)),
+])
+def test_a_changed_bit_netlist_fails(tmp_path, name, change):
+    with pytest.raises(LvsError, match="differ"):
+        run(LAYOUT, netlist(tmp_path, change), "att4db_bit", tmp_path / name)
+
+
+def test_every_isolbox_of_the_bit_is_ringed():
+    lines = ring_check.check(LAYOUT)
+    assert len(lines) == SWITCHES + REPLICAS
+    assert all("closed p+ ring" in line for line in lines)
+
+
+def test_both_loops_of_the_bit_are_drawn_as_the_model_assumes():
+    results = ind_xor.check(LAYOUT)
+    assert len(results) == 2
+    assert all(passed for _, passed in results)
+
+
+def test_the_bit_has_its_ports_on_metal():
+    import klayout.db as db
+
+    from lodestep.kit import kit
+
+    layout = db.Layout()
+    layout.read(str(LAYOUT))
+    top = layout.top_cell()
+    found = set()
+    for metal in ("Metal4", "TopMetal2"):
+        layer = layout.find_layer(*kit().pin(metal))
+        found |= {shape.text_string for shape in top.shapes(layer).each(db.Shapes.STexts)}
+    assert found == set(att4db_bit.PORTS)

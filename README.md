@@ -179,8 +179,9 @@ lies in how much of the leads the kit's estimate counts, which it does not state
 
 ## att4db_bit
 
-The bit exists as a schematic so far, `cells/att4db_bit.spice`, rendered by `lodestep.bit` from the design
-point in `lodestep/design_point.toml`. Its ports:
+The bit's schematic, `cells/att4db_bit.spice`, is rendered by `lodestep.bit` from the design point in
+`lodestep/design_point.toml`, and its layout is drawn from the same point (section The bit laid out). Its
+ports:
 
 | port | direction | description |
 |---|---|---|
@@ -316,6 +317,65 @@ drive. The shift grows where the finger's on resistance is least (ff_hot). At ab
 mV, ff_hot's 7 mV is about 0.2 dB of step, half of what the trim leaves each side of the window; the bit's
 own switches will carry wiring of their own after extraction, which the bit's layout issue weighs.
 `tests/test_loop_pex.py` extracts the loop and holds the RF level at tt within 5 mV of the schematic's.
+
+### The bit laid out
+
+`att4db_bit` is drawn whole by `lodestep/primitives/att4db_bit.py` (`make build/gds/att4db_bit.gds`) from the
+primitives at the design point's sizes. `doc/floorplan.png` shows each block's box, the loops' keep-out and
+the core; `make floorplan` draws it from the built layout.
+
+| block | place |
+|---|---|
+| Ls loops L1 and L2 | side by side at the top left, their leads down on one port plane 44 um above the bottom edge, 15 um of metal between them and 10 um of free metal above and beside each |
+| M1 (`rf_switch`) | mirrored, so that its drain (RFIN) faces left, centred under the two loops at the bottom edge, in its own ring |
+| Rs arms | one `segmented_resistor` row under each loop's outer lead, Rs1 left and Rs2 right |
+| Rp and the trim segments | the `segmented_resistor_rp` chain under the join of the two loops (mid) |
+| M2 and the trim switches | a column beside the right loop's keep-out, M2 at the bottom, each switch in its own ring and mirrored where that brings its rail next to its neighbour's |
+| M1's body switch | above the column |
+| port and foot feeds, M1's body resistor | rhigh from the kit's PCell next to the node that each feeds |
+| replica loop | `att4db_loop` as drawn, at the right end |
+| DC block and RF-level decoupling | `mim` cells over the loop, on Metal5 and TopMetal1, which the loop leaves free; each bottom plate is tied down to the loop's VSS trunk where it lies over it |
+
+The RF path runs on TopMetal2, 3 um wide like the loops' trace: RFIN from the left edge to M1's drain, with
+a branch up to Rs1; RFOUT from M1's source to the bottom edge, with a branch up to Rs2; the outer leads
+down to the Rs rows; the two inner leads joined above the chain (mid) and led down to it. Each resistor's
+contact strip is led up by via arrays along its whole length to Metal3 and Metal4 plates 2.5 um wide, which
+the TopMetal2 stacks land on. The shunt arm's nodes reach the column on Metal5 (island, tap2) and
+TopMetal1 (tap1, foot); the foot's TopMetal1 continues to the DC block's top plate. Every inner RF node is
+named on the kit's TEXT layer over its wire. A name on a metal's text purpose would make the node a port of
+the bit in the kit's LVS deck, so the names wait on the kit's TEXT layer for the project's own extraction.
+
+The DC nets use the loop's channel router (`lodestep.primitives.att4db_loop.Wiring`): a channel of Metal4
+trunks for VSS, VDD, rf_bias, ATT, ATT_N, TRIM0, TRIM1 and series_body between the column and the loop,
+with Metal3 stubs from each pin at a height that clears the RF wiring and every other net. The pins nearest
+the channel are wired first, so that a longer stub finds their landings and passes them at another height.
+The loop's VSS, VDD, RF and RFS leave the top of the loop on lanes above it. VDD, VSS, ATT, ATT_N, TRIM0
+and TRIM1 are ports on Metal4 at the top ends of their trunks. RFIN is a TopMetal2 port on the left edge and
+RFOUT one on the bottom edge, because the loop fills the height of the right end.
+
+Every isolbox sits in a closed ring. The rings are Activ and Metal1 only, so every route crosses them on
+Metal2 or above, and none has a gap. The kit's deck matches the whole bit against its full schematic
+(`lodestep.bit.schematic(cdl=True)`, isolbox and inductor lines included): 6 isolboxes, 2 inductors and every
+other device (`make kit-lvs`, `tests/test_att4db_bit_layout.py`). A swapped DC block, a trim segment on the
+wrong tap, a missing loop and a port feed on the wrong port fail there. `make ring-check` finds the six
+rings and `make ind-xor` holds both loops against the generator's drawing.
+
+#### Core area
+
+The drawn bit is 286.1 x 100.0 um against the specification's core of 200 x 100 um
+(`build/gds/att4db_bit.gds` at COMMIT). The attempts, in the order that the plan gives:
+
+| attempt | lever | drawn size (um) |
+|---|---|---|
+| 1 | the DC block and the RF-level decoupling over devices: both lie over the loop, whose own MIM is its 5 x 5 um Miller capacitor | 286.1 x 100.0, drawn; beside the loop they would add a column of 70.3 um, the DC block's drawn width |
+| 2 | blocks under and beside the keep-out rearranged | not drawn: the loop alone is 115.0 x 96.3 um, so nothing taller than 3.7 um shares its columns, and the two loops with their keep-out span 107.0 um across the core above a 44 um band; side by side these two take 222 um before the switches, and stacked they take 152 um of height |
+| 3 | the DC block against its 5 GHz phase share at cap bcs | not taken: after attempt 1 the block takes no core area of its own, so a smaller block leaves the drawn size as it is |
+
+The core's width therefore stands as unmet at 286.1 um, and its height is met at 100.0 um. The block that
+sets the width is the replica loop. Each of its replica fingers is an `rf_switch` cell of 34 x 19 um, set
+by its 30.8 um nBuLay feed resistor, and the two replicas with their rings and the bridge's strings fill
+the loop's left column. The lever that remains lies outside the plan's list: the loop redrawn with its
+replicas' feeds folded and its columns rearranged to about half its area.
 
 ### Trim
 
