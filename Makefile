@@ -19,7 +19,8 @@ VARIANT_NETLISTS = $(VARIANTS:%=cells/%.spice) cells/rf_switch_shunt_lvs.spice c
 LOOP_NETLISTS = cells/att4db_loop.spice cells/att4db_loop_lvs.spice
 NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_model.spice cells/att4db_bit.spice \
 	$(VARIANT_NETLISTS) $(LOOP_NETLISTS)
-LAYOUTS = $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds) build/gds/att4db_loop.gds build/gds/att4db_bit.gds
+LAYOUTS = $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds) build/gds/att4db_loop.gds build/gds/att4db_bit.gds \
+	build/gds/att4db_bit_gsg.gds
 
 .PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor ring-check study calibrate mc mismatch loop-pex
 
@@ -77,6 +78,11 @@ build/gds/att4db_loop.gds: $(LOOP_SOURCES) lodestep/route.py lodestep/layout/pla
 build/gds/att4db_bit.gds: $(LOOP_SOURCES) lodestep/primitives/att4db_loop.py lodestep/route.py lodestep/layout/place.py \
 	lodestep/primitives/segmented_resistor.py lodestep/primitives/guard_ring.py lodestep/primitives/mim.py \
 	lodestep/primitives/ls_trace.py
+
+# The test view places the bit and a probe stub at each of its RF ports
+build/gds/att4db_bit_gsg.gds: $(LOOP_SOURCES) lodestep/primitives/att4db_loop.py lodestep/primitives/att4db_bit.py \
+	lodestep/primitives/gsg_stub.py lodestep/route.py lodestep/layout/place.py lodestep/primitives/segmented_resistor.py \
+	lodestep/primitives/guard_ring.py lodestep/primitives/mim.py lodestep/primitives/ls_trace.py
 
 build/gds/mos.gds: lodestep/centroid.py
 
