@@ -18,9 +18,10 @@ VARIANT_NETLISTS = $(VARIANTS:%=cells/%.spice) cells/rf_switch_shunt_lvs.spice c
 	cells/rf_switch_replica_lvs.spice
 LOOP_NETLISTS = cells/att4db_loop.spice cells/att4db_loop_lvs.spice
 NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_model.spice cells/att4db_bit.spice \
+	cells/att4db_bit_drawn.spice \
 	$(VARIANT_NETLISTS) $(LOOP_NETLISTS)
 LAYOUTS = $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds) build/gds/att4db_loop.gds build/gds/att4db_bit.gds \
-	build/gds/att4db_bit_gsg.gds
+	build/gds/att4db_bit_gsg.gds build/gds/att4db_bit_drawn.gds
 
 .PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor ring-check study calibrate mc mismatch loop-pex
 
@@ -49,6 +50,10 @@ LOOP_SOURCES = lodestep/design_point.toml templates/att4db_loop.spice.j2 templat
 
 cells/att4db_bit.spice: templates/att4db_bit.spice.j2 lodestep/bit.py $(LOOP_SOURCES) | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.bit $@
+
+# The drawn bit under a name of its own for signoff's drc (signoff/pending, att4db_bit:spec:core_width)
+cells/att4db_bit_drawn.spice: templates/att4db_bit.spice.j2 lodestep/bit.py $(LOOP_SOURCES) | $(VENV_STAMP)
+	$(PYTHON) -m lodestep.bit $@ att4db_bit_drawn
 
 # The loop with its replica, and without the isolbox line for signoff's LVS
 $(LOOP_NETLISTS) &: $(LOOP_SOURCES) | $(VENV_STAMP)
@@ -83,6 +88,9 @@ build/gds/att4db_bit.gds: $(LOOP_SOURCES) lodestep/primitives/att4db_loop.py lod
 build/gds/att4db_bit_gsg.gds: $(LOOP_SOURCES) lodestep/primitives/att4db_loop.py lodestep/primitives/att4db_bit.py \
 	lodestep/primitives/gsg_stub.py lodestep/route.py lodestep/layout/place.py lodestep/primitives/segmented_resistor.py \
 	lodestep/primitives/guard_ring.py lodestep/primitives/mim.py lodestep/primitives/ls_trace.py
+
+build/gds/att4db_bit_drawn.gds: build/gds/att4db_bit.gds
+	$(KLAYOUT) -r lodestep/layout/build.py -rd cell=att4db_bit -rd top=att4db_bit_drawn -rd out=$@
 
 build/gds/mos.gds: lodestep/centroid.py
 

@@ -119,15 +119,15 @@ def bias_cell(point, cdl=False):
     return ""
 
 
-def schematic(point=None, split=False, cdl=False):
-    """The bit's netlist; SPLIT opens the replica loop for the loop-gain bench, with ideal elements. CDL gives the
-    form that the kit's LVS deck reads."""
+def schematic(point=None, split=False, cdl=False, name="att4db_bit"):
+    """The bit's netlist, its top subckt called NAME; SPLIT opens the replica loop for the loop-gain bench, with
+    ideal elements. CDL gives the form that the kit's LVS deck reads."""
     point = point or load()
     context = {
         "series": switch_cell("series", point, cdl),
         "shunt": switch_cell("shunt", point, cdl),
         "trim_cell": switch_cell("trim_switch", point, cdl),
-        "bias_cell": bias_cell(point, cdl), "kind": kind(point), "split": split, "cdl": cdl,
+        "bias_cell": bias_cell(point, cdl), "kind": kind(point), "split": split, "cdl": cdl, "name": name,
         "drop": point.get("drop"),
         "trim": {"bits": [resistor(bit) for bit in point["trim"]["bit"]]},
         "bias": point["bias"],
@@ -155,8 +155,8 @@ def isolboxes(instance, state, point, vdd):
     return boxes
 
 
-def main(out="cells/att4db_bit.spice"):
-    Path(out).write_text(schematic())
+def main(out="cells/att4db_bit.spice", name="att4db_bit"):
+    Path(out).write_text(schematic(name=name))
 
 
 if __name__ == "__main__":

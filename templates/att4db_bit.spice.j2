@@ -19,7 +19,7 @@
 {{ shunt }}
 {{ trim_cell }}
 {{ bias_cell }}
-.subckt att4db_bit RFIN RFOUT ATT ATT_N TRIM0 TRIM1 VDD VSS
+.subckt {{ name }} RFIN RFOUT ATT ATT_N TRIM0 TRIM1 VDD VSS
 
 * RF BIAS
 {% if kind == "divider" %}
@@ -84,4 +84,4 @@ Xshunt tap{{ trim.bits | length }} foot ATT rf_bias VDD VSS att4db_shunt
 {{ x }}Cblock foot VSS cap_cmim w={{ dc_block.w }}u l={{ dc_block.l }}u
 {{ x }}Rfoot rf_bias foot VSS rhigh w=0.5u l={{ bias.feed_length }}u
 {% endif %}
-.ends att4db_bit
+.ends {{ name }}

@@ -66,3 +66,14 @@ def test_the_bit_has_its_ports_on_metal():
         layer = layout.find_layer(*kit().pin(metal))
         found |= {shape.text_string for shape in top.shapes(layer).each(db.Shapes.STexts)}
     assert found == set(att4db_bit.PORTS)
+
+
+def test_the_drawn_bit_is_no_higher_than_the_core():
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(LAYOUT))
+    box = layout.top_cell().dbbox()
+    assert (box.left, box.bottom) == (0.0, 0.0)
+    assert box.height() <= att4db_bit.HEIGHT + 1e-9
+    assert att4db_bit.HEIGHT == 100.0
