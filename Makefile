@@ -21,7 +21,7 @@ NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_mod
 	$(VARIANT_NETLISTS) $(LOOP_NETLISTS)
 LAYOUTS = $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds) build/gds/att4db_loop.gds build/gds/att4db_bit.gds
 
-.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor ring-check study calibrate mc mismatch loop-pex
+.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor ring-check floorplan study calibrate mc mismatch loop-pex
 
 all: netlists layouts
 
@@ -86,6 +86,10 @@ $(ROUTED:%=build/gds/%.gds): lodestep/route.py lodestep/layout/place.py lodestep
 build/gds/%.gds: lodestep/primitives/%.py lodestep/layout/canvas.py lodestep/layout/build.py lodestep/kit.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r lodestep/layout/build.py -rd cell=$* -rd out=$@
+
+# Floorplan of the drawn bit, its blocks, Ls keep-outs and ports against the core: doc/floorplan.png
+floorplan: build/gds/att4db_bit.gds | $(VENV_STAMP)
+	$(PYTHON) -m lodestep.floorplan build/gds/att4db_bit.gds doc/floorplan.png
 
 test: all | $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
