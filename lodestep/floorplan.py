@@ -13,7 +13,7 @@ import klayout.db as db
 from lodestep import variants
 from lodestep.corners import LIMITS
 from lodestep.kit import PROJECT, KitError, kit
-from lodestep.primitives import att4db_bit
+from lodestep.primitives import att4db_bit, ls_trace
 
 LAYOUT = PROJECT / "build" / "gds" / "att4db_bit.gds"
 FIGURE = PROJECT / "doc" / "floorplan.png"
@@ -156,9 +156,13 @@ def read(path=LAYOUT, point=None):
         box = _um(instance.dbbox())
         blocks.append(Block(cell.name, primitive, _label(point, layout, primitive, cell), box))
         if primitive == "ls_trace":
+            if instance.cplx_trans.rot() != 0 or instance.cplx_trans.is_mirror():
+                raise FloorplanError(f"{cell.name} in {path} is turned; the keep-out is drawn for leads that point down")
             metal = _region(layout, cell, "TopMetal2").bbox().transformed(instance.cplx_trans).to_dtype(layout.dbu)
             if metal.empty():
                 raise FloorplanError(f"{cell.name} in {path} holds no TopMetal2")
+            # The keep-out is around the turn; the leads leave through it to the wiring at the port plane
+            metal.bottom += ls_trace.STRADDLE + ls_trace.LEAD
             keep_outs.append(KeepOut(_um(metal), _um(metal.enlarged(att4db_bit.KEEP_OUT, att4db_bit.KEEP_OUT))))
     blocks.sort(key=lambda block: (block.box[0], block.box[1]))
     keep_outs.sort(key=lambda keep_out: keep_out.metal)
@@ -297,9 +301,9 @@ def _legend(axis, plan, core_box):
                if name in present]
     handles += [Patch(fill=False, edgecolor=RING, label="guard ring"),
                 Patch(fill=False, edgecolor=MIM, linestyle="--", label="MIM (outline over the loop)"),
-                Patch(fill=False, edgecolor=KEEP_OUT, linestyle=":", label="Ls loop's TopMetal2 box"),
+                Patch(fill=False, edgecolor=KEEP_OUT, linestyle=":", label="Ls loop's turn (TopMetal2 above its leads)"),
                 Patch(fill=False, hatch="///", edgecolor=KEEP_OUT,
-                      label=f"Ls keep-out: TopMetal2 + {att4db_bit.KEEP_OUT:g} um"),
+                      label=f"Ls keep-out: the turn + {att4db_bit.KEEP_OUT:g} um"),
                 Patch(fill=False, edgecolor="black", linestyle="--",
                       label=f"core {core_box[0]:g} x {core_box[1]:g} um"),
                 Line2D([], [], marker="D", color="#c0392b", markeredgecolor="black", linestyle="", label="RF port"),

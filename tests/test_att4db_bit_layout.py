@@ -77,3 +77,55 @@ def test_the_drawn_bit_is_no_higher_than_the_core():
     assert (box.left, box.bottom) == (0.0, 0.0)
     assert box.height() <= att4db_bit.HEIGHT + 1e-9
     assert att4db_bit.HEIGHT == 100.0
+
+
+def metal_in(box, layout, top, skip="ls_trace"):
+    """Every metal of TOP's children but SKIP's, and of TOP itself, inside BOX (um), as um boxes."""
+    import klayout.db as db
+
+    from lodestep.kit import kit
+    from lodestep.route import STACK
+
+    found = []
+    area = db.Region(db.DBox(*box).to_itype(layout.dbu))
+    for metal in STACK:
+        index = layout.find_layer(*kit().layer(metal))
+        if index is None:
+            continue
+        region = db.Region(top.shapes(index))
+        for instance in top.each_inst():
+            if skip not in instance.cell.name:
+                region += db.Region(instance.cell.begin_shapes_rec(index)).transformed(instance.cplx_trans)
+        found += [(metal, polygon.bbox().to_dtype(layout.dbu)) for polygon in (region & area).each()]
+    return found
+
+
+def test_no_metal_but_the_leads_wiring_enters_a_loop_keep_out():
+    import klayout.db as db
+
+    from lodestep import floorplan
+
+    layout = db.Layout()
+    layout.read(str(LAYOUT))
+    plan = floorplan.read(LAYOUT)
+    assert len(plan.keep_outs) == 2
+    for keep_out in plan.keep_outs:
+        found = metal_in(keep_out.box, layout, layout.top_cell())
+        # The TopMetal2 that meets each lead at the port plane, within its pin's straddle and half a wire
+        assert found and all(metal == "TopMetal2" and box.top <= keep_out.box[1] + 1.5 + 1e-6 for metal, box in found)
+
+
+def test_a_shape_in_the_keep_out_is_found(tmp_path):
+    import klayout.db as db
+
+    from lodestep import floorplan
+    from lodestep.kit import kit
+
+    layout = db.Layout()
+    layout.read(str(LAYOUT))
+    keep_out = floorplan.read(LAYOUT).keep_outs[0].box
+    top = layout.top_cell()
+    top.shapes(layout.find_layer(*kit().layer("Metal3"))).insert(
+        db.DBox(keep_out[0] + 1.0, keep_out[3] - 3.0, keep_out[0] + 2.0, keep_out[3] - 2.0))
+    found = metal_in(keep_out, layout, top)
+    assert any(metal == "Metal3" for metal, _ in found)
