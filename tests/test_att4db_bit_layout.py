@@ -129,3 +129,23 @@ def test_a_shape_in_the_keep_out_is_found(tmp_path):
         db.DBox(keep_out[0] + 1.0, keep_out[3] - 3.0, keep_out[0] + 2.0, keep_out[3] - 2.0))
     found = metal_in(keep_out, layout, top)
     assert any(metal == "Metal3" for metal, _ in found)
+
+
+def test_rf_currents_at_5_dbm_by_hand():
+    # 5 dBm is 3.162 mW, 7.95 mA RMS into 50 ohm; the 4 dB T pad's arm is 11.31 ohm and its shunt 104.8 ohm, so the
+    # shunt takes 7.95 mA x (50 - 11.31) / 104.8 = 2.935 mA
+    assert att4db_bit.PORT_CURRENT == pytest.approx(7.953, abs=0.001)
+    assert att4db_bit.SHUNT_CURRENT == pytest.approx(2.935, abs=0.002)
+
+
+def test_a_wire_narrower_than_its_current_needs_is_refused():
+    from lodestep.route import RouteError
+
+    class Canvas:
+        def box(self, *_):
+            raise AssertionError("a refused wire draws nothing")
+
+    with pytest.raises(RouteError, match="under"):
+        att4db_bit.path(Canvas(), "Metal5", [(0.0, 0.0), (10.0, 0.0)], 1.0, att4db_bit.SHUNT_CURRENT)
+    with pytest.raises(RouteError, match="under"):
+        att4db_bit.path(Canvas(), "TopMetal2", [(0.0, 0.0), (10.0, 0.0)], 1.8, att4db_bit.PORT_CURRENT)

@@ -22,10 +22,17 @@ RFIN_Y = 11.0
 FEED_IN_X = 5.0
 BODY_OFF_X, BODY_OFF_Y, BODY_OFF_LENGTH = 2.0, 24.5, 61.6
 ISLAND_X, ISLAND_Y = 110.5, 32.5  # the island's Metal5 route
-SHUNT_WIDTH = 1.0
+SHUNT_WIDTH = 1.5     # Metal5 of the shunt arm, for SHUNT_CURRENT
+PORT_NETS = ("RFIN", "RFOUT", "arm_in", "arm_out", "mid")
 FEED_OUT_Y = 4.0
 FOOT_FEED_X, FOOT_FEED_Y = 2.0, 10.0  # from the RFOUT drop
 LOOP_LANES = (97.0, 97.8, 98.6, 99.4)  # heights of the loop's VSS, VDD, RFS and RF above it
+# RF currents (mA RMS) at the 5 dBm input that the compression rows ask for: the port's into 50 ohm, and the
+# shunt arm's share of it in a matched 4 dB T pad
+PORT_DBM, Z0, STEP_DB = 5.0, 50.0, 4.0
+PORT_CURRENT = round(1e3 * (1e-3 * 10 ** (PORT_DBM / 10) / Z0) ** 0.5, 3)
+_GAIN = 10 ** (STEP_DB / 20)
+SHUNT_CURRENT = round(PORT_CURRENT * (Z0 - Z0 * (_GAIN - 1) / (_GAIN + 1)) / (2 * _GAIN * Z0 / (_GAIN ** 2 - 1)), 3)
 TRUNKS = ("VSS", "VDD", "rf_bias", "ATT", "ATT_N", "TRIM0", "TRIM1", "series_body")
 
 
@@ -45,13 +52,13 @@ def switch(point, name):
 
 # DRAWING HELPERS
 
-def plate(canvas, pin, side, depth, metals=("Metal3", "Metal4")):
+def plate(canvas, pin, side, depth, metals=("Metal3", "Metal4"), current=0.0):
     """A resistor's Metal1 contact strip PIN led up to METALS by via arrays along its length, and plates of those
     metals reaching DEPTH um beyond the strip on SIDE ('up' or 'down'); returns the plate's box."""
     from lodestep.route import landing, via_stack
 
     box = landing(pin, metals[-1])
-    via_stack(canvas, pin.metal, metals[-1], box)
+    via_stack(canvas, pin.metal, metals[-1], box, rf_current=current)
     x1, y1, x2, y2 = box
     found = (x1, y1, x2, round(y2 + depth, 3)) if side == "up" else (x1, round(y1 - depth, 3), x2, y2)
     for metal in metals:
@@ -59,19 +66,23 @@ def plate(canvas, pin, side, depth, metals=("Metal3", "Metal4")):
     return found
 
 
-def stack(canvas, lower, upper, x, y, width=RF_WIDTH, height=None):
-    """Via stack from LOWER to UPPER over a box WIDTH by HEIGHT centred at (X, Y); returns the box."""
+def stack(canvas, lower, upper, x, y, width=RF_WIDTH, height=None, current=0.0):
+    """Via stack from LOWER to UPPER over a box WIDTH by HEIGHT centred at (X, Y), refused if its cuts carry less
+    than CURRENT (mA RMS); returns the box."""
     from lodestep.route import snap, via_stack
 
     half_x, half_y = width / 2, (height or width) / 2
     box = (snap(x - half_x), snap(y - half_y), snap(x + half_x), snap(y + half_y))
-    via_stack(canvas, lower, upper, box)
+    via_stack(canvas, lower, upper, box, rf_current=current)
     return box
 
 
-def path(canvas, metal, points, width=RF_WIDTH):
-    """A Manhattan wire of WIDTH through POINTS, square ends included."""
-    from lodestep.route import segments
+def path(canvas, metal, points, width=RF_WIDTH, current=PORT_CURRENT):
+    """A Manhattan wire of WIDTH through POINTS, square ends included, refused if narrower than CURRENT (mA RMS)
+    needs on METAL."""
+    from lodestep.route import segments, wire_width
+
+    wire_width(metal, rf_current=current, given=width)
 
     boxes = segments(points, width, metal)
     for box in boxes:
@@ -113,13 +124,16 @@ def draw(canvas, design_point=""):
     parts = []  # (placement, {pin: net}, lanes) for the DC wiring
     obstacles = []  # (metal, box, net) of the RF wiring that the DC stubs must clear
 
-    def rf_stack(lower, upper, x, y, net, width=RF_WIDTH, height=None):
-        box = stack(canvas, lower, upper, x, y, width, height)
+    def current(net):
+        return PORT_CURRENT if net in PORT_NETS else SHUNT_CURRENT
+
+    def rf_stack(lower, upper, x, y, net, width=RF_WIDTH, height=None, amps=None):
+        box = stack(canvas, lower, upper, x, y, width, height, current(net) if amps is None else amps)
         obstacles.extend((metal, box, net) for metal in ("Metal3", "Metal4"))
         return box
 
     def rf_plate(pin, side, net, depth=STRAP):
-        box = plate(canvas, pin, side, depth)
+        box = plate(canvas, pin, side, depth, current=current(net))
         obstacles.extend((metal, box, net) for metal in ("Metal3", "Metal4"))
         return box
 
@@ -202,7 +216,7 @@ def draw(canvas, design_point=""):
     # TopMetal2 from the ports and the leads, via stacks onto plates along each resistor's contact strips
     drain, source = series.pin("D"), series.pin("S")
     y_in = drain.centre[1]
-    rf_stack("Metal2", "TopMetal2", drain.centre[0], y_in, "RFIN", height=2.0)
+    rf_stack("Metal2", "TopMetal2", drain.centre[0], y_in, "RFIN", height=4.0)
     path(canvas, "TopMetal2", [(RF_WIDTH / 2, y_in), (drain.centre[0], y_in)])
     port(canvas, "TopMetal2", "RFIN", 0.0, round(y_in - RF_WIDTH / 2, 3), RF_WIDTH, round(y_in + RF_WIDTH / 2, 3))
     box = rf_plate(arm_in.pin("A"), "down", "RFIN")
@@ -214,7 +228,7 @@ def draw(canvas, design_point=""):
     path(canvas, "TopMetal2", [(lead_in, middle_of(box)[1]), first.pin("LA").centre])
 
     y_out = source.centre[1]
-    rf_stack("Metal2", "TopMetal2", source.centre[0], y_out, "RFOUT", height=2.0)
+    rf_stack("Metal2", "TopMetal2", source.centre[0], y_out, "RFOUT", height=4.0)
     box = rf_plate(arm_out.pin("A"), "down", "RFOUT")
     x_out = round(box[2] - RF_WIDTH, 3)
     rf_stack("Metal4", "TopMetal2", x_out, middle_of(box)[1], "RFOUT")
@@ -237,15 +251,18 @@ def draw(canvas, design_point=""):
     # SHUNT ARM
     # island and tap2 on Metal5, tap1 and foot on TopMetal1; each rail of a switch is reached by a stack
     shunt, trim1, trim0 = found["shunt"], found["trim1"], found["trim0"]
-    island_pin = chain.pin("T1")
-    x, y = island_pin.centre
-    stack(canvas, "Metal1", "Metal5", x, y, 0.86, 0.6)
-    obstacles.extend((metal, (x - 0.43, y - 0.3, x + 0.43, y + 0.3), "island") for metal in ("Metal3", "Metal4"))
+    # The tap between Rp and the first trim segment is a short joint; the stack runs along Rp's top heads, which
+    # are the island too, for cuts enough to carry the shunt arm's current
+    joint, heads = chain.pin("T1").box, chain.pin("A").box
+    box = (heads[0], joint[1], joint[2], joint[3])
+    via_stack(canvas, "Metal1", "Metal5", box, rf_current=SHUNT_CURRENT)
+    obstacles.extend((metal, box, "island") for metal in ("Metal3", "Metal4"))
+    x, y = round(box[2] - SHUNT_WIDTH / 2, 3), round((box[1] + box[3]) / 2, 3)
     island_y = ISLAND_Y
     target = trim0.pin("D")
     rf_stack("Metal2", "Metal5", target.centre[0], target.centre[1], "island", SHUNT_WIDTH, 2.0)
     path(canvas, "Metal5", [(x, y), (x, island_y), (ISLAND_X, island_y), (ISLAND_X, target.centre[1]),
-                            target.centre], SHUNT_WIDTH)
+                            target.centre], SHUNT_WIDTH, SHUNT_CURRENT)
 
     box = rf_plate(chain.pin("B"), "up", "tap2")
     x, y = round(box[2] - 1.0, 3), middle_of(box)[1]
@@ -254,28 +271,28 @@ def draw(canvas, design_point=""):
     for target in (low, high):
         rf_stack("Metal2", "Metal5", target.centre[0], target.centre[1], "tap2", SHUNT_WIDTH, 2.0)
     x_tap2 = round(min(low.centre[0], high.centre[0]) - 2.0, 3)
-    path(canvas, "Metal5", [(x, y), (x_tap2, y)], SHUNT_WIDTH)
-    path(canvas, "Metal5", [(x_tap2, low.centre[1]), (x_tap2, high.centre[1])], SHUNT_WIDTH)
+    path(canvas, "Metal5", [(x, y), (x_tap2, y)], SHUNT_WIDTH, SHUNT_CURRENT)
+    path(canvas, "Metal5", [(x_tap2, low.centre[1]), (x_tap2, high.centre[1])], SHUNT_WIDTH, SHUNT_CURRENT)
     low_tap2 = low.centre[1]
     for target in (low, high):
-        path(canvas, "Metal5", [(x_tap2, target.centre[1]), target.centre], SHUNT_WIDTH)
+        path(canvas, "Metal5", [(x_tap2, target.centre[1]), target.centre], SHUNT_WIDTH, SHUNT_CURRENT)
 
     box = rf_plate(chain.pin("T2"), "down", "tap1")
     x, y = round(box[2] - 1.5, 3), middle_of(box)[1]
-    rf_stack("Metal4", "TopMetal1", x, y, "tap1", 2.0)
+    rf_stack("Metal4", "TopMetal1", x, y, "tap1", 2.5)
     low, high = trim1.pin("D"), trim0.pin("S")
     for target in (low, high):
-        rf_stack("Metal2", "TopMetal1", target.centre[0], target.centre[1], "tap1", 2.0, 2.0)
+        rf_stack("Metal2", "TopMetal1", target.centre[0], target.centre[1], "tap1", 2.0, 3.0)
     x_tap1 = round(max(low.centre[0], high.centre[0]) + 2.0, 3)
-    path(canvas, "TopMetal1", [(x, y), (x_tap1, y), (x_tap1, high.centre[1]), high.centre], 2.0)
-    path(canvas, "TopMetal1", [(x_tap1, low.centre[1]), low.centre], 2.0)
+    path(canvas, "TopMetal1", [(x, y), (x_tap1, y), (x_tap1, high.centre[1]), high.centre], 2.0, SHUNT_CURRENT)
+    path(canvas, "TopMetal1", [(x_tap1, low.centre[1]), low.centre], 2.0, SHUNT_CURRENT)
 
     # PORT FEEDS
     feed = point["bias"]["feed_length"]
     rf_in_bias = rhigh(canvas, FEED_IN_X, y_in, feed)
-    rf_stack("Metal2", "TopMetal2", rf_in_bias[1].centre[0], y_in, "RFIN", 2.0, 2.0)
+    rf_stack("Metal2", "TopMetal2", rf_in_bias[1].centre[0], y_in, "RFIN", 2.0, 2.0, 0.0)
     rf_out_bias = rhigh(canvas, round(x_out + 0.7, 3), FEED_OUT_Y, feed)
-    rf_stack("Metal2", "TopMetal2", x_out, FEED_OUT_Y, "RFOUT", 2.0, 2.0)
+    rf_stack("Metal2", "TopMetal2", x_out, FEED_OUT_Y, "RFOUT", 2.0, 2.0, 0.0)
 
     # DC BLOCK AND DECOUPLING OVER THE LOOP
     # Both are mirrored, so that the top plate's lead faces the column; each bottom plate is tied down to the
@@ -284,21 +301,22 @@ def draw(canvas, design_point=""):
     block = put(canvas, "mim", round(loop_left + 1.0, 3), 1.0, rotation=180, mirror=True, w=point["dc_block"]["w"],
                 l=point["dc_block"]["l"])
     foot = shunt.pin("S")
-    rf_stack("Metal2", "TopMetal1", foot.centre[0], foot.centre[1], "foot", 2.0, 2.0)
+    rf_stack("Metal2", "TopMetal1", foot.centre[0], foot.centre[1], "foot", 2.0, 3.0)
     lead = block.pin("A")
     x_foot = round(loop_left - SPACE, 3)
-    path(canvas, "TopMetal1", [foot.centre, (x_foot, foot.centre[1]), (x_foot, lead.centre[1]), lead.centre], 2.0)
+    path(canvas, "TopMetal1", [foot.centre, (x_foot, foot.centre[1]), (x_foot, lead.centre[1]), lead.centre], 2.0,
+         SHUNT_CURRENT)
     # The foot's feed lies left of M2, its foot end led over M2 on TopMetal1
     foot_bias = rhigh(canvas, round(x_out + FOOT_FEED_X, 3), FOOT_FEED_Y, feed)
     x, y = foot_bias[0].centre
-    rf_stack("Metal2", "TopMetal1", x, y, "foot", 2.0, 2.0)
-    path(canvas, "TopMetal1", [(x, y), (x, foot.centre[1]), foot.centre], 2.0)
+    rf_stack("Metal2", "TopMetal1", x, y, "foot", 2.0, 2.0, 0.0)
+    path(canvas, "TopMetal1", [(x, y), (x, foot.centre[1]), foot.centre], 2.0, 0.0)
     decoupling = point["bias"]["decoupling"]
     cap = put(canvas, "mim", round(vss_trunk[2] - decoupling[0] - 1.0, 3), round(block.bbox()[3] + 2.5, 3),
               rotation=180, mirror=True, w=decoupling[0], l=decoupling[1])
     top_plate = cap.pin("A")
     x_cap = round(loop_left - 1.0, 3)
-    path(canvas, "TopMetal1", [(x_cap, top_plate.centre[1]), top_plate.centre], 2.0)
+    path(canvas, "TopMetal1", [(x_cap, top_plate.centre[1]), top_plate.centre], 2.0, 0.0)
     cap_lead = Pin("A", "TopMetal1", (round(x_cap - 1.0, 3), round(top_plate.centre[1] - 1.0, 3), x_cap,
                                      round(top_plate.centre[1] + 1.0, 3)))
     for placement in (block, cap):

@@ -346,7 +346,11 @@ a branch up to Rs1; RFOUT from M1's source to the bottom edge, with a branch up 
 down to the Rs rows; the two inner leads joined above the chain (mid) and led down to it. Each resistor's
 contact strip is led up by via arrays along its whole length to Metal3 and Metal4 plates 2.5 um wide, which
 the TopMetal2 stacks land on. The shunt arm's nodes reach the column on Metal5 (island, tap2) and
-TopMetal1 (tap1, foot); the foot's TopMetal1 continues to the DC block's top plate. Every inner RF node is
+TopMetal1 (tap1, foot); the foot's TopMetal1 continues to the DC block's top plate. Each RF wire and via
+stack is held to the current at the 5 dBm input of the compression rows, by the kit's limits through
+`lodestep.route.wire_width`: 7.95 mA RMS at the ports and in the T's series path, and 2.94 mA in the shunt
+arm, its share in a matched 4 dB T pad. That sets the shunt arm's Metal5 at 1.5 um and its stacks at three
+TopVia1 cuts or more; TopMetal2 needs 2 um and is drawn at 3 um. Every inner RF node is
 named on the kit's TEXT layer over its wire. A name on a metal's text purpose would make the node a port of
 the bit in the kit's LVS deck, so the names wait on the kit's TEXT layer for the project's own extraction.
 
