@@ -368,7 +368,10 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - Rule for the bit's layout and extraction: every RF-path wire (M1's branch, the shunt arm and its
        ground return, the port leads) carries its inductance in the signed-off netlist, as an ``ls_trace``
        device or an equivalent, and Ls is sized with it present.
-     - Not built yet. Open: ``lodestep:miss:wiring_inductance``.
+     - The bit is drawn, and its wiring is not in the benches yet. By a hand sum of Grover's bars the T
+       path carries about 63 pH of TopMetal2 besides the loops and M1's branch about 35 pH, 28 pH apart
+       against the 7 pH of the placement rule; the strap between the loops' inner leads (30 pH) is most of
+       it (README section The bit laid out). Open: ``lodestep:miss:wiring_inductance``.
    * - S2
      - The trim code may differ between hot and cold on one die
      - high

@@ -14,11 +14,10 @@ LS_FIRST = 30.0       # centre of the first loop
 RING_MARGIN = 1.0     # drawn box of a switch to its guard ring
 SPACE = 2.0           # between parts
 COLUMN_GAP = 3.0      # Ls keep-out to the shunt column
-RF_WIDTH = 3.0        # TopMetal2 and TopMetal1 of the RF path, as wide as the loops' trace
+RF_WIDTH = 3.0        # TopMetal2 of the RF path, as wide as the loops' trace
 STRAP = 2.5           # Metal3 and Metal4 plates along a resistor's contact strip
 ARM_Y = 37.0          # the T arms' resistors
 CHAIN_X, CHAIN_Y = 33.0, 28.5  # Rp and the trim segments
-RFIN_Y = 11.0
 FEED_IN_X = 5.0
 BODY_OFF_X, BODY_OFF_Y, BODY_OFF_LENGTH = 2.0, 24.5, 61.6
 ISLAND_X, ISLAND_Y = 110.5, 32.5  # the island's Metal5 route
@@ -116,6 +115,7 @@ def ringed(canvas, parts, placement, nets):
 
 
 def draw(canvas, design_point=""):
+    from lodestep import variants
     from lodestep.layout.place import place, port
     from lodestep.primitives.att4db_loop import Wiring, end, moved, nearest, put
     from lodestep.route import Pin, via_stack
@@ -167,8 +167,6 @@ def draw(canvas, design_point=""):
     arm_out = place(canvas, "segmented_resistor", 0, ARM_Y, **rs)
     strip = arm_out.pin("B").box
     arm_out = moved(arm_out, round(lead_out - 1.0 - strip[0], 3), 0.0)
-    from lodestep import variants
-
     _, chain_values = variants.table(point)["segmented_resistor_rp"]
     chain = place(canvas, "segmented_resistor", CHAIN_X, CHAIN_Y, **chain_values)
     for placement in (arm_in, arm_out, chain):
@@ -326,17 +324,17 @@ def draw(canvas, design_point=""):
     # NET NAMES
     # Every inner RF node is named on the kit's TEXT layer over its wire, for the project's own extraction. On a
     # metal's text purpose the kit's LVS deck would make each one a port of the bit.
-    for _, net, (x, y) in (("TopMetal2", "arm_in", (lead_in, strap_y)), ("TopMetal2", "mid", (x_mid, strap_y)),
-                               ("TopMetal2", "arm_out", (lead_out, strap_y)),
-                               ("Metal5", "island", (ISLAND_X, island_y)), ("Metal5", "tap2", (x_tap2, low_tap2)),
-                               ("TopMetal1", "tap1", (x_tap1, low.centre[1])), ("TopMetal1", "foot", (x_foot, foot.centre[1]))):
+    for net, (x, y) in (("arm_in", (lead_in, strap_y)), ("mid", (x_mid, strap_y)), ("arm_out", (lead_out, strap_y)),
+                        ("island", (ISLAND_X, island_y)), ("tap2", (x_tap2, low_tap2)), ("tap1", (x_tap1, low.centre[1])),
+                        ("foot", (x_foot, foot.centre[1]))):
         canvas.text("TEXT", net, x, y)
 
     # DC WIRING
     for metal, box, net in obstacles:
         wiring.shapes[metal].append((tuple(box), net))
     channel = (wiring.trunks[TRUNKS[0]] + wiring.trunks[TRUNKS[-1]]) / 2
-    # Pins nearest the channel first, so that a longer stub finds their landings and passes them at another height
+    # Pins with a lane of their own first, then the rest nearest the channel first, so that a longer stub finds the
+    # landings that it must pass and takes another height there
     wanted = [(cap_lead, "rf_bias", None), (rf_in_bias[0], "rf_bias", None), (rf_out_bias[1], "rf_bias", None),
               (foot_bias[1], "rf_bias", None),
               (body_off[0], "series_body", round(BODY_OFF_Y - 1.0, 3)), (body_off[1], "VSS", None), *body_pins]

@@ -371,13 +371,16 @@ rings and `make ind-xor` holds both loops against the generator's drawing. A tes
 leads' own wiring out of the loops' keep-out, which lies 10 um around each loop's turn; the leads leave
 through it to the port plane.
 
-The RF wiring carries inductance that no bench sees yet (`lodestep:miss:wiring_inductance`). The largest
-piece is the strap that joins the two inner leads above the chain: 46 um of 3 um TopMetal2, about 30 pH by
-Grover's bar formula (`lodestep.inductance.self_inductance`, worked by hand here), in series with the two
-loops' 119 pH in the attenuating state. The leads lie at the loops' centres, 51 um apart, so the strap
-cannot be shorter while both loops keep their leads on one port plane. M1's branch runs about 30 um of
-TopMetal2 from each of its rails to the junction with its Rs arm's 24 um riser. The next issue's extraction
-and benches weigh these against the phase row, and Ls may then move to a smaller loop of the model's table.
+The RF wiring carries inductance that no bench sees yet (`lodestep:miss:wiring_inductance`). By a hand sum of
+Grover's bar formula (`lodestep.inductance.self_inductance`, 3 um TopMetal2, each leg on its own, mutual terms
+and corners left out), the T path carries about 63 pH of wiring besides the loops: the 46 um strap that joins
+the two inner leads above the chain (30 pH), the two 24 um risers from the RF nodes to the Rs rows (13 pH
+each), and the short drops to the leads. M1's branch carries about 35 pH, 30 um of TopMetal2 from each of
+its rails to its junction with a riser. The two branches thus differ by about 28 pH, against the plan's 7 pH.
+The surplus lies in series with the loops' 119 pH in the attenuating state and lags it as the loops do. The
+leads sit at the loops' centres, 51 um apart, so the strap cannot be shorter while both loops keep their
+leads on one port plane. The next issue's extraction and benches weigh this against the phase row, and Ls
+may then move to a smaller loop of the model's table.
 
 signoff sees the drawing as the cell `att4db_bit_drawn`, whose drc passes on the kit's full deck. Its lvs
 refuses the isolbox lines of the schematic, and with them left out the isolbox that the kit's deck extracts
