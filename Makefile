@@ -80,14 +80,12 @@ build/gds/att4db_loop.gds: $(LOOP_SOURCES) lodestep/route.py lodestep/layout/pla
 	lodestep/primitives/guard_ring.py lodestep/primitives/mim.py lodestep/variants.py
 
 # The bit places the loop and the primitives at the design point's sizes, and routes them
-build/gds/att4db_bit.gds: $(LOOP_SOURCES) lodestep/primitives/att4db_loop.py lodestep/route.py lodestep/layout/place.py \
-	lodestep/primitives/segmented_resistor.py lodestep/primitives/guard_ring.py lodestep/primitives/mim.py \
-	lodestep/primitives/ls_trace.py
+BIT_SOURCES = $(LOOP_SOURCES) lodestep/route.py lodestep/layout/place.py lodestep/primitives/segmented_resistor.py \
+	lodestep/primitives/guard_ring.py lodestep/primitives/mim.py lodestep/primitives/ls_trace.py
+build/gds/att4db_bit.gds: $(BIT_SOURCES)
 
 # The test view places the bit and a probe stub at each of its RF ports
-build/gds/att4db_bit_gsg.gds: $(LOOP_SOURCES) lodestep/primitives/att4db_loop.py lodestep/primitives/att4db_bit.py \
-	lodestep/primitives/gsg_stub.py lodestep/route.py lodestep/layout/place.py lodestep/primitives/segmented_resistor.py \
-	lodestep/primitives/guard_ring.py lodestep/primitives/mim.py lodestep/primitives/ls_trace.py
+build/gds/att4db_bit_gsg.gds: $(BIT_SOURCES) lodestep/primitives/att4db_bit.py lodestep/primitives/gsg_stub.py
 
 build/gds/att4db_bit_drawn.gds: build/gds/att4db_bit.gds
 	$(KLAYOUT) -r lodestep/layout/build.py -rd cell=att4db_bit -rd top=att4db_bit_drawn -rd out=$@

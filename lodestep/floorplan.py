@@ -37,7 +37,7 @@ class Block:
 
 @dataclass(frozen=True)
 class KeepOut:
-    metal: tuple  # TopMetal2 bounding box of the loop, um
+    metal: tuple  # the loop's turn, its TopMetal2 bounding box above the leads, um
     box: tuple    # grown by the bit's keep-out
 
 
