@@ -176,6 +176,7 @@ TERMINALS = {"xseries": ("rfin", "rfout"), "xshunt": ("xbit.tap2", None),
              "xtrim0": ("xbit.island", "xbit.tap1"), "xtrim1": ("xbit.tap1", "xbit.tap2")}
 FOOT = {**TERMINALS, "xshunt": ("xbit.tap2", "xbit.foot")}  # M2 above the DC block, the island at the RF level
 LEVEL_DEVICES = {"divider": {}, "drop": {"xdrop": ("vdd", "xbit.rf_bias")}}
+LOOP_NODES = ("rf_bias", "xloop.sense", "xloop.ref", "xloop.gate", "xloop.tail", "xloop.mirror", "xloop.pbias")
 
 
 def level_devices(point):
@@ -227,6 +228,11 @@ def plan(point, corner, codes=CODES, states=STATES):
             nodes = {"rfin", "rfout", *(f"xbit.{node}" for node in ("rf_bias", "island", "tap1", "tap2"))}
             nodes |= {node for pair in terminals(point).values() for node in pair if node}
             nodes |= {node for box in boxes for node in box.levels}
+            # The amplifier's nodes take their nodesets from the start-up too. From 0 V the operating point did not
+            # converge at ss, 1.32 V and -40 C, and ngspice's transient op that followed left the ports 90 mV
+            # below the RF level, with the benches' 1 uF port blocks still charging.
+            if kind(point) == "replica":
+                nodes |= {f"xbit.{node}" for node in LOOP_NODES}
             runs.append({"name": f"{state}_{code}", "state": state, "code": code, "boxes": boxes,
                          "lines": lines(state, code, corner.vdd), "printed": sorted(nodes)})
     return runs

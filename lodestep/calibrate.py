@@ -171,6 +171,14 @@ def code(corner, path=TABLE):
     raise CalibrationError(f"{path} has no corner {corner}")
 
 
+def process_code(process, path=TABLE):
+    """The one code of PROCESS, which every corner of that process shares."""
+    codes = {row.process_code for row in read_table(path) if row.process == process}
+    if len(codes) != 1:
+        raise CalibrationError(f"{path} gives process {process} {len(codes)} codes, not one")
+    return codes.pop()
+
+
 # RUN
 
 def measure(folder):

@@ -4,8 +4,21 @@ import math
 import numbers
 
 
+# ngspice 45's default tolerances, which no bench of the bit changes upwards. Newton stops once no node moves by
+# more than RELTOL |v| + VNTOL between two iterates, so a node fed through 100 kohm from VDD can settle that far
+# past the rail: xtrim0's n-ring sat 17 uV above 1.32 V at ss, 1.32 V and -40 C, and 1.9 uV below it with
+# reltol=1e-6.
+RELTOL = 1e-3
+VNTOL = 1e-6
+
+
 class CheckError(RuntimeError):
     pass
+
+
+def rail_allowance(rail):
+    """Volts by which a node may lie past RAIL and still count as on it: the solver's own tolerance there."""
+    return RELTOL * abs(rail) + VNTOL
 
 
 def _volts(value, what):
@@ -17,7 +30,8 @@ def _volts(value, what):
 
 
 def well_voltages(values, nodes, vdd):
-    """Least margin in volts of NODES to the rails 0 and VDD; raises CheckError when a node is outside or unreadable."""
+    """Least margin in volts of NODES to the rails 0 and VDD, negative for a node inside the solver's allowance past
+    a rail; raises CheckError when a node lies past that allowance or is unreadable."""
     vdd = _volts(vdd, "vdd")
     nodes = list(nodes)
     if not nodes:
@@ -28,8 +42,9 @@ def well_voltages(values, nodes, vdd):
         if node not in values:
             raise CheckError(f"{node}: no operating point")
         volts = _volts(values[node], node)
-        if volts < 0.0 or volts > vdd:
-            raise CheckError(f"{node} = {volts:.4g} V lies outside 0 to {vdd:.4g} V")
+        if volts < -rail_allowance(0.0) or volts > vdd + rail_allowance(vdd):
+            raise CheckError(f"{node} = {volts:.6g} V lies outside 0 to {vdd:.4g} V by more than the solver's"
+                             f" allowance at the rail")
         margins[node] = min(volts, vdd - volts)
     return min(margins.values())
 

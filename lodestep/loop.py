@@ -17,7 +17,7 @@ STARTUP_STEP = 5e-9
 SETTLED = 0.01        # of VDD, the RF level's distance from its operating point at the end of the start-up run
 GAIN_START, GAIN_STOP, PER_DECADE = 1e3, 1e10, 40
 STEP_RISE, STEP_AT, STEP_EDGE, STEP_STOP = 0.01, 100e-9, 0.1e-9, 400e-9  # V and s, the supply step
-LOOP_NODES = ("rf_bias", "xloop.sense", "xloop.ref", "xloop.gate", "xloop.tail", "xloop.mirror", "xloop.pbias")
+LOOP_NODES = bit.LOOP_NODES
 TRACED = ("xbit.rf_bias", "xbit.xloop.sense", "xbit.xloop.ref", "xbit.xloop.gate")  # the start-up's waveforms
 INSIDE = "xbit.xloop."  # the loop's instance in every bench of the bit
 
@@ -103,7 +103,6 @@ def _deck(point, corner, folder, state, mode, code=None, cell=None, header=None,
     model = (netlist.CELLS / "ls_trace_model.spice").resolve()
     code = point["trim"]["power_on"] if code is None else code
     run, = bit.plan(point, corner, (code,), (state,))
-    run = {**run, "printed": sorted({*run["printed"], *(f"xbit.{node}" for node in LOOP_NODES)})}
     named = cell.renamed(run)
     signoff = {"header": Path(header).resolve(), "netlist": path} if header else None
     levels = {}

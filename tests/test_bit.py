@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from lodestep import bit, checks, corners, sparams
+from lodestep import bit, calibrate, checks, corners, sparams
 from lodestep.bit import DesignPointError
 from lodestep.netlist import CELLS
 
@@ -163,3 +163,15 @@ def test_only_the_loop_gain_bench_splits_the_loop():
     split = bit.schematic(point, split=True)
     assert re.search(r"^Xloop VDD VSS rf_bias split att4db_loop$", split, re.M)
     assert re.search(r"^Lsplit rf_bias split ", split, re.M) and re.search(r"^Vinject inject 0 ", split, re.M)
+
+
+def test_slow_cold_high_supply_runs_through_the_sp_bench(tmp_path):
+    # Its n-rings settle some uV above VDD, and from 0 V its operating point did not converge
+    corner = corners.Corner("ss_high_supply_cold", "ss", 1.32, -40, "wcs", "wcs")
+    code = calibrate.process_code(calibrate.process_of(corner))
+    point = bit.load()
+    sweeps, values = bit.sp(point, corner, tmp_path, codes=(code,))
+    figures = sparams.figures(sweeps["reference", code], sweeps["attenuating", code])
+    assert 3.5 < figures["step_min_db"] < figures["step_max_db"] < 4.5
+    assert 0.4 < values[f"reference_{code}.xbit.rf_bias"] < 0.6
+    assert values[f"reference_{code}.rfin"] == pytest.approx(values[f"reference_{code}.xbit.rf_bias"], abs=1e-3)

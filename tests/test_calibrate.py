@@ -103,6 +103,20 @@ def test_table_round_trip(tmp_path):
         calibrate.code("ff_cold", tmp_path / "codes.csv")
 
 
+def test_process_code_is_the_one_code_of_its_corners(tmp_path):
+    path = tmp_path / "codes.csv"
+    shared = [Row("ss_cold", "ss", 1, 2, (3.9, 4.0), (3.95, 4.05)), Row("ss_hot", "ss", 2, 2, (3.9, 4.0), (3.9, 4.0))]
+    calibrate.write_table(shared, path)
+    assert calibrate.process_code("ss", path) == 2
+    with pytest.raises(CalibrationError, match="0 codes"):
+        calibrate.process_code("ff", path)
+    for rows in (shared[:1] + [Row("ss_hot", "ss", 2, 3, (3.9, 4.0), (3.9, 4.0))],
+                 [Row("ss_hot", "ss", 2, 3, (3.9, 4.0), (3.9, 4.0))] + shared[:1]):
+        calibrate.write_table(rows, path)
+        with pytest.raises(CalibrationError, match="2 codes"):
+            calibrate.process_code("ss", path)
+
+
 @pytest.mark.parametrize("text, message", [
     ("corner,process\n", "generator"),
     (calibrate.HEADER + "\ncorner,process\n", "header"),

@@ -2,18 +2,43 @@ import math
 
 import pytest
 
-from lodestep.checks import CheckError, forward_bias, well_voltages
+from lodestep.checks import CheckError, forward_bias, rail_allowance, well_voltages
 
 VDD = 1.2
 NODES = ["xm1.well", "xm1.nring"]
+LOW, HIGH = rail_allowance(0.0), rail_allowance(VDD)
 
 
 # WELL VOLTAGES
 
-@pytest.mark.parametrize("well", [-0.001, VDD + 0.001, -8.4])
+# -8.4 V and -1.124 V are the isolbox's false points of design review rows 5 and 23
+@pytest.mark.parametrize("well", [-0.001, VDD + 0.002, -8.4, -1.124, VDD + 0.3])
 def test_well_outside_the_rails_fails(well):
     with pytest.raises(CheckError):
         well_voltages({"xm1.well": well, "xm1.nring": 1.0}, NODES, VDD)
+
+
+def test_allowance_is_the_solvers_tolerance_at_each_rail():
+    assert LOW == pytest.approx(1e-6)
+    assert HIGH == pytest.approx(1.2e-3 + 1e-6)
+    assert rail_allowance(1.32) < 0.3 / 100
+
+
+@pytest.mark.parametrize("node, volts", [
+    ("xm1.well", -0.99 * LOW), ("xm1.nring", VDD + 0.99 * HIGH),
+    ("xm1.nring", 1.32002 - 1.32 + VDD),  # the n-ring of xtrim0 at ss, 1.32 V and -40 C, 20 uV past the rail
+])
+def test_node_just_inside_the_allowance_passes(node, volts):
+    values = {"xm1.well": 0.3, "xm1.nring": 1.0, node: volts}
+    assert well_voltages(values, NODES, VDD) == pytest.approx(min(volts, VDD - volts))
+
+
+@pytest.mark.parametrize("node, volts", [("xm1.well", -1.01 * LOW), ("xm1.nring", VDD + 1.01 * HIGH),
+                                         ("xm1.nring", -1.01 * LOW), ("xm1.well", VDD + 1.01 * HIGH)])
+def test_node_just_past_the_allowance_fails(node, volts):
+    values = {"xm1.well": 0.3, "xm1.nring": 1.0, node: volts}
+    with pytest.raises(CheckError, match=node):
+        well_voltages(values, NODES, VDD)
 
 
 @pytest.mark.parametrize("well, margin", [(0.001, 0.001), (VDD - 0.001, 0.001), (0.0, 0.0), (VDD, 0.0)])
