@@ -128,9 +128,16 @@ ring-check: build/gds/att4db_bit.gds build/gds/att4db_loop.gds | $(VENV_STAMP)
 clean:
 	rm -rf build
 
-# Sizing study: device data, both RF levels, the design point, cells/att4db_bit.spice and doc/sizing.md
-study: cells/rf_switch.spice cells/ls_trace_model.spice | $(VENV_STAMP)
-	$(PYTHON) -m lodestep.study build/study
+# Sizing study in stages, each writing its own part of doc/sizing.md: study-candidates sizes both RF levels and the
+# levers and writes the design point and cells/att4db_bit.spice; the later stages run the committed design point.
+STUDY_STAGES = eq1 candidates corners drift loop compression area
+.PHONY: $(STUDY_STAGES:%=study-%)
+study: cells/rf_switch.spice cells/ls_trace_model.spice cells/att4db_bit.spice calibration/trim_codes.csv | $(VENV_STAMP)
+	$(PYTHON) -m lodestep.study all build/study
+
+$(STUDY_STAGES:%=study-%): study-%: cells/rf_switch.spice cells/ls_trace_model.spice cells/att4db_bit.spice \
+		calibration/trim_codes.csv | $(VENV_STAMP)
+	$(PYTHON) -m lodestep.study $* build/study
 
 # Trim codes of every corner and process from the sp bench: calibration/trim_codes.csv
 calibrate: cells/att4db_bit.spice cells/ls_trace_model.spice | $(VENV_STAMP)

@@ -183,10 +183,10 @@ def process_code(process, path=TABLE):
 
 def measure(folder):
     """{corner: {code: (min, max)}} and {corner: process} from the sp bench at every corner of the study."""
-    from lodestep import bit, study
+    from lodestep import bit, runs
 
     found = corners.study()
-    rows, _ = study.evaluate(bit.load(), found, folder)
+    rows, _ = runs.evaluate(bit.load(), found, folder)
     steps = {name: {code: (figures["step_min_db"], figures["step_max_db"]) for code, figures in by_code.items()}
              for name, by_code in rows.items()}
     return {corner.name: steps[corner.name] for corner in found}, {corner.name: process_of(corner) for corner in found}

@@ -1,7 +1,6 @@
 """The replica loop inside the bit on a netlist of its own beside the schematic's, and the report of make loop-pex."""
 
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lodestep import bit, calibrate, checks, corners, flat, loop, mismatch, netlist, spice
+from lodestep import bit, calibrate, checks, corners, flat, loop, mismatch, netlist, runs, spice
 from lodestep.primitives import att4db_loop, rf_switch
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -390,16 +389,6 @@ def tables(found, order):
     return done
 
 
-def commit():
-    """The short hash of HEAD, with -dirty when a tracked file differs from it."""
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        return "no commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    return done.stdout.strip() + ("-dirty" if dirty else "")
-
-
 def label(text):
     return "stand-in" if text.splitlines()[:1] == [STAND_IN_TITLE] else "extracted"
 
@@ -432,7 +421,7 @@ def main(arguments):
     given = Path(arguments[0]) if arguments else EXTRACTED
     folder = Path(arguments[1]) if len(arguments) > 1 else FOLDER
     workers = int(arguments[2]) if len(arguments) > 2 else 1
-    revision = commit()
+    revision = runs.commit()
     point = bit.load()
     try:
         text = read_netlist(given)

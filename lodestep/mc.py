@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lodestep import netlist, spice
+from lodestep import netlist, runs, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/att4db_bit.toml"
@@ -138,9 +138,7 @@ def main(count="300", corner="tt"):
         held(stats, signoff_table(RUNS, corner))
     except McError as error:
         sys.exit(f"make mc: {error}")
-    from lodestep.study import commit
-
-    label = commit()
+    label = runs.commit()
     plot(values, stats, corner, count, label)
     lowest = int(np.argmin(values["rf_level_v"])) + 1
     REPORT.write_text(netlist.render("mc.md.j2", stats=stats, corner=corner, count=count, commit=label,

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lodestep import bit, calibrate, corners, kit, netlist, sparams
+from lodestep import bit, calibrate, corners, kit, netlist, runs, sparams
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "doc" / "mismatch.md"
@@ -269,15 +269,10 @@ def write_report(tables, counts, path=REPORT):
                          "slope": found, "estimate": abs(found) * level.whole.sigma})
         missed += [(corner, name) for name, result in (("step centre", step), ("RF level", level), ("loop", loop))
                    if not result.agrees]
-    text = netlist.render("mismatch.md.j2", sections=sections, commit=_commit(), agreement=AGREEMENT)
+    text = netlist.render("mismatch.md.j2", sections=sections, commit=runs.commit(), agreement=AGREEMENT)
     Path(path).write_text(text.lstrip())
     return missed
 
-
-def _commit():
-    from lodestep import study
-
-    return study.commit()
 
 
 if __name__ == "__main__":

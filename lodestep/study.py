@@ -2,17 +2,18 @@
 
 import copy
 import math
-import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from lodestep import bit, checks, corners, drift, inductance, loop, mismatch, netlist, sizing, sparams, spice
+from lodestep import (bit, calibrate, checks, corners, drift, inductance, loop, mismatch, netlist, runs, sizing, sparams,
+                      spice)
 from lodestep.primitives import ls_trace, rf_switch
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,10 +30,6 @@ LSB_RUNS = 3         # corrections of the trim segments to the measured LSB
 SPREAD_RUNS = 3      # measurements of the untrimmed spread that sets the LSB
 BIAS = {"unit_width": 0.5, "unit_length": 30.0, "decoupling": [30.0, 30.0], "feed_length": 6.1}
 LOOP_WIDTH = 3.0
-
-
-def jobs():
-    return max(1, int(os.environ.get("JOBS") or os.cpu_count() or 1))
 
 
 def level_of(name):
@@ -52,41 +49,10 @@ def device_table(folder):
     folder = Path(folder)
     work = [(corner, level_of(name), folder / "devices" / f"{corner.name}_{name.replace('/', '')}")
             for name in LEVELS for corner in corners.locked()]
-    with ProcessPoolExecutor(jobs()) as pool:
+    with ProcessPoolExecutor(runs.jobs()) as pool:
         table = list(pool.map(_characterise, work))
     sizing.write_table(table, folder / "devices.csv")
     return sizing.read_table(folder / "devices.csv")
-
-
-# KIT-LEVEL RUNS
-
-def _ac(arguments):
-    point, corner, folder, codes, text = arguments
-    sweeps = bit.ac(point, corner, folder, codes=codes, text=text)
-    return corner.name, {code: sparams.figures(sweeps["reference", code], sweeps["attenuating", code])
-                         for code in codes}, sweeps
-
-
-def evaluate(point, corner_list, folder, codes=bit.CODES, cap=None, text=None):
-    """{corner: {code: figures}} and {corner: sweeps} of POINT; CAP overrides every corner's capacitor corner,
-    and TEXT runs another schematic in place of the design point's."""
-    folder = Path(folder)
-    work = []
-    for corner in corner_list:
-        run = corner if cap is None else replace(corner, cap=cap)
-        work.append((point, run, folder / f"{corner.name}{'' if cap is None else '_cap' + cap}", tuple(codes), text))
-    with ProcessPoolExecutor(min(jobs(), len(work))) as pool:
-        done = list(pool.map(_ac, work))
-    return {name: figures for name, figures, _ in done}, {name: sweeps for name, _, sweeps in done}
-
-
-def centre(figures):
-    return (figures["step_min_db"] + figures["step_max_db"]) / 2
-
-
-def corner_code(by_code):
-    """The code whose step is centred best on the specification's 4 dB; the lower code on a tie."""
-    return min(sorted(by_code), key=lambda code: abs(centre(by_code[code]) - sizing.STEP_DB))
 
 
 # DESIGN POINT
@@ -186,7 +152,7 @@ class Design:
 
     def typical(self, point, tag, codes=None):
         codes = codes or (self.power_on,)
-        rows, _ = evaluate(point, [corners.by_name("tt")], self.folder / tag, codes)
+        rows, _ = runs.evaluate(point, [corners.by_name("tt")], self.folder / tag, codes)
         return rows["tt"]
 
     # KIT AT TT
@@ -196,7 +162,7 @@ class Design:
         tried = []
         for run in range(CENTRE_RUNS):
             point = self.point(rp)
-            found = centre(self.typical(point, f"{tag}_centre{run}")[self.power_on])
+            found = runs.centre(self.typical(point, f"{tag}_centre{run}")[self.power_on])
             tried.append((rp, found))
             if len(tried) == 1:
                 rp_next = rp + (sizing.STEP_DB - found) / self.sensitivity
@@ -215,14 +181,14 @@ class Design:
         for run in range(LSB_RUNS):
             steps = self.typical(self.point(), f"{tag}_lsb{run}", bit.CODES)
             for bit_ in range(bit.TRIM_BITS):
-                measured = centre(steps[2 ** bit_]) - centre(steps[0])
+                measured = runs.centre(steps[2 ** bit_]) - runs.centre(steps[0])
                 wanted = self.lsb_target * 2 ** bit_
                 if measured <= 0:
                     raise sizing.SizingError(f"trim bit {bit_} lowers the step at tt")
                 self.deltas[bit_] *= wanted / measured
             self.centre(f"{tag}_lsb{run}")
         steps = self.typical(self.point(), f"{tag}_lsbdone", bit.CODES)
-        self.lsb = min(centre(steps[code + 1]) - centre(steps[code]) for code in bit.CODES[:-1])
+        self.lsb = min(runs.centre(steps[code + 1]) - runs.centre(steps[code]) for code in bit.CODES[:-1])
         return steps
 
 
@@ -237,8 +203,8 @@ def size(level_name, table, w1, shunt_w, trim_w, folder, extra=None):
     # TRIM FROM THE UNTRIMMED SPREAD
     # The spread is measured again with the sized segments, since they move it when the LSB is small.
     for round_ in range(SPREAD_RUNS):
-        rows, _ = evaluate(design.point(), corners.study(), design.folder / f"spread{round_}", (design.power_on,))
-        centres = {name: centre(by_code[design.power_on]) for name, by_code in rows.items()}
+        rows, _ = runs.evaluate(design.point(), corners.study(), design.folder / f"spread{round_}", (design.power_on,))
+        centres = {name: runs.centre(by_code[design.power_on]) for name, by_code in rows.items()}
         spread = sizing.spread(centres)
         if round_ and spread <= sizing.SPREAD_LSBS * design.lsb:
             break
@@ -253,8 +219,8 @@ def size(level_name, table, w1, shunt_w, trim_w, folder, extra=None):
     scores = []
     for size_, henries in loops():
         design.size = size_
-        rows, _ = evaluate(design.point(), corners.study(), design.folder / f"ls_{size_[2]:g}", cap="bcs")
-        scores.append((max(by_code[corner_code(by_code)]["phase_err_max_deg"] for by_code in rows.values()), size_))
+        rows, _ = runs.evaluate(design.point(), corners.study(), design.folder / f"ls_{size_[2]:g}", cap="bcs")
+        scores.append((max(by_code[runs.corner_code(by_code)]["phase_err_max_deg"] for by_code in rows.values()), size_))
     design.ls_scores = sorted(scores, key=lambda entry: entry[1][2])
     design.size = min(scores)[1]
     design.centre("ls")
@@ -265,8 +231,8 @@ def size(level_name, table, w1, shunt_w, trim_w, folder, extra=None):
 
 
 def finals(point, folder):
-    rows, sweeps = evaluate(point, corners.study(), folder)
-    bcs, bcs_sweeps = evaluate(point, corners.study(), folder, cap="bcs")
+    rows, sweeps = runs.evaluate(point, corners.study(), folder)
+    bcs, bcs_sweeps = runs.evaluate(point, corners.study(), folder, cap="bcs")
     return {"rows": rows, "sweeps": sweeps, "bcs": bcs, "bcs_sweeps": bcs_sweeps}
 
 
@@ -274,7 +240,7 @@ def corner_rows(final, power_on):
     """{corner: figures with the corner's code}, phase the worse of its own caps and cap bcs; and the codes."""
     rows, codes = {}, {}
     for name, by_code in final["rows"].items():
-        code = corner_code(by_code)
+        code = runs.corner_code(by_code)
         codes[name] = code
         figures = dict(by_code[code])
         figures["phase_own_deg"] = figures["phase_err_max_deg"]
@@ -282,7 +248,7 @@ def corner_rows(final, power_on):
         figures["phase_err_max_deg"] = max(figures["phase_own_deg"], figures["phase_bcs_deg"])
         figures["phase_25g_bcs_deg"] = final["bcs"][name][code]["phase_err_25g_max_deg"]
         figures["phase_err_25g_max_deg"] = max(figures["phase_err_25g_max_deg"], figures["phase_25g_bcs_deg"])
-        figures["untrimmed_centre_db"] = centre(by_code[power_on])
+        figures["untrimmed_centre_db"] = runs.centre(by_code[power_on])
         figures["untrimmed_min_db"] = by_code[power_on]["step_min_db"]
         figures["untrimmed_max_db"] = by_code[power_on]["step_max_db"]
         rows[name] = figures
@@ -345,26 +311,31 @@ def best(found):
 
 # AREA
 
-def drawn_boxes(point, folder):
-    """(item, count, width, height) in um of every block of the core, from the generators' own drawings."""
+def drawn(cell, folder, name, **params):
+    """(width, height) in um of CELL as its generator draws it with PARAMS, built in FOLDER as NAME.gds."""
     import klayout.db as db
 
     from lodestep.kit import kit
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    environment = kit().klayout_environment(folder / "tmp")
+    out = folder / f"{name}.gds"
+    text = ",".join(f"{key}={value}" for key, value in params.items())
+    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "lodestep" / "layout" / "build.py"), "-rd", f"cell={cell}",
+                    "-rd", f"out={out}", "-rd", f"params={text}"], check=True, capture_output=True,
+                   env=kit().klayout_environment(folder / "tmp" / name), timeout=300)
+    layout = db.Layout()
+    layout.read(str(out))
+    box = layout.top_cell().dbbox()
+    return round(box.width(), 2), round(box.height(), 2)
+
+
+def drawn_boxes(point, folder):
+    """(item, count, width, height) in um of every block of the core, from the generators' own drawings."""
+    folder = Path(folder)
 
     def draw(cell, name, **params):
-        out = folder / f"{name}.gds"
-        text = ",".join(f"{key}={value}" for key, value in params.items())
-        subprocess.run(["klayout", "-zz", "-r", str(ROOT / "lodestep" / "layout" / "build.py"), "-rd", f"cell={cell}",
-                        "-rd", f"out={out}", "-rd", f"params={text}"], check=True, capture_output=True, env=environment,
-                       timeout=300)
-        layout = db.Layout()
-        layout.read(str(out))
-        box = layout.top_cell().dbbox()
-        return round(box.width(), 2), round(box.height(), 2)
+        return drawn(cell, folder, name, **params)
 
     boxes = []
     for role, count, bypass in (("series", 1, "true"), ("shunt", 1, "false"), ("trim_switch", bit.TRIM_BITS, "false")):
@@ -421,28 +392,13 @@ CORE = (200.0, 100.0)
 
 # REPORT
 
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        return "no commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
-
-
-def markdown(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
-
-
 def device_rows(table):
     rows = []
     for entry in table:
         rows.append([entry.corner, "VDD/2" if entry.level == 0.5 else "VDD/3", f"{entry.ron_series:.0f}",
                      f"{entry.ron_shunt:.0f}", f"{entry.lon_series * 1e12 / 200:.1f}", f"{entry.coff * 1e15:.3f}",
                      f"{entry.cload * 1e15:.3f}", f"{entry.cshunt * 1e15:.3f}", f"{entry.ctrim * 1e15:.3f}"])
-    return markdown(["corner", "RF level", "Ron W, series (ohm um)", "Ron W, shunt (ohm um)",
+    return runs.markdown(["corner", "RF level", "Ron W, series (ohm um)", "Ron W, shunt (ohm um)",
                      "series reactance at 200 um (pH)", "Coff (fF/um)", "on, to ground (fF/um)",
                      "off shunt, drain to ground (fF/um)", "off trim, to ground (fF/um)"], rows)
 
@@ -458,46 +414,45 @@ def candidate_rows(found, refused, chosen, label):
                      f"{min(v for f in figures for k, v in f.items() if k.startswith('rl_')):.1f}",
                      f"{design.lsb:.3f}", f"{design.margin:+.2f}",
                      label if design is chosen else ("closes" if not design.failures else "; ".join(design.failures))])
-    table = markdown(["W1 (um)", "W2 (um)", "trim switch (um)", "step with corner's code (dB)", "phase (deg)",
+    table = runs.markdown(["W1 (um)", "W2 (um)", "trim switch (um)", "step with corner's code (dB)", "phase (deg)",
                       "reference loss (dB)", "return loss (dB)", "LSB at tt (dB)", "margin", "result"], rows)
     if refused:
         table += "\n\nRefused before simulation of every corner:\n\n" + "\n".join(f"- {reason}" for reason in refused)
     return table
 
 
-def corner_rows_table(design):
+def corner_rows_table(found, codes):
     rows = []
-    for name, figures in design.rows.items():
-        by_code = design.final["rows"][name]
-        rows.append([name, f"{figures['untrimmed_centre_db']:.2f}", design.codes[name],
+    for name, figures in found.items():
+        rows.append([name, f"{figures['untrimmed_centre_db']:.2f}", codes[name],
                      f"{figures['step_min_db']:.2f} to {figures['step_max_db']:.2f}",
                      f"{figures['il_ref_max_db']:.2f}",
                      f"{figures['phase_own_deg']:.2f} / {figures['phase_bcs_deg']:.2f}",
                      f"{figures['phase_err_25g_max_deg']:.2f}",
                      f"{figures['rl_in_ref_min_db']:.1f} / {figures['rl_out_ref_min_db']:.1f}",
                      f"{figures['rl_in_att_min_db']:.1f} / {figures['rl_out_att_min_db']:.1f}"])
-    return markdown(["corner", "untrimmed centre (dB)", "code", "step (dB)", "reference loss (dB)",
+    return runs.markdown(["corner", "untrimmed centre (dB)", "code", "step (dB)", "reference loss (dB)",
                      "phase, own caps / cap bcs (deg)", "phase to 25 GHz (deg)", "RL ref in / out (dB)",
                      "RL att in / out (dB)"], rows)
 
 
-def code_rows(design):
+def code_rows(final):
     rows = []
-    for name, by_code in design.final["rows"].items():
+    for name, by_code in final["rows"].items():
         rows.append([name] + [f"{by_code[code]['step_min_db']:.2f} to {by_code[code]['step_max_db']:.2f}"
                               for code in bit.CODES])
-    return markdown(["corner"] + [f"code {code} (dB)" for code in bit.CODES], rows)
+    return runs.markdown(["corner"] + [f"code {code} (dB)" for code in bit.CODES], rows)
 
 
-def level_text(design):
-    point = design.point()
+def level_text(point):
     if bit.kind(point) == "replica":
         loop_ = point["loop"]
         return (f"replica loop: VDD less the gate drive at which one {bit.REPLICA['w']:g} um finger matches"
                 f" {loop_['reference']} rppd units of {loop_['unit_width']:g} x {loop_['unit_length']:g} um")
     if bit.kind(point) == "drop":
         return f"VDD less the drop of a diode-connected {point['drop']['w']:g} um switch finger"
-    return f"{design.level_name}, rppd divider {point['bias']['top']} : {point['bias']['bottom']}"
+    bias = point["bias"]
+    return f"{point.get('level_name', 'divider')}, rppd divider {bias['top']} : {bias['bottom']}"
 
 
 def point_rows(design):
@@ -506,7 +461,7 @@ def point_rows(design):
     mutual, coupling = inductance.pair_coupling(*design.size, CLEARANCE)
     segments = [bit.resistor(values).ohms for values in point["trim"]["bit"]]
     rows = [
-        ("RF level", level_text(design)),
+        ("RF level", level_text(design.point())),
         ("M1 (series)", f"W = {design.w1:g} um, {point['series']['ng']} fingers (least by the loss allocation: {design.w1_least:g} um)"),
         ("M2 (shunt)", f"W = {design.shunt_w:g} um, {point['shunt']['ng']} fingers"),
         ("trim switches", f"W = {design.trim_w:g} um, {point['trim_switch']['ng']} fingers each"),
@@ -519,7 +474,7 @@ def point_rows(design):
         ("arms' mutual", f"{abs(mutual) * 1e12:.2f} pH ({abs(coupling):.1%} of Ls) at {CLEARANCE:g} um of clearance"),
         ("series DC block", f"{bit.cmim_farads(point['dc_block']['w'], point['dc_block']['l']) * 1e12:.2f} pF, {point['dc_block']['w']:g} x {point['dc_block']['l']:g} um cap_cmim (closed form {design.block * 1e12:.2f} pF)"),
     ]
-    return markdown(["item", "value"], rows)
+    return runs.markdown(["item", "value"], rows)
 
 
 def ls_rows(design):
@@ -527,7 +482,7 @@ def ls_rows(design):
     for phase, size_ in design.ls_scores:
         own = inductance.loop(*size_).henries
         rows.append([f"{size_[2]:g}", f"{own * 1e12:.1f}", f"{phase:.2f}", "chosen" if size_ == design.size else ""])
-    return markdown(["d (um)", "L (pH)", "worst phase, corner's code, cap bcs (deg)", ""], rows)
+    return runs.markdown(["d (um)", "L (pH)", "worst phase, corner's code, cap bcs (deg)", ""], rows)
 
 
 def area_rows(boxes):
@@ -535,20 +490,20 @@ def area_rows(boxes):
             for item, count, width, height in boxes]
     total = sum(count * width * height for _, count, width, height in boxes)
     rows.append(["total", "", "", f"{total:.0f}"])
-    return markdown(["block", "count", "drawn size (um)", "area (um2)"], rows), total
+    return runs.markdown(["block", "count", "drawn size (um)", "area (um2)"], rows), total
 
 
-def plot(design, path, label=None):
+def plot(final, codes, path, label, made):
     import matplotlib
 
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(8, 7), sharex=True)
-    for name, sweeps in design.final["sweeps"].items():
-        code = design.codes[name]
+    for name, sweeps in final["sweeps"].items():
+        code = codes[name]
         reference, attenuating = sweeps["reference", code], sweeps["attenuating", code]
-        bcs = design.final["bcs_sweeps"][name]
+        bcs = final["bcs_sweeps"][name]
         ghz = reference.freq / 1e9
         style = "-" if name in {corner.name for corner in corners.locked()} else ":"
         upper.plot(ghz, sparams.step_db(reference, attenuating), style, label=f"{name} (code {code})")
@@ -560,7 +515,7 @@ def plot(design, path, label=None):
         axis.grid(True)
         axis.axvspan(20, 25, color="0.9")
     upper.legend(fontsize=6, ncol=2)
-    figure.suptitle(f"att4db_bit schematic, {label or design.level_name}: make study, commit {commit()}", fontsize=9)
+    figure.suptitle(f"att4db_bit schematic, {label}: {made}", fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=90, metadata={"Software": "lodestep.study (make study)"})
@@ -575,7 +530,7 @@ def eq1_rows(folder):
         for freq, bench in zip(theory.FREQS, theory.spice_phases(folder, lead)):
             letter = theory.letter_phase_deg(freq, lead, theory.RS, theory.RP, theory.RON2)
             rows.append([f"{freq / 1e9:g}", f"{lead * 1e12:g}", f"{letter:.4f}", f"{bench:.4f}", f"{bench - letter:.1e}"])
-    return markdown(["GHz", "Ls (pH)", "Eq. (1) (deg)", "ngspice (deg)", "difference (deg)"], rows)
+    return runs.markdown(["GHz", "Ls (pH)", "Eq. (1) (deg)", "ngspice (deg)", "difference (deg)"], rows)
 
 
 # COMPRESSION
@@ -587,11 +542,11 @@ def _compression(arguments):
     return p1db.measure(point, corner, state, code, folder)
 
 
-def compression(design, folder):
-    """p1db results of the design point at every locked corner in both states, each corner's code."""
-    work = [(design.point(), corner, state, design.codes[corner.name], Path(folder) / corner.name / state)
+def compression(point, codes, folder):
+    """p1db results of POINT at every locked corner in both states, each with its code of CODES."""
+    work = [(point, corner, state, codes[corner.name], Path(folder) / corner.name / state)
             for corner in corners.locked() for state in bit.STATES]
-    with ProcessPoolExecutor(min(jobs(), len(work))) as pool:
+    with ProcessPoolExecutor(min(runs.jobs(), len(work))) as pool:
         return list(pool.map(_compression, work))
 
 
@@ -603,7 +558,7 @@ def compression_rows(results):
         name, volts = result.stress.worst
         rows.append([result.corner, result.state, result.code, f"{result.small_signal_db:.2f}", result.label(),
                      name, f"{volts:.2f}", "yes" if volts <= p1db.STRESS_LIMIT else "no"])
-    return markdown(["corner", "state", "code", "gain at -10 dBm (dB)", "input P1dB (dBm)",
+    return runs.markdown(["corner", "state", "code", "gain at -10 dBm (dB)", "input P1dB (dBm)",
                      "worst oxide pair at 5 dBm", "V", "within 1.32 V"], rows)
 
 
@@ -611,8 +566,8 @@ def compression_rows(results):
 
 def drift_of(point, folder):
     """(rows, {process: drift.Result}) of POINT over every process, temperature and supply."""
-    rows, _ = evaluate(point, drift.grid(), folder)
-    centres = {name: {code: centre(figures) for code, figures in by_code.items()} for name, by_code in rows.items()}
+    rows, _ = runs.evaluate(point, drift.grid(), folder)
+    centres = {name: {code: runs.centre(figures) for code, figures in by_code.items()} for name, by_code in rows.items()}
     found = drift.rows_from(centres)
     return found, drift.analyse(found)
 
@@ -620,7 +575,7 @@ def drift_of(point, folder):
 def drift_rows(results):
     rows = [[result.process, result.code, f"{result.low_db:.3f} to {result.high_db:.3f}", f"{result.spread_db:.3f}",
              f"{result.lsb_db:.3f}", f"{result.residue_db:.3f}"] for result in results.values()]
-    return markdown(["process", "code", "centre over temperature and supply (dB)", "spread (dB)",
+    return runs.markdown(["process", "code", "centre over temperature and supply (dB)", "spread (dB)",
                      "largest step to a neighbouring code (dB)", "residue (dB)"], rows)
 
 
@@ -632,7 +587,7 @@ def centre_rows(rows, results):
             cells = [f"{row.centre_db:.3f}" for vdd in drift.SUPPLIES for row in rows
                      if (row.process, row.temp, row.vdd, row.code) == (process, temp, vdd, result.code)]
             lines.append([process, result.code, f"{temp:g}", *cells])
-    return markdown(["process", "code", "C", *(f"{vdd:g} V (dB)" for vdd in drift.SUPPLIES)], lines)
+    return runs.markdown(["process", "code", "C", *(f"{vdd:g} V (dB)" for vdd in drift.SUPPLIES)], lines)
 
 
 # LEVERS
@@ -774,7 +729,7 @@ def attempt_rows(found):
                      f"{max(f['il_ref_max_db'] for f in figures):.2f}",
                      f"{attempt.design.lsb:.3f}",
                      f"{worst.residue_db:.3f} at {worst.process} (spread {worst.spread_db:.3f})", verdict])
-    return markdown(["", "lever", "change", "step with corner's code (dB)", "phase (deg)", "reference loss (dB)",
+    return runs.markdown(["", "lever", "change", "step with corner's code (dB)", "phase (deg)", "reference loss (dB)",
                      "LSB at tt (dB)", "worst residue (dB)", "result"], rows)
 
 
@@ -845,7 +800,7 @@ def _loop_samples(point, corner, group, keep, folder, code, lost):
     """{seed: figures} of the samples that ran; each one that did not goes on LOST, so the attempt fails."""
     where = Path(folder) / corner / group
     work = [(point, corner, seed, keep, where / f"seed_{seed}", code) for seed in mismatch.seeds(LOOP_SAMPLES)]
-    with ProcessPoolExecutor(jobs()) as pool:
+    with ProcessPoolExecutor(runs.jobs()) as pool:
         done = dict(pool.map(_loop_sample, work))
     lost += [(corner, group, seed, error) for seed, error in done.items() if isinstance(error, str)]
     rows = {seed: figures for seed, figures in done.items() if not isinstance(figures, str)}
@@ -854,27 +809,27 @@ def _loop_samples(point, corner, group, keep, folder, code, lost):
     return rows
 
 
-def loop_attempts(design, folder):
-    """Each loop attempt on DESIGN's switches: its benches at every locked corner and, where they all run, its
-    Monte Carlo at tt and ss_cold with the design's codes, and the step's shares at tt."""
+def loop_attempts(design_point, codes, folder):
+    """Each loop attempt on the switches of DESIGN_POINT: its benches at every locked corner and, where they all run,
+    its Monte Carlo at tt and ss_cold with their CODES, and the step's shares at tt."""
     folder = Path(folder)
     done = []
     for index, (name, change, _) in enumerate(LOOP_ATTEMPTS, start=1):
-        point = copy.deepcopy(design.point())
+        point = copy.deepcopy(design_point)
         point["loop"] = {**point["loop"], **loop_values(index)}
         where = folder / f"attempt{index}"
         work = [(point, corner.name, where / corner.name) for corner in corners.locked()]
-        with ProcessPoolExecutor(min(jobs(), len(work))) as pool:
+        with ProcessPoolExecutor(min(runs.jobs(), len(work))) as pool:
             found = dict(pool.map(_loop_corner, work))
         attempt = LoopAttempt(name, change, loop_values(index), found)
         if not any(isinstance(figures, str) for figures in found.values()):
             attempt.sigma, attempt.shares, lost = {}, {}, []
             for corner in ("tt", "ss_cold"):
-                rows = _loop_samples(point, corner, "whole", None, where / "mc", design.codes[corner], lost)
+                rows = _loop_samples(point, corner, "whole", None, where / "mc", codes[corner], lost)
                 attempt.sigma[corner] = tuple(float(np.std([row[figure] for row in rows.values()], ddof=1))
                                               for figure in mismatch.FIGURES)
             for group in mismatch.GROUPS:
-                rows = _loop_samples(point, "tt", group, (group,), where / "mc", design.codes["tt"], lost)
+                rows = _loop_samples(point, "tt", group, (group,), where / "mc", codes["tt"], lost)
                 attempt.shares[group] = float(np.std([row["step_centre_db"] for row in rows.values()], ddof=1))
             attempt.lost = tuple(lost)
         done.append(attempt)
@@ -899,7 +854,7 @@ def loop_attempt_rows(found, point):
                      " / ".join(f"{sigma[name][1]:.3f}" for name in sigma),
                      " / ".join(f"{attempt.shares[group]:.3f}" for group in mismatch.GROUPS) if attempt.shares else "",
                      "counts" if attempt.counts else "; ".join(attempt.failures)])
-    return markdown(["", "attempt", "change", "drop (mV)", "sense less reference (mV)", "phase margin (deg)",
+    return runs.markdown(["", "attempt", "change", "drop (mV)", "sense less reference (mV)", "phase margin (deg)",
                      "start-up (us)", "supply current (mA)", "area estimate (um2)",
                      "RF level sigma, tt / ss_cold (mV)", "step centre sigma, tt / ss_cold (dB)",
                      "step centre sigma at tt of loop / switches / passives (dB)", "result"], rows)
@@ -915,11 +870,11 @@ def shorted_loops(text):
     return shorted
 
 
-def uncompensated(design, folder):
-    """{corner: worst phase over 5 to 20 GHz} of the design point with both loops shorted, each corner's code."""
+def uncompensated(point, codes, folder):
+    """{corner: worst phase over 5 to 20 GHz} of POINT with both loops shorted, each corner with its code of CODES."""
     names = [corner.name for corner in corners.locked()]
-    rows, _ = evaluate(design.point(), corners.locked(), folder, cap="bcs", text=shorted_loops(bit.schematic(design.point())))
-    return {name: rows[name][design.codes[name]]["phase_err_max_deg"] for name in names}
+    rows, _ = runs.evaluate(point, corners.locked(), folder, cap="bcs", text=shorted_loops(bit.schematic(point)))
+    return {name: rows[name][codes[name]]["phase_err_max_deg"] for name in names}
 
 
 def mutual_effect(design):
@@ -933,9 +888,16 @@ def mutual_effect(design):
                for sign in (1, -1))
 
 
-def main(folder="build/study"):
+# STAGES
+
+def eq1_stage(folder, made):
+    return netlist.render("sizing/eq1.md.j2", eq1=eq1_rows(Path(folder) / "theory"))
+
+
+def candidates_stage(folder, made):
+    """Every candidate at both divider levels, the drift of the better one and the plan's levers in order; writes
+    the design point of the first lever that counts and its schematic."""
     folder = Path(folder)
-    made = commit()
     table = device_table(folder)
     results = {}
     for level_name in LEVELS:
@@ -953,60 +915,197 @@ def main(folder="build/study"):
     tried = attempts(base, table, folder / "levers")
     counting = [attempt for attempt in tried if attempt.counts]
     chosen = counting[0].design if counting else base
-    final_rows, final_drift = (counting[0].rows, counting[0].results) if counting else (base_rows, base_drift)
-    drift_pictures = {}
-    for tag, rows_, results_, label in (("base", base_rows, base_drift, f"{level_name} candidate"),
-                                        ("chosen", final_rows, final_drift, "design point")):
-        if tag == "chosen" and not counting:
-            continue
-        path = ROOT / "doc" / "sizing" / f"drift_{tag}.png"
-        drift.plot(rows_, results_, path, f"att4db_bit step centre inside each process, {label}: make study,"
-                                          f" commit {made}")
-        drift_pictures[tag] = path.relative_to(ROOT / "doc")
+    path = PICTURES / "drift_base.png"
+    drift.plot(base_rows, base_drift, path, f"att4db_bit step centre inside each process, {level_name} candidate:"
+                                            f" {made}")
 
     # DESIGN POINT AND SCHEMATIC
-    point = chosen.point()
-    looped = loop_attempts(chosen, folder / "loop") if bit.kind(point) == "replica" else []
-    (ROOT / "lodestep" / "design_point.toml").write_text(netlist.render("design_point.toml.j2", **point))
+    (ROOT / "lodestep" / "design_point.toml").write_text(netlist.render("design_point.toml.j2", **chosen.point()))
     bit.main(ROOT / "cells" / "att4db_bit.spice")
 
-    # REPORT
     pictures = {}
     for name, result in results.items():
         if result["best"]:
-            path = ROOT / "doc" / "sizing" / f"step_phase_{name.replace('/', '').lower()}.png"
-            plot(result["best"], path)
-            pictures[name] = path.relative_to(ROOT / "doc")
-    if counting:
-        path = ROOT / "doc" / "sizing" / "step_phase_chosen.png"
-        plot(chosen, path, "design point")
-        pictures["design point"] = path.relative_to(ROOT / "doc")
-    area, total = area_rows(drawn_boxes(point, folder / "area"))
-    untrimmed = {name: figures["untrimmed_centre_db"] for name, figures in chosen.rows.items()}
-    bare = uncompensated(chosen, folder / "uncompensated")
-    compressed = compression(chosen, folder / "p1db")
-    text = netlist.render(
-        "sizing.md.j2", commit=made, level_name=level_name, closing=closing, chosen=chosen, results=results,
-        devices=device_rows(table), pictures=pictures, eq1=eq1_rows(folder / "theory"),
+            picture = PICTURES / f"step_phase_{name.replace('/', '').lower()}.png"
+            plot(result["best"].final, result["best"].codes, picture, name, made)
+            pictures[name] = picture.relative_to(REPORT.parent)
+    print(f"chosen: {level_name}, W1 {chosen.w1:g} um, W2 {chosen.shunt_w:g} um, trim {chosen.trim_w:g} um;"
+          f" failures: {chosen.failures or 'none'}")
+    return netlist.render(
+        "sizing/candidates.md.j2", level_name=level_name, closing=closing, chosen=chosen, results=results,
+        devices=device_rows(table), pictures=pictures, drift_picture=path.relative_to(REPORT.parent),
         candidates={name: candidate_rows(result["found"], result["refused"], result["best"],
                                          "chosen" if name == level_name else "best at this level")
                     for name, result in results.items()},
-        corners={name: corner_rows_table(result["best"]) for name, result in results.items() if result["best"]},
-        chosen_corners=corner_rows_table(chosen), level_text=level_text(chosen), base=base,
-        base_drift=drift_rows(base_drift), base_centres=centre_rows(base_rows, base_drift),
-        final_drift=drift_rows(final_drift), final_centres=centre_rows(final_rows, final_drift), tried=tried,
-        attempts=attempt_rows(tried), counting=counting[0] if counting else None, drift_pictures=drift_pictures,
-        worst_drift=drift.worst(final_drift), base_worst=drift.worst(base_drift), drift=drift,
+        corners={name: corner_rows_table(result["best"].rows, result["best"].codes)
+                 for name, result in results.items() if result["best"]},
+        level_text=level_text(chosen.point()), base_drift=drift_rows(base_drift),
+        base_centres=centre_rows(base_rows, base_drift), tried=tried, attempts=attempt_rows(tried),
+        counting=counting[0] if counting else None, base_worst=drift.worst(base_drift), drift=drift,
         shared_shunt=[f"{width:g}" for width in SHARED_SHUNT_WIDTHS],
-        shared_trim=[f"{width:g}" for width in SHARED_TRIM_WIDTHS],
-        codes=code_rows(chosen), point=point_rows(chosen), ls=ls_rows(chosen), area=area, area_total=total,
-        core=CORE, spread=sizing.spread(untrimmed), mutual_deg=mutual_effect(chosen), sizing=sizing, bare=bare,
-        compression=compression_rows(compressed), compressed=compressed, looped=looped,
-        loop_attempts=loop_attempt_rows(looped, point), loop_samples=LOOP_SAMPLES, loop_sigma=LOOP_SIGMA_DB,
-        crossings=corners.CROSSINGS, worst=lambda figure, sense: sizing.worst(chosen.rows, figure, sense))
-    (ROOT / "doc" / "sizing.md").write_text(text)
-    print(f"chosen: {level_name}, W1 {chosen.w1:g} um, W2 {chosen.shunt_w:g} um, trim {chosen.trim_w:g} um;"
-          f" failures: {chosen.failures or 'none'}")
+        shared_trim=[f"{width:g}" for width in SHARED_TRIM_WIDTHS], point=point_rows(chosen), ls=ls_rows(chosen),
+        mutual_deg=mutual_effect(chosen), clearance=CLEARANCE, sizing=sizing, crossings=corners.CROSSINGS)
+
+
+def tt_lsb(by_code):
+    """The smallest step of the centre between neighbouring codes, from one corner's {code: figures}."""
+    codes = sorted(by_code)
+    return min(runs.centre(by_code[upper]) - runs.centre(by_code[lower]) for lower, upper in zip(codes, codes[1:]))
+
+
+def design_point_rows(point, lsb):
+    loop_ = inductance.loop(point["ls"]["w"], point["ls"]["s"], point["ls"]["d"])
+    mutual, coupling = inductance.pair_coupling(point["ls"]["w"], point["ls"]["s"], point["ls"]["d"], CLEARANCE)
+    segments = [f"{bit.resistor(values).ohms:.2f} ohm ({values['segments']} x {values['width']:g} x"
+                f" {values['length']:g} um)" for values in point["trim"]["bit"]]
+    block = point["dc_block"]
+    rows = [
+        ("M1 (series)", f"W = {point['series']['w']:g} um, {point['series']['ng']} fingers"),
+        ("M2 (shunt)", f"W = {point['shunt']['w']:g} um, {point['shunt']['ng']} fingers"),
+        ("trim switches", f"W = {point['trim_switch']['w']:g} um, {point['trim_switch']['ng']} fingers each"),
+        *((name, f"{bit.resistor(point[role]).ohms:.2f} ohm, {point[role]['segments']} x {point[role]['width']:g} x"
+                 f" {point[role]['length']:g} um rppd") for name, role in (("Rs (each arm)", "rs"), ("Rp", "rp"))),
+        ("trim segments", ", ".join(segments)),
+        ("trim", f"LSB {lsb:.3f} dB at tt, power-on code {point['trim']['power_on']}"),
+        ("Ls", f"w = {point['ls']['w']:g} um, s = {point['ls']['s']:g} um, d = {point['ls']['d']:g} um:"
+               f" {loop_.henries * 1e12:.1f} pH, {loop_.ladder.resistance:.3f} ohm at DC"),
+        ("arms' mutual", f"{abs(mutual) * 1e12:.2f} pH ({abs(coupling):.1%} of Ls) at {CLEARANCE:g} um of clearance"),
+        ("series DC block", f"{bit.cmim_farads(block['w'], block['l']) * 1e12:.2f} pF, {block['w']:g} x {block['l']:g}"
+                            f" um cap_cmim"),
+    ]
+    return runs.markdown(["item", "value"], rows)
+
+
+def corners_stage(folder, made):
+    """The design point at every corner and crossing with every code, at its own caps and at cap bcs, and with
+    both loops shorted."""
+    folder = Path(folder)
+    point = bit.load()
+    final = finals(point, folder / "final")
+    found, codes = corner_rows(final, point["trim"]["power_on"])
+    lsb = tt_lsb(final["rows"]["tt"])
+    untrimmed = {name: figures["untrimmed_centre_db"] for name, figures in found.items()}
+    picture = PICTURES / "step_phase_chosen.png"
+    plot(final, codes, picture, "design point", made)
+    return netlist.render(
+        "sizing/corners.md.j2", point=design_point_rows(point, lsb), chosen_corners=corner_rows_table(found, codes),
+        codes=code_rows(final), rows=found, lsb=lsb, failures=sizing.limits(found, lsb, untrimmed),
+        spread=sizing.spread(untrimmed), bare=uncompensated(point, codes, folder / "uncompensated"),
+        picture=picture.relative_to(REPORT.parent), sizing=sizing, crossings=corners.CROSSINGS,
+        level_text=level_text(point),
+        worst=lambda figure, sense: sizing.worst(found, figure, sense))
+
+
+def drift_stage(folder, made):
+    rows, results = drift_of(bit.load(), Path(folder))
+    picture = PICTURES / "drift_chosen.png"
+    drift.plot(rows, results, picture, f"att4db_bit step centre inside each process, design point: {made}")
+    return netlist.render("sizing/drift.md.j2", final_drift=drift_rows(results), final_centres=centre_rows(rows, results),
+                          worst=drift.worst(results), picture=picture.relative_to(REPORT.parent), drift=drift)
+
+
+def process_codes(names):
+    """{corner: its process's code in the code table}, as the sign-off benches run them."""
+    return {name: calibrate.code(name) for name in names}
+
+
+def loop_stage(folder, made):
+    point = bit.load()
+    looped = loop_attempts(point, process_codes(("tt", "ss_cold")), Path(folder))
+    return netlist.render("sizing/loop.md.j2", point=point, loop_attempts=loop_attempt_rows(looped, point),
+                          loop_samples=LOOP_SAMPLES, loop_sigma=LOOP_SIGMA_DB)
+
+
+def compression_stage(folder, made):
+    point = bit.load()
+    compressed = compression(point, process_codes(corner.name for corner in corners.locked()), Path(folder))
+    return netlist.render("sizing/compression.md.j2", compression=compression_rows(compressed), compressed=compressed)
+
+
+def area_stage(folder, made):
+    point = bit.load()
+    area, total = area_rows(drawn_boxes(point, Path(folder)))
+    return netlist.render("sizing/area.md.j2", area=area, area_total=total, core=CORE,
+                          bit=drawn("att4db_bit", folder, "att4db_bit"))
+
+
+# REPORT IN STAGES
+
+REPORT = ROOT / "doc" / "sizing.md"
+PICTURES = REPORT.parent / "sizing"
+HEAD = "<!-- generated by lodestep.study (make study) from templates/sizing/*.md.j2 -->"
+MARK = re.compile(r"<!-- (begin|end) stage (\S+) -->")
+STAGES = {"eq1": eq1_stage, "candidates": candidates_stage, "corners": corners_stage, "drift": drift_stage,
+          "loop": loop_stage, "compression": compression_stage, "area": area_stage}  # in the report's order
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def sections(path=REPORT):
+    """{stage: text} of each stage's part of PATH, none for a missing file; raises StudyError on a garbled one."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != HEAD:
+        raise StudyError(f"{path}: the first line does not name its generator")
+    found, current = {}, None
+    for number, line in enumerate(lines[1:], start=2):
+        match = MARK.fullmatch(line.strip())
+        if not match:
+            if current:
+                found[current].append(line)
+            continue
+        kind, name = match[1], match[2]
+        if name not in STAGES:
+            raise StudyError(f"{path} line {number}: no stage {name}")
+        if kind == "begin":
+            if current:
+                raise StudyError(f"{path} line {number}: stage {name} begins inside stage {current}")
+            if name in found:
+                raise StudyError(f"{path} line {number}: stage {name} a second time")
+            current, found[name] = name, []
+        elif current != name:
+            raise StudyError(f"{path} line {number}: stage {name} ends where it did not begin")
+        else:
+            current = None
+    if current:
+        raise StudyError(f"{path}: stage {current} does not end")
+    return {name: "\n".join(body).strip("\n") for name, body in found.items()}
+
+
+def write_section(name, text, path=REPORT):
+    """Puts TEXT in place of stage NAME's part of PATH and keeps every other stage's part as it stands."""
+    if name not in STAGES:
+        raise StudyError(f"no stage {name}")
+    found = sections(path)
+    found[name] = text.strip("\n")
+    parts = [HEAD, netlist.render("sizing/head.md.j2").strip("\n")]
+    parts += [f"<!-- begin stage {stage} -->\n{found[stage]}\n<!-- end stage {stage} -->" for stage in STAGES
+              if stage in found]
+    Path(path).write_text("\n\n".join(parts) + "\n")
+
+
+def run_line(name, made, seconds):
+    took = f"{seconds:.0f} s" if seconds < 120 else f"{seconds / 60:.0f} min"
+    return f"Run: `make study-{name}` at commit {made} with JOBS={runs.jobs()}, {took} of wall time."
+
+
+def main(stage="all", folder="build/study"):
+    names = list(STAGES) if stage == "all" else [stage]
+    unknown = [name for name in names if name not in STAGES]
+    if unknown:
+        sys.exit(f"make study: no stage {unknown[0]}; the stages are {', '.join(STAGES)}")
+    sections()  # a garbled report fails before any run
+    for name in names:
+        made, started = runs.commit(), time.monotonic()
+        text = STAGES[name](Path(folder) / name, f"make study-{name}, commit {made}")
+        seconds = time.monotonic() - started
+        heading, _, body = text.strip("\n").partition("\n")
+        write_section(name, f"{heading}\n\n{run_line(name, made, seconds)}\n{body}")
+        print(f"study-{name}: {seconds:.0f} s on {runs.jobs()} jobs", flush=True)
 
 
 if __name__ == "__main__":

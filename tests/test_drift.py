@@ -119,13 +119,13 @@ def test_rows_need_every_run():
 
 def test_temperature_drift_against_sp_analysis(tmp_path):
     """The ff process's drift from -40 to 125 C at 1.2 V, by the study's bench and by ngspice's sp analysis."""
-    from lodestep import bit, sp_check, sparams, study
+    from lodestep import bit, runs, sp_check, sparams
 
     point = bit.load()
     code = point["trim"]["power_on"]
     cold, hot = drift.grid(processes=["ff"], temps=(-40.0, 125.0), supplies=(1.2,))
-    rows, _ = study.evaluate(point, [cold, hot], tmp_path / "study", codes=(code,))
-    by_study = study.centre(rows[hot.name][code]) - study.centre(rows[cold.name][code])
+    rows, _ = runs.evaluate(point, [cold, hot], tmp_path / "study", codes=(code,))
+    by_study = runs.centre(rows[hot.name][code]) - runs.centre(rows[cold.name][code])
 
     centres = []
     for corner in (cold, hot):

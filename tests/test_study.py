@@ -1,6 +1,9 @@
 import pytest
 
-from lodestep import bit, drift, sizing, study
+import ast
+from pathlib import Path
+
+from lodestep import bit, drift, runs, sizing, study
 
 
 def figures(low, high, phase=1.0):
@@ -12,12 +15,12 @@ def figures(low, high, phase=1.0):
 def test_corner_code_in_either_order(order):
     centres = {0: 3.6, 1: 3.9, 2: 4.15, 3: 4.5}
     by_code = {code: figures(centres[code] - 0.02, centres[code] + 0.02) for code in order}
-    assert study.corner_code(by_code) == 1
+    assert runs.corner_code(by_code) == 1
 
 
 def test_corner_code_takes_the_lower_code_on_a_tie():
     by_code = {2: figures(4.14, 4.16), 1: figures(3.84, 3.86)}
-    assert study.corner_code(by_code) == 1
+    assert runs.corner_code(by_code) == 1
 
 
 def test_margin_is_the_least_share():
@@ -133,3 +136,78 @@ def test_a_loop_attempt_that_lost_a_sample_does_not_count():
                                 lost=(("ss_cold", "whole", 1, "CheckError: xbit.xtrim0.nring = 1.08 V"),))
     assert attempt.failures == ["ss_cold whole seed 1 did not run (CheckError: xbit.xtrim0.nring = 1.08 V)"]
     assert not attempt.counts
+
+
+# IMPORTS
+
+def imported(name):
+    """The lodestep modules that lodestep/NAME.py imports, at any depth of the file."""
+    tree = ast.parse((Path(study.__file__).parent / f"{name}.py").read_text())
+    found = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and node.module == "lodestep":
+            found |= {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom) and (node.module or "").startswith("lodestep."):
+            found.add(node.module.split(".")[1])
+        elif isinstance(node, ast.Import):
+            found |= {alias.name.split(".")[1] for alias in node.names if alias.name.startswith("lodestep.")}
+    return found
+
+
+def test_study_calibrate_and_mismatch_import_in_one_direction():
+    reports = {"study", "calibrate", "mismatch", "runs"}
+    assert imported("runs") & reports == set()
+    assert imported("calibrate") & reports == {"runs"}
+    assert imported("mismatch") & reports == {"calibrate", "runs"}
+    assert "study" not in imported("mc") | imported("loop_pex")
+
+
+# REPORT IN STAGES
+
+def test_a_stage_rewrites_only_its_own_part(tmp_path):
+    path = tmp_path / "sizing.md"
+    study.write_section("area", "## Area\n\nfirst area", path)
+    study.write_section("eq1", "## Eq. (1)\n\nthe table", path)
+    study.write_section("area", "## Area\n\nsecond area", path)
+    text = path.read_text()
+    assert text.splitlines()[0] == study.HEAD
+    assert study.sections(path) == {"eq1": "## Eq. (1)\n\nthe table", "area": "## Area\n\nsecond area"}
+    assert "first area" not in text
+    assert text.index("the table") < text.index("second area")  # the report's order, not the order of the runs
+
+
+def test_a_missing_report_starts_empty(tmp_path):
+    assert study.sections(tmp_path / "none.md") == {}
+
+
+@pytest.mark.parametrize("body, message", [
+    ("<!-- begin stage area -->\nx\n", "does not end"),
+    ("<!-- begin stage area -->\n<!-- begin stage eq1 -->\n", "begins inside stage area"),
+    ("<!-- begin stage area -->\n<!-- end stage area -->\n<!-- begin stage area -->\n<!-- end stage area -->\n",
+     "a second time"),
+    ("<!-- end stage eq1 -->\n", "ends where it did not begin"),
+    ("<!-- begin stage layout -->\n<!-- end stage layout -->\n", "no stage layout"),
+])
+def test_garbled_report_fails(tmp_path, body, message):
+    path = tmp_path / "sizing.md"
+    path.write_text(study.HEAD + "\n" + body)
+    with pytest.raises(study.StudyError, match=message):
+        study.sections(path)
+    with pytest.raises(study.StudyError):
+        study.write_section("eq1", "## Eq. (1)", path)
+
+
+def test_report_without_its_generator_line_fails(tmp_path):
+    path = tmp_path / "sizing.md"
+    path.write_text("# att4db_bit sizing\n")
+    with pytest.raises(study.StudyError, match="generator"):
+        study.sections(path)
+
+
+def test_unknown_stage_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="no stage layout"):
+        study.write_section("layout", "## Layout", tmp_path / "sizing.md")
+
+
+def test_committed_report_holds_every_stage():
+    assert list(study.sections()) == list(study.STAGES)
