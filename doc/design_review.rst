@@ -77,7 +77,10 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - Every bench writes a ``.nodeset`` for each p-well and nBuLay node (``templates/nodesets.j2``), and
        ``lodestep.checks.well_voltages`` fails a run whose well nodes leave 0 to VDD.
      - ``tests/test_isolbox_nodeset.py``: the check fails the deck without the nodeset and passes it with
-       the nodeset that the template writes.
+       the nodeset that the template writes. The check allows ngspice's own tolerance past each rail
+       (reltol times the rail plus vntol, 1.321 mV above 1.32 V), since at ss, 1.32 V and -40 C the trim
+       switches' n-rings settled 17 uV above VDD; -8.4 V and the -1.124 V of row 23 still fail
+       (``tests/test_checks.py``), and that corner runs through the sp bench in ``tests/test_bit.py``.
    * - 6
      - Forward-biased bodies and the vertical NPN
      - high

@@ -16,12 +16,13 @@ def jobs():
 
 
 def commit():
-    """The short hash of HEAD, and whether a tracked file differs from it."""
+    """The short hash of HEAD, and whether a tracked file outside doc/ differs from it. The reports and their
+    pictures in doc/ are what the runs write, so a stage that follows another in one make study stays clean."""
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         return "no commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 

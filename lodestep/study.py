@@ -1090,7 +1090,7 @@ def write_section(name, text, path=REPORT):
 
 def run_line(name, made, seconds):
     took = f"{seconds:.0f} s" if seconds < 120 else f"{seconds / 60:.0f} min"
-    return f"Run: `make study-{name}` at commit {made} with JOBS={runs.jobs()}, {took} of wall time."
+    return f"Run: `make study-{name}` at commit {made}, JOBS={runs.jobs()}, {took} of wall time."
 
 
 def main(stage="all", folder="build/study"):

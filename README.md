@@ -417,14 +417,15 @@ is 1, and the decode holds both lines low in the reference state. Every bench ru
 their on resistance and off capacitance in the netlist. The LSB is 0.058 dB at tt (`make calibrate`, below).
 
 A die is trimmed once, so `make calibrate` gives each process one code, the one that keeps every corner of
-that process best centred on 4 dB (ss_cold and ss_hot share one, as do ff_cold, ff_hot and ff_hot_1v08). It
+that process best centred on 4 dB (ss_cold, ss_hot and ss_cold_1v32 share one, as do ff_cold, ff_hot and
+ff_hot_1v08). It
 writes `calibration/trim_codes.csv`, and `lodestep.calibrate.code(corner)` gives the code that a sign-off
 bench runs. The run fails when the untrimmed spread exceeds 3 LSB, or when the step with the process's
 code, widened by 0.15 dB of mismatch on each side, leaves 4.0 +- 0.5 dB at any corner or crossing of that
-process. At the schematic level (`make calibrate` after the study of the mismatch issue, on 0e01f95 with
-its changes) the LSB is 0.058 dB at tt, the untrimmed spread is 0.150 dB (2.6 LSB), and the residue, half
-the LSB plus half the spread of the centre inside a process, is at most 0.061 dB (ss), against the plan's
-0.15 dB. The drift study in `doc/sizing.md` gives the fuller residue over -40 to 125 C and 1.08 to
+process. At the schematic level (`make calibrate` at f27f566, with the crossing ss_cold_1v32) the LSB is
+0.058 dB at tt, the untrimmed spread is 0.146 dB (2.5 LSB), and the residue, half the LSB plus half the
+spread of the centre inside a process, is at most 0.066 dB (ss), against the plan's 0.15 dB. The crossing
+added a row and moved no other figure of the table. The drift study in `doc/sizing.md` gives the fuller residue over -40 to 125 C and 1.08 to
 1.32 V, 0.069 dB at worst (ss).
 
 | corner | process | own code | step with it (dB) | process's code | step with it (dB) |
@@ -439,13 +440,14 @@ the LSB plus half the spread of the centre inside a process, is at most 0.061 dB
 | ff_reswcs_cold | ff_reswcs | 1 | 3.92 to 4.08 | 1 | 3.92 to 4.08 |
 | ff_reswcs_hot | ff_reswcs | 1 | 3.91 to 4.10 | 1 | 3.91 to 4.10 |
 | ff_hot_1v08 | ff | 1 | 3.95 to 4.09 | 0 | 3.89 to 4.03 |
+| ss_cold_1v32 | ss | 1 | 3.91 to 4.08 | 2 | 3.97 to 4.14 |
 | sf_cold | sf | 1 | 3.94 to 4.09 | 1 | 3.94 to 4.09 |
 | sf_hot | sf | 2 | 3.94 to 4.10 | 1 | 3.88 to 4.05 |
 | fs_cold | fs | 1 | 3.95 to 4.10 | 1 | 3.95 to 4.10 |
 | fs_hot | fs | 1 | 3.91 to 4.09 | 1 | 3.91 to 4.09 |
 
-With the process's code every corner's step lies within 3.865 (ss_resbcs_hot) to 4.125 dB (ss_cold), which
-leaves about 0.37 dB on each side of the specification's window for slope after extraction, mismatch and
+With the process's code every corner's step lies within 3.871 (ss_resbcs_hot) to 4.143 dB (ss_cold_1v32),
+which leaves about 0.36 dB on each side of the specification's window for slope after extraction, mismatch and
 the rest. With the bridge loop, 3 sigma of the step's centre is about 0.1 dB (section Sign-off benches).
 
 `make study` sizes the bit and writes the design point, the schematic and `doc/sizing.md`, which gives the
@@ -523,6 +525,20 @@ own start-up. There ngspice's first plain Newton solve is what goes astray: star
 (`.options noopiter`) finds the start-up's point. Starting every run that way left a high-impedance well a
 few mV off its start-up in three other samples, so a run whose operating point fails the checks above is run
 once more from gmin stepping and held to the same checks (`lodestep.bit.sp`).
+
+The nodesets also cover the loop's amplifier (its sense and reference nodes, the gate, mirror, tail and
+bias nodes). Without them the sp bench at ss, 1.32 V and -40 C (the crossing ss_cold_1v32) found no
+operating point by Newton, gmin or source stepping, and ngspice's transient operating point that followed
+left the ports 90 mV below the RF level, with the bench's 1 uF port blocks still charging. The comparison
+with the start-up caught it. With the amplifier's nodes set, Newton converges there at once.
+
+The rails check allows each node ngspice's own tolerance past a rail: reltol times the rail plus vntol
+(1.321 mV above 1.32 V, 1 uV below 0 V, with ngspice's defaults, `lodestep.checks.rail_allowance`). Newton
+stops once no node moves by more than that between two iterates, so an n-ring fed from VDD through its
+100 kohm resistor can settle past VDD by a part of it. At ss_cold_1v32 the trim switches' n-rings sat
+17 uV above 1.32 V, and 1.9 uV below it with reltol at 1e-6, where the isolbox's leakage pulls them down.
+The false points of the isolbox (-8.4 V, and -1.124 V in the sample above) and any forward bias that the
+junction check's 0.3 V sees lie far beyond the allowance.
 
 ### Stress at 5 dBm
 

@@ -2,7 +2,7 @@
 # Monte Carlo of the step
 
 The step of `att4db_bit` was run by `make mc` with 300 mismatch samples at tt on the
-schematic, at commit 0e01f95 with uncommitted changes. Each sample is one run of the sp bench under
+schematic, at commit f27f566. Each sample is one run of the sp bench under
 `signoff sim --samples 300`, which loads the kit's `_mismatch` sections with `.option seed=N`
 (seeds 1 to 300), with the corner's trim code from `calibration/trim_codes.csv`. Sigma is that of a
 sample (N - 1), as in signoff's own table, and the 3 sigma edges below were held against signoff's
@@ -10,18 +10,18 @@ sample (N - 1), as in signoff's own table, and the 3 sigma edges below were held
 
 | figure | mean | sigma | mean less 3 sigma | mean plus 3 sigma | least | greatest |
 |---|---|---|---|---|---|---|
-| step_min_db (dB) | 3.9049 | 0.0296 | 3.8163 | 3.9936 | 3.8183 | 3.9917 |
-| step_max_db (dB) | 4.0781 | 0.0271 | 3.9970 | 4.1593 | 3.9986 | 4.1568 |
-| step_centre_db (dB) | 3.9915 | 0.0283 | 3.9066 | 4.0764 | 3.9084 | 4.0743 |
-| rf_level_v (V) | 0.4414 | 0.0067 | 0.4214 | 0.4614 | 0.4210 | 0.4582 |
+| step_min_db (dB) | 3.9119 | 0.0284 | 3.8267 | 3.9971 | 3.8267 | 3.9896 |
+| step_max_db (dB) | 4.0845 | 0.0260 | 4.0066 | 4.1625 | 4.0052 | 4.1563 |
+| step_centre_db (dB) | 3.9982 | 0.0272 | 3.9166 | 4.0798 | 3.9160 | 4.0729 |
+| rf_level_v (V) | 0.4396 | 0.0065 | 0.4202 | 0.4590 | 0.4162 | 0.4593 |
 
 The specification holds the mean less 3 sigma of step_min at 3.5 dB or more and the mean plus
-3 sigma of step_max at 4.5 dB or less. Here they are 3.816 and
-4.159 dB, so at tt the rows are met.
+3 sigma of step_max at 4.5 dB or less. Here they are 3.827 and
+4.162 dB, so at tt the rows are met.
 0 samples have step_min and 0 have step_max outside 3.5 to 4.5 dB.
 
 The step's centre is the mean of step_min and step_max of each sample. The lowest RF level,
-0.421 V, is that of sample 205 (seed 205), whose step runs from
-3.97 to 4.14 dB.
+0.416 V, is that of sample 210 (seed 210), whose step runs from
+3.99 to 4.16 dB.
 
 ![Histogram of step_min and step_max](mc/step.png)
