@@ -60,7 +60,8 @@ $(LOOP_NETLISTS) &: $(LOOP_SOURCES) | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.primitives.att4db_loop
 
 VARIANT_SOURCES = lodestep/design_point.toml lodestep/variants.py lodestep/primitives/rf_switch.py \
-	lodestep/primitives/segmented_resistor.py lodestep/primitives/mos.py lodestep/centroid.py
+	lodestep/primitives/segmented_resistor.py lodestep/primitives/mos.py lodestep/primitives/att4db_loop.py \
+	lodestep/centroid.py
 
 $(VARIANT_NETLISTS) &: $(VARIANT_SOURCES) templates/rf_switch.spice.j2 templates/segmented_resistor.spice.j2 \
 		templates/mos.spice.j2 templates/devices.j2 lodestep/netlist.py | $(VENV_STAMP)

@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from lodestep import netlist, variants
+from lodestep import netlist
 from lodestep.benches import Isolbox
 from lodestep.primitives import att4db_loop, ls_trace, rf_switch, segmented_resistor
 
@@ -14,7 +14,7 @@ DESIGN_POINT = Path(__file__).resolve().parent / "design_point.toml"
 PORTS = ("RFIN", "RFOUT", "ATT", "ATT_N", "TRIM0", "TRIM1", "VDD", "VSS")
 SWITCHES = {"series": True, "shunt": False, "trim_switch": False, "drop": False, "replica": False}  # role: D-S resistor
 KINDS = ("divider", "drop", "replica")  # RF level: rppd divider, a diode drop below VDD, or the replica loop
-REPLICA = variants.REPLICA  # one finger of the switches
+REPLICA = att4db_loop.REPLICA  # one finger of the switches
 CMIM_DENSITY = 1.5e-15  # F/um2 of cap_cmim at cap_typ
 CMIM_EDGE = 40e-18      # F/um of perimeter
 TRIM_BITS = 2

@@ -4,11 +4,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-from lodestep.primitives import segmented_resistor
+from lodestep.primitives import att4db_loop, segmented_resistor
 
 # Read without lodestep.bit, whose netlist imports need jinja2, which KLayout's own Python lacks.
 DESIGN_POINT = Path(__file__).resolve().parent / "design_point.toml"
-REPLICA = {"w": 5.0, "ng": 1}  # the loop's switch finger; lodestep.bit takes it from here
 
 
 def design_point():
@@ -19,24 +18,18 @@ def design_point():
 def table(point=None):
     """{cell name: (primitive, parameters)} of every design-point instance that its primitive's PARAMS is not."""
     point = point or design_point()
+    rows = att4db_loop.rows(point["loop"])
     return {
         "rf_switch_shunt": ("rf_switch", {"w": point["shunt"]["w"], "ng": point["shunt"]["ng"], "bypass": False}),
         "rf_switch_trim": ("rf_switch", {"w": point["trim_switch"]["w"], "ng": point["trim_switch"]["ng"],
                                          "bypass": False}),
-        "rf_switch_replica": ("rf_switch", {"w": REPLICA["w"], "ng": REPLICA["ng"], "bypass": False, "tied": True}),
+        "rf_switch_replica": ("rf_switch", {**att4db_loop.REPLICA, "bypass": False, "tied": True}),
         "segmented_resistor_rp": ("segmented_resistor", {"connection": "chain",
                                                          "groups": segmented_resistor.design_groups(point)}),
         # The loop's input pair, and its tail beside the one-finger bias mirror
-        "mos_pair": ("mos", loop_row(point["loop"]["pair"], point["loop"]["pair"][2])),
-        "mos_ratio": ("mos", loop_row(point["loop"]["tail"], 1)),
+        "mos_pair": ("mos", rows["pair"][0]),
+        "mos_ratio": ("mos", rows["tail"][0]),
     }
-
-
-def loop_row(device, second):
-    """A pmos pair row of DEVICE ([total w, l, fingers]) and a second device of SECOND fingers of its size."""
-    width, length, fingers = device
-    return {"kind": "pmos", "w": round(width / fingers, 3), "l": length, "fingers": f"{fingers},{second}",
-            "dummies": 1}
 
 
 def find(name, point=None):

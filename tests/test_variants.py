@@ -1,4 +1,5 @@
 import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -6,7 +7,7 @@ import pytest
 from lodestep import bit, netlist, variants
 from lodestep.kit import kit
 from lodestep.netlist import CELLS, ROOT
-from lodestep.primitives import parameters, rf_switch
+from lodestep.primitives import att4db_loop, parameters, rf_switch
 
 CONDUCTORS = ("Metal2", "Via1", "Metal1", "Cont", "Activ")
 
@@ -39,6 +40,17 @@ def test_committed_netlists_are_the_generators(name):
         assert f".subckt {name} D S G B VDD VSS" in lvs
 
 
+def test_matched_cells_are_the_loops_rows():
+    committed, resized = bit.load(), bit.load()
+    resized["loop"] = {**resized["loop"], "pair": [24.0, 1.0, 4], "tail": [6.0, 2.0, 3]}
+    for point in (committed, resized):
+        rows = att4db_loop.rows(point["loop"])
+        assert variants.find("mos_pair", point) == ("mos", rows["pair"][0])
+        assert variants.find("mos_ratio", point) == ("mos", rows["tail"][0])
+    assert variants.find("mos_pair", resized)[1]["fingers"] == "4,4"
+    assert variants.find("mos_ratio", resized)[1]["fingers"] == "3,1"
+
+
 def test_shunt_chain_is_rp_then_the_trim_segments():
     point = bit.load()
     primitive, values = variants.find("segmented_resistor_rp", point)
@@ -55,6 +67,9 @@ def test_design_point_is_read_without_the_netlist_modules():
     assert variants.design_point() == bit.load()
     source = (ROOT / "lodestep" / "variants.py").read_text()
     assert "\nfrom lodestep import bit" not in source and "\nfrom lodestep import netlist" not in source
+    table = "import sys; sys.modules['jinja2'] = None; from lodestep import variants; variants.table()"
+    done = subprocess.run([sys.executable, "-c", table], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
 
 
 def test_shunt_cell_is_drawn_with_its_pins(tmp_path):

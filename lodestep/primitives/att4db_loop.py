@@ -1,8 +1,8 @@
 """The replica loop that sets the bit's RF level, at the design point's sizes: its devices as the layout draws them."""
 
 from lodestep.primitives import mos
-from lodestep.variants import REPLICA
 
+REPLICA = {"w": 5.0, "ng": 1}  # the switch finger that the loop holds; lodestep.bit takes it from here
 PORTS = ("VDD", "VSS", "RF", "RFS")  # RF is the output device's drain, RFS the bridge's return (joined in the bit)
 PARAMS = {"design_point": ""}  # a design point TOML; empty for the committed one
 STARTUP = (0.3, 20.0)  # um, w and l of the start-up device: one contacted finger as weak as 0.15/10
