@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from lodestep import bit, checks, netlist, spice
+from lodestep import bit, netlist, spice
 from lodestep.sparams import WIDE
 
 VECTORS = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")  # row by row
@@ -74,11 +74,7 @@ def sp(point, corner, folder, codes=bit.CODES, states=bit.STATES, model=None):
     networks = {}
     for run in planned:
         prefix = run["name"]
-        nodes = [node for box in run["boxes"] for node in box.levels]
-        wells = {node: values[f"{prefix}.{node}"] for node in nodes if f"{prefix}.{node}" in values}
-        checks.well_voltages(wells, nodes, corner.vdd)
-        checks.forward_bias(bit.junctions(values, prefix, point))
-        bit.agrees(values, prefix, starts[run["name"]], corner)
+        bit.held(values, run, point, corner, starts[prefix])
         freq, s = read(folder / f"{prefix}_sp.txt")
         networks[run["state"], run["code"]] = network(freq, s, f"sp {prefix}")
     return networks
