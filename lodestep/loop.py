@@ -114,30 +114,9 @@ def _deck(point, corner, folder, state, mode, code=None, cell=None, header=None,
             path.write_text(cell.opened)
     deck = netlist.render("loop_att4db_bit.sp.j2", corner=corner, model=model, cell=path, run=named, mode=mode,
                           block=PORT_BLOCK, signoff=signoff, traced=[cell.name(node) for node in TRACED], **extra)
-    values = spice.run(deck, folder, mode)
-    if mode in ("op", "gain"):
-        log = folder / f"{mode}.out"
-        values = printed(log.read_text(), [*named["printed"], "supply_current"], log)
+    expect = [*named["printed"], "supply_current"] if mode in ("op", "gain") else ()
+    values = spice.run(deck, folder, mode, expect)
     return run, cell.schematic_names(values), cell.schematic_names(levels)
-
-
-def printed(log, names, where="log"):
-    """{name: value} of the 'name = value' lines of NAMES in LOG; a missing name, or a line of one that does not
-    read as a finite number, fails."""
-    wanted = {name.lower(): name for name in names}
-    found = {}
-    for line in log.splitlines():
-        name = line.partition("=")[0].strip().lower()
-        if "=" not in line or name not in wanted:
-            continue
-        match = spice.FIGURE.match(line)
-        if not match or not math.isfinite(float(match[2])):
-            raise LoopError(f"{where}: unparsed line '{line.strip()}'")
-        found[wanted[name]] = float(match[2])
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise LoopError(f"{where}: no figure for {', '.join(missing)}")
-    return found
 
 
 def operating_point(point, corner, folder, state="reference", code=None, cell=None, header=None):

@@ -1,5 +1,6 @@
 """One ngspice run: a deck in its own folder, the kit's .spiceinit beside it, one thread."""
 
+import math
 import os
 import re
 import shutil
@@ -18,8 +19,9 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, folder, name="deck"):
-    """Runs DECK (text) in FOLDER and returns {name: value} of every 'name = value' line it printed."""
+def run(deck, folder, name="deck", expect=()):
+    """Runs DECK (text) in FOLDER and returns {name: value} of every 'name = value' line it printed, which must
+    hold every name of EXPECT (figures)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     found = kit()
@@ -33,17 +35,30 @@ def run(deck, folder, name="deck"):
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{path}: ngspice ran past {TIMESTEP} s") from None
     log = done.stdout + done.stderr
-    (folder / f"{name}.out").write_text(log)
+    out = folder / f"{name}.out"
+    out.write_text(log)
     if done.returncode != 0 or (error := FATAL.search(log)):
         line = error.group(0) if done.returncode == 0 else f"exit {done.returncode}"
         raise SimulationError(f"{path}: {line.strip()}")
-    return figures(log)
+    return figures(log, expect, out)
 
 
-def figures(text):
+def figures(text, expect=(), where="log"):
+    """{name: value} of every 'name = value' line of TEXT. Every name of EXPECT must be printed, in any case, and
+    is returned as EXPECT spells it. A line of one whose value is not a finite number (nan, inf, garbled) fails
+    as unparsed, where FIGURE alone would pass over it."""
+    wanted = {name.lower(): name for name in expect}
     values = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
-        if match:
+        name = line.partition("=")[0].strip()
+        if "=" in line and name.lower() in wanted:
+            if not match or not math.isfinite(float(match[2])):
+                raise SimulationError(f"{where}: unparsed line '{line.strip()}'")
+            values[wanted[name.lower()]] = float(match[2])
+        elif match:
             values[match[1]] = float(match[2])
+    missing = [name for name in expect if name not in values]
+    if missing:
+        raise SimulationError(f"{where}: no figure for {', '.join(missing)}")
     return values

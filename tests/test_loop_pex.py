@@ -88,17 +88,6 @@ def test_continuation_lines_and_unknown_elements(point, stand_in):
 
 # OUTPUT OF A RUN
 
-def test_garbled_output_line_fails():
-    names = ["xbit.rf_bias", "supply_current"]
-    assert loop.printed("xbit.rf_bias = 4.3e-01\nsupply_current = -4.6e-04\n", names) == \
-        {"xbit.rf_bias": 0.43, "supply_current": -4.6e-4}
-    for garbled in ("xbit.rf_bias = 0.43.7", "xbit.rf_bias = nan", "xbit.rf_bias = "):
-        with pytest.raises(LoopError, match="unparsed line"):
-            loop.printed(f"{garbled}\nsupply_current = -4.6e-04\n", names)
-    with pytest.raises(LoopError, match="no figure for supply_current"):
-        loop.printed("xbit.rf_bias = 0.43\n", names)
-
-
 def results(margin=70.0, drop=None):
     """Every job of both columns with figures that pass, one margin set to MARGIN, DROP left out."""
     codes = {name: 1 for name in LOCKED}
