@@ -1019,7 +1019,10 @@ def loop_stage(folder, made):
 def compression_stage(folder, made):
     point = bit.load()
     compressed = compression(point, process_codes(corner.name for corner in corners.locked()), Path(folder))
-    return netlist.render("sizing/compression.md.j2", compression=compression_rows(compressed), compressed=compressed)
+    from lodestep import p1db
+
+    return netlist.render("sizing/compression.md.j2", compression=compression_rows(compressed), compressed=compressed,
+                          powers=p1db.POWERS)
 
 
 def area_stage(folder, made):

@@ -271,14 +271,11 @@ unit fail there. `lodestep.ring_check` finds a closed p+ ring on VSS around each
 The drawn cell is 115.0 x 96.3 um (11079 um2, `build/gds/att4db_loop.gds` at 85a3366). The study's estimate for the amplifier, bias, top resistors and Miller capacitor
 alone was about 25 x 25 um, and for the whole loop 3546 um2 (four times the device areas with the replicas'
 isolboxes and the strings). The two replicas take most of the difference: each `rf_switch` cell is 34 x 19
-um, set by its 100 kohm nBuLay feed resistor, and its ring adds 2 um on each side. `make study` now draws
-the loop for its area table and records a fifth loop attempt, "as laid out" (the loads in two fingers each,
-the output device in 32 fingers on the 10 nm grid, the bias resistor in eight segments). It was not rerun to
-the end at this commit: two runs stopped on the attenuating state's false point, which the sp bench now
-avoids, and the third was stopped for time. `doc/sizing.md` is therefore still the run of the mismatch issue (0e01f95 with the changes of 9b5c091), with
-the loop's estimate in its area table. With the drawn loop in place of that estimate and of the separately
-counted replicas and strings (about 5100 um2), the blocks come to about 24000 um2, past the 20000 um2 core
-(design review row 24).
+um, set by its 100 kohm nBuLay feed resistor, and its ring adds 2 um on each side. `make study-area` draws
+the loop for its area table, and `make study-loop` records a fifth loop attempt, "as laid out" (the loads in
+two fingers each, the output device in 32 fingers on the 10 nm grid, the bias resistor in eight segments).
+With the drawn loop the blocks come to 24064 um2, past the 20000 um2 core, and the bit as drawn is 286.1 x
+100.0 um (`make study-area` at 02a87f8, design review row 24).
 
 ### Replica loop after extraction
 
@@ -450,11 +447,31 @@ With the process's code every corner's step lies within 3.871 (ss_resbcs_hot) to
 which leaves about 0.36 dB on each side of the specification's window for slope after extraction, mismatch and
 the rest. With the bridge loop, 3 sigma of the step's centre is about 0.1 dB (section Sign-off benches).
 
-`make study` sizes the bit and writes the design point, the schematic and `doc/sizing.md`, which gives the
-method, the device data, both divider RF levels, the step's drift inside each process, the levers tried
-against it, the replica loop's attempts against mismatch and every corner. On 0e01f95 with the changes of
-the mismatch issue it took about 31 minutes with `JOBS=7` on seven of this machine's cores (`JOBS=N` sets
-the number of parallel ngspice runs). The figures there name the commit that made them.
+`make study` runs the sizing study in stages, and each stage writes its own section of `doc/sizing.md`
+and can be run alone as `make study-NAME` (`JOBS=N` sets the number of parallel ngspice runs):
+
+| stage | section of `doc/sizing.md` | wall time at 02a87f8, JOBS=6 |
+|---|---|---|
+| eq1 | Eq. (1) against ngspice | 3 s |
+| candidates | device data, both divider RF levels, the drift of the better one and the levers against it; writes the design point and the schematic | not run (about 12 h, below) |
+| corners | the design point at every corner and crossing with every code, at its own caps and at cap bcs, and with both loops shorted | 199 s |
+| drift | the design point over temperature and supply inside each process | 284 s |
+| loop | the replica loop's attempts against mismatch | LOOP_TIME |
+| compression | P1dB and the stress at 5 dBm at the five corners | 295 s |
+| area | the blocks and the bit as drawn | 22 s |
+
+Every stage after candidates reads the committed design point and code table, so a layout change reruns
+`make study-area` alone and a change of the loop `make study-loop`. Each section names its commit, JOBS and
+wall time. The times above were taken on six of this machine's cores while `make mismatch` ran three more
+jobs on the same six and a clean-clone `.ci/run` held the other two, so they are upper bounds. The stages
+after candidates came to STAGES_TIME in all.
+
+The candidates stage was not run here. It sizes 30 candidates (17 at the two divider levels, 13 for the
+levers), and each runs about 1500 groups of one state and code of the sp bench, most of them in the sweep
+of the loop size over every corner and crossing at cap bcs; at the corners stage's rate that is about 23
+minutes a candidate, or about 12 hours with JOBS=6. A whole `make study` on an earlier tree was stopped after
+2 h 38 min on five cores. Its section is the one single `make study` at 0e01f95 wrote, before the stages and
+before the crossing ss_cold_1v32, and it says so.
 
 `lodestep.sizing` holds the closed form (the T pad against the reference loss, W1 from M1's share of the
 loss, the DC block from its 5 GHz lag, the trim segments), the ideal network of the bit, the budgets and
