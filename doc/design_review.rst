@@ -352,8 +352,8 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        replica loop issue): 115.0 x 96.3 um, 11079 um2 with its replicas, strings and guard rings, where
        the estimate and the separately counted replicas and strings came to about 5100 um2. Each replica's
        ``rf_switch`` cell is 34 x 19 um, set by its 30.8 um nBuLay feed resistor, and the routing channel
-       takes 17 um of the width. With the drawn loop the blocks come to about 24000 um2 before keep-out,
-       rings and routing, past the 20000 um2 core, so the bit's floorplan must shrink the loop (fold the
+       takes 17 um of the width. With the drawn loop the blocks come to 24064 um2 before keep-out,
+       rings and routing (``make study-area``, section Area of ``doc/sizing.md``), past the 20000 um2 core, so the bit's floorplan must shrink the loop (fold the
        feed resistors, place the amplifier rows side by side, route over the resistors) or place it over
        other blocks. The bit is now drawn whole (``make build/gds/att4db_bit.gds``, README section The
        bit laid out): the DC block and the decoupling lie over the loop, the two loops keep 15 um

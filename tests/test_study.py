@@ -211,3 +211,25 @@ def test_unknown_stage_fails(tmp_path):
 
 def test_committed_report_holds_every_stage():
     assert list(study.sections()) == list(study.STAGES)
+
+
+def test_candidates_section_renders():
+    # The candidates stage runs for hours, so its template is rendered here from stand-ins of its results
+    from types import SimpleNamespace
+
+    from lodestep import corners, netlist
+
+    best = SimpleNamespace(w1_least=840.0)
+    worst = drift.Result("ss", 1, 3.6, 4.2, 0.4)
+    text = netlist.render(
+        "sizing/candidates.md.j2", level_name="VDD/3", closing=["VDD/3"], results={"VDD/2": {"best": best}, "VDD/3": {"best": best}},
+        devices="DEVICES", pictures={"VDD/3": "sizing/step_phase_vdd3.png"}, drift_picture="sizing/drift_base.png",
+        candidates={"VDD/2": "TABLE2", "VDD/3": "TABLE3"}, corners={"VDD/2": "CORNERS2"}, level_text="LEVEL",
+        base_drift="DRIFT", base_centres="CENTRES", tried=[SimpleNamespace(results=None)], attempts="ATTEMPTS",
+        counting=SimpleNamespace(name="replica loop"), base_worst=worst, drift=drift, shared_shunt=["40"],
+        shared_trim=["20"], point="POINT", ls="LS", mutual_deg=0.15, clearance=15.0, sizing=sizing,
+        crossings=corners.CROSSINGS)
+    assert text.startswith("## Candidates\n")
+    for part in ("DEVICES", "TABLE2", "TABLE3", "CORNERS2", "DRIFT", "ATTEMPTS", "POINT", "LS", "840 um",
+                 "replica loop (lever 1)"):
+        assert part in text

@@ -217,8 +217,11 @@ carries no RF, so its p-well is tied to its source.
 | start-up from 0 V to 1% of VDD (us) | 1.01 | 2.38 (ss_cold) |
 | supply current (mA) | 0.431 (ss_hot) | 0.512 (ff_hot) |
 
-The figures are the study's loop benches at the five corners in the reference state (`make study`,
-section Mismatch of the replica loop in `doc/sizing.md`), on the loop before it was laid out. The loop as
+The figures are the study's loop benches at the five corners in the reference state, on the loop before it
+was laid out (attempt 4 in section Mismatch of the replica loop in `doc/sizing.md`). With the loop as laid
+out (attempt 5, `make study-loop` at 17cc6dc) the drop runs from 37.3 to 41.8 mV, sense less reference from
+-1.73 to 0.81 mV, the phase margin from 64.5 to 74.7 deg, the start-up from 1.01 to 2.23 us and the supply
+current from 0.432 to 0.511 mA. The loop as
 drawn (fingers listed as the rows draw them, start-up device 0.3/20 um) gives an RF level of 0.277 V
 (ss_cold) to 0.582 V (ff_cold) and phase margins of 64.5 to 74.7 deg (`make loop-pex` at 85a3366, schematic
 column). `tests/test_loop.py` holds the loop's operating point, phase margin and start-up from 0 V at the
@@ -450,26 +453,25 @@ the rest. With the bridge loop, 3 sigma of the step's centre is about 0.1 dB (se
 `make study` runs the sizing study in stages, and each stage writes its own section of `doc/sizing.md`
 and can be run alone as `make study-NAME` (`JOBS=N` sets the number of parallel ngspice runs):
 
-| stage | section of `doc/sizing.md` | wall time at 02a87f8, JOBS=6 |
+| stage | section of `doc/sizing.md` | wall time at 17cc6dc, JOBS=5 |
 |---|---|---|
-| eq1 | Eq. (1) against ngspice | 3 s |
+| eq1 | Eq. (1) against ngspice | 2 s |
 | candidates | device data, both divider RF levels, the drift of the better one and the levers against it; writes the design point and the schematic | not run (about 12 h, below) |
-| corners | the design point at every corner and crossing with every code, at its own caps and at cap bcs, and with both loops shorted | 199 s |
-| drift | the design point over temperature and supply inside each process | 284 s |
-| loop | the replica loop's attempts against mismatch | LOOP_TIME |
-| compression | P1dB and the stress at 5 dBm at the five corners | 295 s |
-| area | the blocks and the bit as drawn | 22 s |
+| corners | the design point at every corner and crossing with every code, at its own caps and at cap bcs, and with both loops shorted | 86 s |
+| drift | the design point over temperature and supply inside each process | 149 s |
+| loop | the replica loop's attempts against mismatch | 408 s |
+| compression | P1dB and the stress at 5 dBm at the five corners | 146 s |
+| area | the blocks and the bit as drawn | 20 s |
 
 Every stage after candidates reads the committed design point and code table, so a layout change reruns
 `make study-area` alone and a change of the loop `make study-loop`. Each section names its commit, JOBS and
-wall time. The times above were taken on six of this machine's cores while `make mismatch` ran three more
-jobs on the same six and a clean-clone `.ci/run` held the other two, so they are upper bounds. The stages
-after candidates came to STAGES_TIME in all.
+wall time. The times above were taken on this machine's eight cores while `make mismatch` ran three more
+jobs. The stages after candidates came to 811 s in all, one after another.
 
 The candidates stage was not run here. It sizes 30 candidates (17 at the two divider levels, 13 for the
 levers), and each runs about 1500 groups of one state and code of the sp bench, most of them in the sweep
 of the loop size over every corner and crossing at cap bcs; at the corners stage's rate that is about 23
-minutes a candidate, or about 12 hours with JOBS=6. A whole `make study` on an earlier tree was stopped after
+minutes a candidate with JOBS=6 under load, or about 12 hours. A whole `make study` on an earlier tree was stopped after
 2 h 38 min on five cores. Its section is the one single `make study` at 0e01f95 wrote, before the stages and
 before the crossing ss_cold_1v32, and it says so.
 
@@ -641,9 +643,9 @@ at each corner (seeds 1 to 30, on the tree of the commit that brings this text) 
 | ff_cold | 3.854 | 4.155 | 0.028 | 6.4 | 0 |
 | ff_hot | 3.845 | 4.143 | 0.025 | 8.6 | 0 |
 
-Both rows are met at every corner. `make mc SAMPLES=300` at tt (`doc/mc.md`, on the tree of the commit that brings this text) gives edges of
-3.816 and 4.159 dB, a sigma of the step's centre of 0.028 dB and of the RF level of 6.7 mV, and
-no samples outside the window. The earlier loop, with PMOS branch sources and one replica finger at
+Both rows are met at every corner. `make mc SAMPLES=300` at tt on the loop as drawn (`doc/mc.md`, commit
+f27f566, 236 s of wall time on eight cores) gives edges of 3.827 and 4.162 dB, a sigma of the step's centre
+of 0.027 dB and of the RF level of 6.5 mV, and no samples outside the window. The earlier loop, with PMOS branch sources and one replica finger at
 18.7 mV, gave 0.195 dB and 46 mV there (commit a14623d), and missed both rows at ss_cold.
 
 ### Mismatch breakdown
@@ -659,12 +661,12 @@ three standard errors of the sum. Each sample's header is the one that signoff w
 `tests/test_mismatch.py` holds one sample against the sign-off bench on the same seed, and the step's
 sigma against the slope of the step on the RF level times the RF level's sigma (within 20%).
 
-On the design point (`make mismatch`, `doc/mismatch.md`, on the tree of the commit that brings this
-text) the step's centre has a sigma of 0.029 dB at tt (seeds 1 to 120) and 0.034 dB at ss_cold (seeds 1
-to 60). The loop carries 90% of its variance at both corners, the passives 6 to 9% and the RF switches the
-rest. Inside the loop the RF level's sigma (6.8 mV at tt, 5.9 mV at ss_cold) divides among the replica
-fingers (3.9 and 4.0 mV), the mirror loads (4.2 and 3.2 mV) and the input pair (3.4 and 2.4 mV), with the
-top resistors, the reference strings and the rest under 1 mV. The three main shares are now of one size,
+On the design point with the loop as drawn (`make mismatch` at 17cc6dc, 775 s of wall time with JOBS=7,
+`doc/mismatch.md`) the step's centre has a sigma of 0.026 dB at tt (seeds 1 to 120) and 0.029 dB at ss_cold (seeds 1 to 60). The loop
+carries 87 to 89% of its variance, the passives 7 to 11% and the RF switches the rest. Inside the loop the RF
+level's sigma (6.1 mV at tt, 5.5 mV at ss_cold) divides among the replica fingers (3.9 and 4.0 mV), the
+mirror loads (3.5 and 2.7 mV) and the input pair (3.5 and 2.5 mV), with the top resistors, the reference
+strings and the rest under 1 mV. The three main shares are now of one size,
 so a further step down needs all three: more fingers, and more area in both the loads and the pair.
 
 ### Faults

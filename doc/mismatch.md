@@ -14,7 +14,7 @@ resistor and MIM of the bit). Inside the loop, the RF level is divided among the
 mirror loads, the input pair, the top resistors, the reference strings and the rest of the loop (tail,
 bias, output device, Miller MIM and start-up device).
 
-Run: make mismatch, commit 0e01f95 with uncommitted changes.
+Run: make mismatch, commit 17cc6dc.
 
 ## tt, seeds 1 to 120
 
@@ -22,44 +22,44 @@ Step centre by group:
 
 | group | sigma (dB) | share of the variance |
 |---|---|---|
-| loop | 0.0269 | 90% |
-| switches | 0.0034 | 1% |
-| passives | 0.0085 | 9% |
-| root sum of squares | 0.0284 | |
-| whole, every device free | 0.0293 | |
+| loop | 0.0239 | 87% |
+| switches | 0.0034 | 2% |
+| passives | 0.0085 | 11% |
+| root sum of squares | 0.0256 | |
+| whole, every device free | 0.0258 | |
 
-The shares meet the whole within 3.0 standard errors of the variance sum, which is 0.00015 dB2. The largest share is loop.
+The shares meet the whole within 3.0 standard errors of the variance sum, which is 0.00011 dB2. The largest share is loop.
 
 RF level by group:
 
 | group | sigma (mV) | share of the variance |
 |---|---|---|
-| loop | 6.77 | 100% |
+| loop | 6.05 | 100% |
 | switches | 0.00 | 0% |
 | passives | 0.00 | 0% |
-| root sum of squares | 6.77 | |
-| whole, every device free | 6.77 | |
+| root sum of squares | 6.05 | |
+| whole, every device free | 6.05 | |
 
-The shares meet the whole within 3.0 standard errors of the variance sum, which is 8.4 mV2. The largest share is loop.
+The shares meet the whole within 3.0 standard errors of the variance sum, which is 6.7 mV2. The largest share is loop.
 
 RF level inside the loop, against the loop's own run:
 
 | group | sigma (mV) | share of the variance |
 |---|---|---|
-| replica | 3.91 | 34% |
-| loads | 4.17 | 38% |
-| pair | 3.44 | 26% |
-| top resistors | 0.80 | 1% |
-| reference | 0.46 | 0% |
-| loop other | 0.11 | 0% |
-| root sum of squares | 6.74 | |
-| whole, every device free | 6.77 | |
+| replica | 3.90 | 38% |
+| loads | 3.51 | 31% |
+| pair | 3.45 | 30% |
+| top resistors | 0.80 | 2% |
+| reference | 0.47 | 1% |
+| loop other | 0.13 | 0% |
+| root sum of squares | 6.35 | |
+| whole, every device free | 6.05 | |
 
-The shares meet the whole within 3.0 standard errors of the variance sum, which is 6.8 mV2. The largest share is loads.
+The shares meet the whole within 3.0 standard errors of the variance sum, which is 5.6 mV2. The largest share is replica.
 
-The step's centre follows the RF level at -4.07 dB/V over the whole bit's samples. That slope
-times the RF level's sigma gives 0.0276 dB, against the step centre's own
-0.0293 dB.
+The step's centre follows the RF level at -3.98 dB/V over the whole bit's samples. That slope
+times the RF level's sigma gives 0.0241 dB, against the step centre's own
+0.0258 dB.
 
 ## ss_cold, seeds 1 to 60
 
@@ -67,41 +67,41 @@ Step centre by group:
 
 | group | sigma (dB) | share of the variance |
 |---|---|---|
-| loop | 0.0304 | 90% |
-| switches | 0.0064 | 4% |
-| passives | 0.0076 | 6% |
-| root sum of squares | 0.0319 | |
-| whole, every device free | 0.0341 | |
+| loop | 0.0279 | 89% |
+| switches | 0.0063 | 5% |
+| passives | 0.0076 | 7% |
+| root sum of squares | 0.0296 | |
+| whole, every device free | 0.0287 | |
 
-The shares meet the whole within 3.0 standard errors of the variance sum, which is 0.00027 dB2. The largest share is loop.
+The shares meet the whole within 3.0 standard errors of the variance sum, which is 0.00021 dB2. The largest share is loop.
 
 RF level by group:
 
 | group | sigma (mV) | share of the variance |
 |---|---|---|
-| loop | 5.92 | 100% |
+| loop | 5.48 | 100% |
 | switches | 0.00 | 0% |
 | passives | 0.00 | 0% |
-| root sum of squares | 5.92 | |
-| whole, every device free | 5.92 | |
+| root sum of squares | 5.48 | |
+| whole, every device free | 5.48 | |
 
-The shares meet the whole within 3.0 standard errors of the variance sum, which is 9.1 mV2. The largest share is loop.
+The shares meet the whole within 3.0 standard errors of the variance sum, which is 7.8 mV2. The largest share is loop.
 
 RF level inside the loop, against the loop's own run:
 
 | group | sigma (mV) | share of the variance |
 |---|---|---|
-| replica | 3.97 | 49% |
-| loads | 3.19 | 32% |
-| pair | 2.36 | 17% |
-| top resistors | 0.67 | 1% |
-| reference | 0.36 | 0% |
-| loop other | 0.07 | 0% |
-| root sum of squares | 5.66 | |
-| whole, every device free | 5.92 | |
+| replica | 3.96 | 53% |
+| loads | 2.70 | 24% |
+| pair | 2.51 | 21% |
+| top resistors | 0.68 | 2% |
+| reference | 0.37 | 0% |
+| loop other | 0.09 | 0% |
+| root sum of squares | 5.47 | |
+| whole, every device free | 5.48 | |
 
-The shares meet the whole within 3.0 standard errors of the variance sum, which is 7.4 mV2. The largest share is replica.
+The shares meet the whole within 3.0 standard errors of the variance sum, which is 6.5 mV2. The largest share is replica.
 
-The step's centre follows the RF level at -5.48 dB/V over the whole bit's samples. That slope
-times the RF level's sigma gives 0.0324 dB, against the step centre's own
-0.0341 dB.
+The step's centre follows the RF level at -4.88 dB/V over the whole bit's samples. That slope
+times the RF level's sigma gives 0.0267 dB, against the step centre's own
+0.0287 dB.

@@ -11,7 +11,7 @@ ngspice 45 with one thread per run.
 <!-- begin stage eq1 -->
 ## Eq. (1)
 
-Run: `make study-eq1` at commit f27f566 with uncommitted changes, 2 jobs of one ngspice thread each, 0.0 min of wall time.
+Run: `make study-eq1` at commit 17cc6dc, JOBS=5, 1 s of wall time.
 
 `lodestep.theory` writes the compensation network of Fig. 1(e) of "Ultra wideband CMOS digital T-type
 attenuator with low phase errors" (section 2) as an lcapy netlist, takes V(load) from lcapy's circuit algebra, and
@@ -304,10 +304,203 @@ out of the model. Adding or removing it in each arm of the ideal network moves t
 | fs_hot | 3.99 | 1 | 3.96 to 4.02 | 0.79 | 0.81 / 0.90 | 0.92 | 15.3 / 15.3 | 25.8 / 25.7 |
 <!-- end stage candidates -->
 
+<!-- begin stage corners -->
+## Corners of the design point
+
+Run: `make study-corners` at commit 17cc6dc, JOBS=5, 85 s of wall time.
+
+The design point in `lodestep/design_point.toml`, whose RF level is replica loop: VDD less the gate drive at which one 5 um finger matches 7 rppd units of 5 x 0.7 um:
+
+| item | value |
+|---|---|
+| M1 (series) | W = 200 um, 40 fingers |
+| M2 (shunt) | W = 80 um, 16 fingers |
+| trim switches | W = 20 um, 4 fingers each |
+| Rs (each arm) | 12.60 ohm, 4 x 5 x 0.7 um rppd |
+| Rp | 35.40 ohm, 2 x 4 x 0.82 um rppd |
+| trim segments | 14.66 ohm (1 x 14 x 0.52 um), 21.56 ohm (1 x 10 x 0.56 um) |
+| trim | LSB 0.058 dB at tt, power-on code 1 |
+| Ls | w = 3 um, s = 2.1 um, d = 30 um: 59.7 pH, 0.467 ohm at DC |
+| arms' mutual | 0.99 pH (1.7% of Ls) at 15 um of clearance |
+| series DC block | 5.87 pF, 62.5 x 62.5 um cap_cmim |
+
+It is run at the five corners of the specification and at 10 crossings, each with every code, with its own
+capacitor corner and with cap bcs. The crossings are:
+ss_resbcs_cold (ss, 1.08 V, -40 C, res bcs, cap wcs), ss_resbcs_hot (ss, 1.08 V, 125 C, res bcs, cap wcs), ff_reswcs_cold (ff, 1.32 V, -40 C, res wcs, cap bcs), ff_reswcs_hot (ff, 1.32 V, 125 C, res wcs, cap bcs), ff_hot_1v08 (ff, 1.08 V, 125 C, res bcs, cap bcs), ss_cold_1v32 (ss, 1.32 V, -40 C, res wcs, cap wcs), sf_cold (sf, 1.08 V, -40 C, res typ, cap typ), sf_hot (sf, 1.08 V, 125 C, res typ, cap typ), fs_cold (fs, 1.32 V, -40 C, res typ, cap typ), fs_hot (fs, 1.32 V, 125 C, res typ, cap typ).
+Each row below is at the corner's own code, the one that centres its step best on 4 dB; the phase is the
+worse of the corner's own caps and cap bcs.
+
+| corner | untrimmed centre (dB) | code | step (dB) | reference loss (dB) | phase, own caps / cap bcs (deg) | phase to 25 GHz (deg) | RL ref in / out (dB) | RL att in / out (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.00 | 1 | 3.92 to 4.09 | 1.28 | 0.85 / 0.82 | 0.85 | 13.8 / 13.7 | 29.8 / 29.6 |
+| ss_cold | 3.99 | 1 | 3.90 to 4.07 | 1.32 | 1.28 / 1.23 | 1.28 | 13.9 / 13.9 | 24.4 / 24.4 |
+| ss_hot | 3.93 | 2 | 3.89 to 4.08 | 1.38 | 1.40 / 1.34 | 1.40 | 13.9 / 13.8 | 25.8 / 25.7 |
+| ff_cold | 4.07 | 0 | 3.94 to 4.08 | 1.19 | 0.64 / 0.64 | 0.77 | 14.0 / 14.0 | 34.0 / 33.9 |
+| ff_hot | 4.06 | 0 | 3.92 to 4.07 | 1.24 | 0.63 / 0.63 | 0.78 | 13.9 / 13.8 | 30.8 / 30.8 |
+| ss_resbcs_cold | 4.06 | 0 | 3.93 to 4.07 | 1.24 | 0.71 / 0.64 | 0.71 | 13.7 / 13.7 | 34.1 / 34.1 |
+| ss_resbcs_hot | 4.01 | 1 | 3.93 to 4.08 | 1.31 | 0.74 / 0.66 | 0.74 | 13.7 / 13.6 | 30.2 / 30.2 |
+| ff_reswcs_cold | 4.00 | 1 | 3.92 to 4.09 | 1.27 | 0.93 / 0.93 | 0.93 | 14.1 / 14.1 | 25.1 / 25.0 |
+| ff_reswcs_hot | 4.00 | 1 | 3.91 to 4.10 | 1.30 | 1.04 / 1.04 | 1.04 | 14.0 / 14.0 | 26.4 / 26.3 |
+| ff_hot_1v08 | 4.02 | 1 | 3.96 to 4.09 | 1.27 | 0.63 / 0.63 | 0.66 | 13.8 / 13.8 | 30.0 / 30.0 |
+| ss_cold_1v32 | 4.00 | 1 | 3.91 to 4.08 | 1.30 | 1.15 / 1.10 | 1.15 | 14.0 / 14.0 | 24.9 / 24.8 |
+| sf_cold | 4.02 | 1 | 3.95 to 4.10 | 1.27 | 0.93 / 0.89 | 0.93 | 13.9 / 13.9 | 28.6 / 28.5 |
+| sf_hot | 3.97 | 2 | 3.95 to 4.11 | 1.33 | 1.02 / 0.98 | 1.02 | 13.8 / 13.8 | 31.4 / 31.2 |
+| fs_cold | 4.03 | 1 | 3.95 to 4.10 | 1.24 | 0.73 / 0.69 | 0.73 | 14.0 / 14.0 | 29.5 / 29.4 |
+| fs_hot | 4.00 | 1 | 3.92 to 4.09 | 1.29 | 0.82 / 0.78 | 0.82 | 13.9 / 13.9 | 31.8 / 31.7 |
+
+The untrimmed spread of the step's centre is 0.146 dB, against 3 LSB of
+0.175 dB. The step with each code:
+
+| corner | code 0 (dB) | code 1 (dB) | code 2 (dB) | code 3 (dB) |
+|---|---|---|---|---|
+| tt | 3.86 to 4.03 | 3.92 to 4.09 | 3.98 to 4.15 | 4.04 to 4.21 |
+| ss_cold | 3.84 to 4.02 | 3.90 to 4.07 | 3.96 to 4.13 | 4.03 to 4.19 |
+| ss_hot | 3.78 to 3.97 | 3.83 to 4.02 | 3.89 to 4.08 | 3.95 to 4.13 |
+| ff_cold | 3.94 to 4.08 | 4.01 to 4.14 | 4.08 to 4.20 | 4.15 to 4.27 |
+| ff_hot | 3.92 to 4.07 | 3.98 to 4.13 | 4.05 to 4.19 | 4.12 to 4.26 |
+| ss_resbcs_cold | 3.93 to 4.07 | 4.00 to 4.13 | 4.06 to 4.20 | 4.13 to 4.26 |
+| ss_resbcs_hot | 3.87 to 4.03 | 3.93 to 4.08 | 3.99 to 4.14 | 4.06 to 4.20 |
+| ff_reswcs_cold | 3.87 to 4.03 | 3.92 to 4.09 | 3.99 to 4.14 | 4.05 to 4.21 |
+| ff_reswcs_hot | 3.85 to 4.04 | 3.91 to 4.10 | 3.97 to 4.16 | 4.04 to 4.22 |
+| ff_hot_1v08 | 3.89 to 4.04 | 3.96 to 4.09 | 4.02 to 4.15 | 4.08 to 4.21 |
+| ss_cold_1v32 | 3.85 to 4.03 | 3.91 to 4.08 | 3.97 to 4.14 | 4.03 to 4.20 |
+| sf_cold | 3.88 to 4.04 | 3.95 to 4.10 | 4.01 to 4.16 | 4.08 to 4.22 |
+| sf_hot | 3.83 to 4.00 | 3.89 to 4.06 | 3.95 to 4.11 | 4.01 to 4.17 |
+| fs_cold | 3.89 to 4.04 | 3.95 to 4.10 | 4.01 to 4.16 | 4.08 to 4.23 |
+| fs_hot | 3.86 to 4.03 | 3.92 to 4.09 | 3.98 to 4.15 | 4.04 to 4.21 |
+
+Every schematic budget of section Candidates, Method, closes at every corner and crossing.
+
+Of the stretch rows, the phase error over 5 to 25 GHz exceeds 1 deg at 5 of the
+15 corners and crossings (up to 1.40 deg at ss_hot). With the
+power-on code at every corner the step runs from 3.83 to 4.14 dB over 5 to 20 GHz, inside 3.75 to 4.25 dB, at the schematic level and without mismatch.
+
+With both loops shorted and each corner's code, the phase error over 5 to 20 GHz at cap bcs is
+8.52 deg at tt, 8.64 deg at ss_cold, 8.81 deg at ss_hot, 8.27 deg at ff_cold, 8.41 deg at ff_hot.
+The phase row therefore catches a shorted Ls at every locked corner.
+
+![step and phase at the design point](sizing/step_phase_chosen.png)
+<!-- end stage corners -->
+
+<!-- begin stage drift -->
+## Drift at the design point
+
+Run: `make study-drift` at commit 17cc6dc, JOBS=5, 2 min of wall time.
+
+Each process is run over temperature and supply with every code, as for the candidates (section
+Candidates, Drift inside a process), with the design point's RF level.
+
+| process | code | centre over temperature and supply (dB) | spread (dB) | largest step to a neighbouring code (dB) | residue (dB) |
+|---|---|---|---|---|---|
+| tt | 1 | 3.970 to 4.028 | 0.058 | 0.062 | 0.060 |
+| ss | 2 | 3.983 to 4.056 | 0.073 | 0.063 | 0.068 |
+| ff | 0 | 3.965 to 4.011 | 0.046 | 0.063 | 0.054 |
+| ss_resbcs | 0 | 3.949 to 4.010 | 0.061 | 0.064 | 0.062 |
+| ff_reswcs | 1 | 3.953 to 4.005 | 0.052 | 0.061 | 0.056 |
+| sf | 1 | 3.970 to 4.031 | 0.060 | 0.062 | 0.061 |
+| fs | 1 | 3.969 to 4.027 | 0.057 | 0.062 | 0.059 |
+
+| process | code | C | 1.08 V (dB) | 1.2 V (dB) | 1.32 V (dB) |
+|---|---|---|---|---|---|
+| tt | 1 | -40 | 4.019 | 4.025 | 4.028 |
+| tt | 1 | 27 | 3.995 | 4.002 | 4.007 |
+| tt | 1 | 125 | 3.970 | 3.981 | 3.994 |
+| ss | 2 | -40 | 4.046 | 4.052 | 4.056 |
+| ss | 2 | 27 | 4.016 | 4.024 | 4.030 |
+| ss | 2 | 125 | 3.983 | 3.995 | 4.004 |
+| ff | 0 | -40 | 4.001 | 4.006 | 4.011 |
+| ff | 0 | 27 | 3.981 | 3.989 | 3.999 |
+| ff | 0 | 125 | 3.965 | 3.979 | 3.996 |
+| ss_resbcs | 0 | -40 | 4.001 | 4.006 | 4.010 |
+| ss_resbcs | 0 | 27 | 3.977 | 3.983 | 3.988 |
+| ss_resbcs | 0 | 125 | 3.949 | 3.959 | 3.966 |
+| ff_reswcs | 1 | -40 | 3.988 | 3.994 | 4.005 |
+| ff_reswcs | 1 | 27 | 3.966 | 3.977 | 3.997 |
+| ff_reswcs | 1 | 125 | 3.953 | 3.976 | 4.004 |
+| sf | 1 | -40 | 4.022 | 4.027 | 4.031 |
+| sf | 1 | 27 | 3.996 | 4.003 | 4.008 |
+| sf | 1 | 125 | 3.970 | 3.981 | 3.989 |
+| fs | 1 | -40 | 4.017 | 4.022 | 4.027 |
+| fs | 1 | 27 | 3.993 | 4.000 | 4.010 |
+| fs | 1 | 125 | 3.969 | 3.984 | 4.002 |
+
+![step centre inside each process, design point](sizing/drift_chosen.png)
+
+The worst residue is 0.068 dB at ss, against the plan's 0.15 dB.
+<!-- end stage drift -->
+
+<!-- begin stage loop -->
+## Mismatch of the replica loop
+
+Run: `make study-loop` at commit 17cc6dc, JOBS=5, 7 min of wall time.
+
+The loop holds each 5 um replica finger at the resistance of a string of 7 Rs-sized rppd units. Each
+finger and each string hangs from VDD through its own rppd top resistor, and the error amplifier drives the
+RF level until the bridge balances. The drop across a finger is then the string's share of VDD less the RF
+level, a resistor ratio, and it stays near 40 mV over the corners because the gate drive does. The
+replica carries no RF, so its p-well is tied to its source, which removes the isolbox false point of
+the earlier loop. An offset of the amplifier moves the RF level and every switch with it, which is
+what the loop's sizes below are for.
+
+The earlier loop, with PMOS branch sources and one finger at 18.7 mV, gave a step centre sigma of
+0.195 dB at tt (make mc, 300 samples) and 0.244 dB at ss_cold (30 samples), against 0.05 dB.
+
+The attempts below are applied in order, each on top of the one before, on the design point's
+switches. Every locked corner runs the loop's operating point, its loop gain in both states and a
+start-up from 0 V. Where all of them run, 30 Monte Carlo samples (seeds 1 to 30) at tt and ss_cold
+give the sigma of the RF level and of the step's centre, each with its process's code from
+`calibration/trim_codes.csv`, and the same seeds with only the loop, the switches or the passives left free
+give the step's shares at tt. The area estimate is four times the device areas; the loop as drawn is in
+section Area. An attempt counts when every corner runs, the phase margin is at least 45 deg, and the step
+centre's sigma is at most 0.05 dB at both corners. The last attempt is the design point's loop, and
+its full breakdown is in doc/mismatch.md (make mismatch).
+
+|  | attempt | change | drop (mV) | sense less reference (mV) | phase margin (deg) | start-up (us) | supply current (mA) | area estimate (um2) | RF level sigma, tt / ss_cold (mV) | step centre sigma, tt / ss_cold (dB) | step centre sigma at tt of loop / switches / passives (dB) | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | bridge | each branch fed from VDD through rppd, so that the drop is a resistor ratio of VDD less the RF level, and the replica's well tied to its source; the amplifier as before | 36.1 to 41.9 | -4.24 to 0.84 | 61.1 to 82.2 | 1.00 to 1.32 | 0.226 to 0.290 | 1029 | 19.6 / 15.2 | 0.072 / 0.074 | 0.074 / 0.004 / 0.007 | tt: step centre sigma 0.072 dB; ss_cold: step centre sigma 0.074 dB |
+| 2 | loads and pair by area | mirror loads from 2/1 to 8/4 um and input pair from 10/0.5 to 20/1 um | 37.3 to 43.0 | -1.74 to 2.27 | 40.4 to 65.9 | 1.00 to 1.22 | 0.223 to 0.282 | 1389 | 7.9 / 7.0 | 0.032 / 0.037 | 0.032 / 0.004 / 0.007 | tt: phase margin 44.9 deg; ss_cold: phase margin 40.4 deg; ff_cold: phase margin 43.9 deg |
+| 3 | two replica fingers | two 5 um replica fingers, each with its own top resistor and reference string, and the output device doubled for the doubled current | 37.3 to 43.0 | -1.70 to 2.28 | 54.0 to 70.3 | 1.00 to 1.58 | 0.430 to 0.524 | 2149 | 7.7 / 6.2 | 0.031 / 0.033 | 0.031 / 0.004 / 0.007 | counts |
+| 4 | tail from rppd | the tail's bias resistor rppd as the bridge, 200 um long, and the output device 272/2 um, so that its current density and the loads' keep their ratio over the corners and the mirror pole moves out | 37.4 to 42.0 | -1.53 to 1.11 | 64.3 to 74.8 | 1.01 to 2.20 | 0.431 to 0.510 | 4121 | 7.9 / 6.4 | 0.031 / 0.033 | 0.031 / 0.004 / 0.007 | counts |
+| 5 | as laid out | the sizes of attempt 4 in a form that the layout can draw: the mirror loads in two 4 um fingers each, so that they sit about a common centroid, the output device in 32 fingers of 8.5 um on the 10 nm grid, and the bias resistor in eight 25 um segments in series | 37.3 to 41.8 | -1.73 to 0.81 | 64.5 to 74.7 | 1.01 to 2.23 | 0.432 to 0.511 | 4121 | 6.1 / 5.2 | 0.027 / 0.029 | 0.024 / 0.004 / 0.007 | counts |
+<!-- end stage loop -->
+
+<!-- begin stage compression -->
+## Compression
+
+Run: `make study-compression` at commit 17cc6dc, JOBS=5, 2 min of wall time.
+
+A 10 GHz sine from a 50 ohm port is swept over -10, -5, 0, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16 dBm in one transient run per
+corner and state (`lodestep.p1db`, 10 ns at each power, the fundamental by a DFT over the last ten periods).
+The port's DC block is a source held at the operating point's voltage, since with a 1 uF capacitor
+ngspice stopped at the first time step at ff_hot. Above 16 dBm ngspice fails to converge in the
+isolbox's junction models at some corners, so the sweep ends there. Each corner runs with its process's
+code from `calibration/trim_codes.csv`, as the sign-off bench does.
+
+| corner | state | code | gain at -10 dBm (dB) | input P1dB (dBm) | worst oxide pair at 5 dBm | V | within 1.32 V |
+|---|---|---|---|---|---|---|---|
+| tt | reference | 1 | -0.79 | above 16 | xbit.xmbody_on gate-body | 1.20 | yes |
+| tt | attenuating | 1 | -4.83 | above 16 | xbit.xtrim0.xm1 gate-body | 0.87 | yes |
+| ss_cold | reference | 2 | -0.81 | above 16 | xbit.xmbody_on gate-body | 1.08 | yes |
+| ss_cold | attenuating | 2 | -4.89 | above 16 | xbit.xtrim1.xm1 gate-body | 0.87 | yes |
+| ss_hot | reference | 2 | -0.85 | above 16 | xbit.xmbody_on gate-body | 1.08 | yes |
+| ss_hot | attenuating | 2 | -4.87 | above 16 | xbit.xtrim1.xm1 gate-body | 0.87 | yes |
+| ff_cold | reference | 0 | -0.74 | above 16 | xbit.xmbody_on gate-body | 1.32 | yes |
+| ff_cold | attenuating | 0 | -4.78 | above 16 | xbit.xloop.xmstart drain-source | 1.00 | yes |
+| ff_hot | reference | 0 | -0.77 | above 16 | xbit.xmbody_on gate-body | 1.32 | yes |
+| ff_hot | attenuating | 0 | -4.81 | above 16 | xbit.xloop.xmstart drain-source | 1.06 | yes |
+
+No corner compresses by 1 dB up to 16 dBm, so the 5 dBm row closes by at least 11 dB. Whether the
+18 dBm stretch rows close cannot be decided with this bench.
+The plan's P1dB budget also holds every gate-to-source, gate-to-drain, gate-to-body and drain-to-source
+voltage of a thin-oxide MOS at 1.32 V at 5 dBm.
+Every run holds it, with 1.32 V at worst. Every on switch has its channel at the RF level,
+so its gate pairs start at VDD less the RF level, not at VDD.
+<!-- end stage compression -->
+
 <!-- begin stage area -->
 ## Area
 
-Run: `make study-area` at commit f27f566 with uncommitted changes, 2 jobs of one ngspice thread each, 21 s of wall time.
+Run: `make study-area` at commit 17cc6dc, JOBS=5, 19 s of wall time.
 
 Each block is drawn by its own generator at the design point's sizes, and the MIMs and the loop markers
 from their drawn sizes. The replica loop is its own drawn cell (att4db_loop), with its replicas in their
