@@ -30,9 +30,9 @@ Every KLayout run gets a temporary folder of its own (`build/tmp/NAME` in the Ma
 temporary folder and deletes it afterwards, so parallel builds that share `/tmp` delete each other's file.
 That failed the `gate_source_short` build of `.ci/run` at dc8b63f, and 7 of 24 runs of eight parallel
 builds on this machine. With a folder each, none of 24 failed (`tests/test_kit.py` builds four at once). On a
-clean clone of commit 788858f, held to two cores with `taskset -c 0,1` and with HOME empty, `.ci/run` took
-2652 s of wall time on this machine, of which pytest took 843 s and the sign-off benches of the bit most of
-the rest (section Sign-off benches). Another clone, of 9a2a59f, run as
+clean clone of commit 24cbbb2, held to two cores with `taskset -c 0,1` and with HOME empty, `.ci/run` passed
+in 1760 s of wall time on this machine, of which pytest took 532 s and the sign-off benches of the bit most of
+the rest (section Sign-off benches, Figures). Another clone, of 9a2a59f, run as
 `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=(empty folder) make && make test`, built its venv on the
 system's Python 3.13 and passed in 100 s; that was not repeated on the present tree.
 
@@ -450,6 +450,8 @@ With the process's code every corner's step lies within 3.871 (ss_resbcs_hot) to
 which leaves about 0.36 dB on each side of the specification's window for slope after extraction, mismatch and
 the rest. With the bridge loop, 3 sigma of the step's centre is about 0.1 dB (section Sign-off benches).
 
+### Sizing study
+
 `make study` runs the sizing study in stages, and each stage writes its own section of `doc/sizing.md`
 and can be run alone as `make study-NAME` (`JOBS=N` sets the number of parallel ngspice runs):
 
@@ -709,9 +711,10 @@ inside the kit's: 1.39 V of reverse bias across a p-well to nBuLay junction and 
 substrate (ff), 0.60 V across a MIM (ff_cold), and 0.82 mA/um in an rppd (ss_cold, with the contacts left
 out) against 1.2 mA/um.
 
-On two cores (`taskset -c 0,1`, empty HOME) `.ci/run` at 788858f took 2652 s on this machine, while a
-`make study` ran on five of the other cores. pytest took 843 s of that, signoff's spec group 1453 s (the sp
-bench's start-up and deck for each state and code, and the p1db bench), and its faults 120 s.
+On two cores (`taskset -c 0,1`, empty HOME) `.ci/run` on a clean clone of 24cbbb2 passed in 1760 s on this
+machine, with no other run on the machine. pytest took 532 s of that, signoff's spec group 1014 s (the sp
+bench's start-up and deck for each state and code, and the p1db bench), its faults 73 s, and its lvs, drc
+and pex 74 s.
 
 ## Layout
 
