@@ -274,6 +274,5 @@ def write_report(tables, counts, path=REPORT):
     return missed
 
 
-
 if __name__ == "__main__":
     sys.exit(main(*sys.argv[1:]))

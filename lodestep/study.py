@@ -188,8 +188,14 @@ class Design:
                 self.deltas[bit_] *= wanted / measured
             self.centre(f"{tag}_lsb{run}")
         steps = self.typical(self.point(), f"{tag}_lsbdone", bit.CODES)
-        self.lsb = min(runs.centre(steps[code + 1]) - runs.centre(steps[code]) for code in bit.CODES[:-1])
+        self.lsb = least_step(steps)
         return steps
+
+
+def least_step(by_code):
+    """The LSB: the smallest step of the centre between neighbouring codes, from one corner's {code: figures}."""
+    codes = sorted(by_code)
+    return min(runs.centre(by_code[upper]) - runs.centre(by_code[lower]) for lower, upper in zip(codes, codes[1:]))
 
 
 # ONE CANDIDATE
@@ -456,25 +462,17 @@ def level_text(point):
 
 
 def point_rows(design):
+    """The chosen candidate's design point and, beside it, what the closed form gave."""
     point = design.point()
-    loop = inductance.loop(*design.size)
-    mutual, coupling = inductance.pair_coupling(*design.size, CLEARANCE)
-    segments = [bit.resistor(values).ohms for values in point["trim"]["bit"]]
-    rows = [
-        ("RF level", level_text(design.point())),
-        ("M1 (series)", f"W = {design.w1:g} um, {point['series']['ng']} fingers (least by the loss allocation: {design.w1_least:g} um)"),
-        ("M2 (shunt)", f"W = {design.shunt_w:g} um, {point['shunt']['ng']} fingers"),
-        ("trim switches", f"W = {design.trim_w:g} um, {point['trim_switch']['ng']} fingers each"),
-        ("Rs (each arm)", f"{bit.resistor(point['rs']).ohms:.2f} ohm, {point['rs']['segments']} x {point['rs']['width']:g} x {point['rs']['length']:g} um rppd (closed form {design.rs:.2f} ohm)"),
-        ("Rp", f"{bit.resistor(point['rp']).ohms:.2f} ohm, {point['rp']['segments']} x {point['rp']['width']:g} x {point['rp']['length']:g} um rppd"),
-        ("trim segments", ", ".join(f"{ohms:.2f} ohm ({values['segments']} x {values['width']:g} x {values['length']:g} um)" for ohms, values in zip(segments, point["trim"]["bit"]))),
-        ("shunt arm at tt, closed form", f"{design.rshunt:.1f} ohm with M2 at {design.ron2:.1f} ohm"),
-        ("trim", f"LSB {design.lsb:.3f} dB at tt (target {design.lsb_target:.3f} dB), power-on code {design.power_on}"),
-        ("Ls", f"w = {design.size[0]:g} um, s = {design.size[1]:g} um, d = {design.size[2]:g} um: {loop.henries * 1e12:.1f} pH, {loop.ladder.resistance:.3f} ohm at DC"),
-        ("arms' mutual", f"{abs(mutual) * 1e12:.2f} pH ({abs(coupling):.1%} of Ls) at {CLEARANCE:g} um of clearance"),
-        ("series DC block", f"{bit.cmim_farads(point['dc_block']['w'], point['dc_block']['l']) * 1e12:.2f} pF, {point['dc_block']['w']:g} x {point['dc_block']['l']:g} um cap_cmim (closed form {design.block * 1e12:.2f} pF)"),
-    ]
-    return runs.markdown(["item", "value"], rows)
+    closed = runs.markdown(["item", "closed form"], [
+        ("RF level", level_text(point)),
+        ("M1 (series)", f"least W by the loss allocation: {design.w1_least:g} um"),
+        ("Rs (each arm)", f"{design.rs:.2f} ohm"),
+        ("shunt arm at tt", f"{design.rshunt:.1f} ohm with M2 at {design.ron2:.1f} ohm"),
+        ("trim", f"LSB target {design.lsb_target:.3f} dB"),
+        ("series DC block", f"{design.block * 1e12:.2f} pF"),
+    ])
+    return design_point_rows(point, design.lsb) + "\n\n" + closed
 
 
 def ls_rows(design):
@@ -947,12 +945,6 @@ def candidates_stage(folder, made):
         mutual_deg=mutual_effect(chosen), clearance=CLEARANCE, sizing=sizing, crossings=corners.CROSSINGS)
 
 
-def tt_lsb(by_code):
-    """The smallest step of the centre between neighbouring codes, from one corner's {code: figures}."""
-    codes = sorted(by_code)
-    return min(runs.centre(by_code[upper]) - runs.centre(by_code[lower]) for lower, upper in zip(codes, codes[1:]))
-
-
 def design_point_rows(point, lsb):
     loop_ = inductance.loop(point["ls"]["w"], point["ls"]["s"], point["ls"]["d"])
     mutual, coupling = inductance.pair_coupling(point["ls"]["w"], point["ls"]["s"], point["ls"]["d"], CLEARANCE)
@@ -983,7 +975,7 @@ def corners_stage(folder, made):
     point = bit.load()
     final = finals(point, folder / "final")
     found, codes = corner_rows(final, point["trim"]["power_on"])
-    lsb = tt_lsb(final["rows"]["tt"])
+    lsb = least_step(final["rows"]["tt"])
     untrimmed = {name: figures["untrimmed_centre_db"] for name, figures in found.items()}
     picture = PICTURES / "step_phase_chosen.png"
     plot(final, codes, picture, "design point", made)
@@ -1017,10 +1009,10 @@ def loop_stage(folder, made):
 
 
 def compression_stage(folder, made):
-    point = bit.load()
-    compressed = compression(point, process_codes(corner.name for corner in corners.locked()), Path(folder))
     from lodestep import p1db
 
+    point = bit.load()
+    compressed = compression(point, process_codes(corner.name for corner in corners.locked()), Path(folder))
     return netlist.render("sizing/compression.md.j2", compression=compression_rows(compressed), compressed=compressed,
                           powers=p1db.POWERS)
 

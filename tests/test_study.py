@@ -233,3 +233,23 @@ def test_candidates_section_renders():
     for part in ("DEVICES", "TABLE2", "TABLE3", "CORNERS2", "DRIFT", "ATTEMPTS", "POINT", "LS", "840 um",
                  "replica loop (lever 1)"):
         assert part in text
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_least_step_is_the_smallest_between_neighbours(order):
+    # centres 3.90, 3.96, 4.03, 4.08: steps 0.06, 0.07, 0.05
+    centres = {0: 3.90, 1: 3.96, 2: 4.03, 3: 4.08}
+    by_code = {code: figures(centres[code] - 0.1, centres[code] + 0.1) for code in order}
+    assert study.least_step(by_code) == pytest.approx(0.05)
+
+
+def test_chosen_candidate_table_holds_the_point_and_its_closed_form():
+    from types import SimpleNamespace
+
+    point = bit.load()
+    design = SimpleNamespace(point=lambda: point, lsb=0.058, w1_least=120.0, rs=12.56, rshunt=93.3, ron2=17.3,
+                             lsb_target=0.06, block=5.86e-12)
+    text = study.point_rows(design)
+    assert "| M1 (series) | W = 200 um, 40 fingers |" in text
+    assert "LSB 0.058 dB at tt" in text and "LSB target 0.060 dB" in text
+    assert "least W by the loss allocation: 120 um" in text and "| series DC block | 5.86 pF |" in text
