@@ -23,9 +23,10 @@ NETLISTS = $(CELLS:%=cells/%.spice) cells/rf_switch_lvs.spice cells/ls_trace_mod
 LAYOUTS = $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds) build/gds/att4db_loop.gds build/gds/att4db_bit.gds \
 	build/gds/att4db_bit_gsg.gds build/gds/att4db_bit_drawn.gds
 
-.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor ring-check floorplan study calibrate mc mismatch loop-pex
+.PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor ring-check floorplan study calibrate mc mismatch loop-pex \
+	extract extract-check
 
-all: netlists layouts
+all: netlists layouts extract
 
 netlists: $(NETLISTS)
 
@@ -158,6 +159,20 @@ mismatch: cells/att4db_bit.spice cells/ls_trace_model.spice | $(VENV_STAMP)
 NETLIST ?= build/extracted/att4db_loop.spice
 loop-pex: $(NETLIST) cells/att4db_bit.spice cells/ls_trace_model.spice calibration/trim_codes.csv | $(VENV_STAMP)
 	$(PYTHON) -m lodestep.loop_pex $(NETLIST) build/loop_pex $(or $(JOBS),4)
+
+# The bit's devices and nets from the kit's LVS deck, in the schematic's instance forms, without wiring
+extract: build/extracted/att4db_bit.spice
+
+build/extracted/att4db_bit.spice: build/gds/att4db_bit.gds lodestep/extract.py lodestep/layout/pcells.py \
+		lodestep/kit_lvs.py cells/att4db_bit.spice | $(VENV_STAMP)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m lodestep.extract $< $@ --folder build/extract
+
+# The extraction against the schematic at tt, sp and p1db benches: doc/extraction.md. BENCHES=sp REPORT= runs the
+# sp bench alone and writes no report.
+BENCHES ?= sp,p1db
+REPORT ?= doc/extraction.md
+extract-check: build/extracted/att4db_bit.spice calibration/trim_codes.csv | $(VENV_STAMP)
+	$(PYTHON) -m lodestep.extract_check $< --benches $(BENCHES) $(if $(REPORT),--report $(REPORT))
 
 build/extracted/att4db_loop.spice: build/gds/att4db_loop.gds
 	signoff extract signoff/att4db_bit.toml att4db_loop

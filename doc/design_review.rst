@@ -1,13 +1,14 @@
 Design review table
 ===================
 
-The plan was reviewed in four rounds. The first came before design work started. The second followed
+The plan was reviewed in five rounds. The first came before design work started. The second followed
 the change of Ls to a one-turn loop and the sign-off route written for what signoff cannot carry. The third
 took up the drift inside a process, the levers against it, and the elements that the command benches add to
-signoff's netlist. The fourth took up the replica loop and its mismatch. In the first round each finding was
+signoff's netlist. The fourth took up the replica loop and its mismatch. The fifth took up the route by which the bit is
+judged on its own extraction (rows 25 to 29). In the first round each finding was
 worked through with small ngspice runs on the kit's models. In the second round the reviewer worked the
 cases by arithmetic, and in the third and fourth the reviewer ran short ngspice cases with the kit's models.
-Where a figure in rows 12 to 24 was rerun by the project, the row says so. Every other figure in those rows
+Where a figure in rows 12 to 29 was rerun by the project, the row says so. Every other figure in those rows
 is the reviewer's.
 
 This table holds every finding with its failing case, its severity, the fix taken into the design and what
@@ -132,7 +133,10 @@ and both hold. Rows 12 and 14 take up the same two concerns.
      - A plan that uses klayout-pex where it runs and an own extractor otherwise would switch silently when
        the venv fails to build.
      - One extractor is named in the configuration, and its failure fails the run.
-     - The extraction step, with a test of a missing extractor. Open: ``lodestep:review:extractor``.
+     - ``lodestep.extract`` is the named extractor (``make extract``, README section The bit extracted),
+       after klayout-pex 0.6.12 delivered none of what the extractor must give (row 29). A missing
+       extractor fails ``make extract``: klayout not on the path, or the kit's deck failing
+       (``tests/test_extract.py``). signoff's configuration names its netlist in the sign-off issue.
    * - 11
      - Mutual inductance between the Ls arms
      - medium
@@ -362,6 +366,62 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        already take 222 um, so no arrangement of the other blocks reaches 200 um; the README records the
        plan's three attempts. Height met; ``att4db_bit:spec:core_width`` stays open at 286.1 um until the
        loop is redrawn smaller.
+   * - 25
+     - The benches cannot run on a flat extraction
+     - high
+     - ``lodestep.flat`` refused every line but an X line, so wiring R and C stopped the p1db bench. The
+       kit deck names the wells ``$26``, writes the isolbox by ``a=`` and ``p=``, the top resistors with
+       ``m=2`` and the tail's eight segments as one, and the sp bench's start-up cannot find
+       ``v(xbit.xloop.xreplica0.nring)`` in a flat netlist.
+     - The named extractor writes the schematic's instance forms and a node table for every node that a
+       bench reads, and fails by name when one is missing. ``lodestep.flat`` accepts R, C and L.
+     - ``make extract`` writes each device as an X line, each isolbox by l and w, ``m`` written out and each
+       segment as drawn, with the nets named by the schematic nets that the kit's deck pairs them with.
+       The table ``NODES`` of ``lodestep/extract.py`` maps every bench node, and ``bit.sp`` and
+       ``p1db.measure`` run under it (``bit.Names``). A test flattens a netlist with R, C and L lines
+       (``tests/test_flat.py``), and one with an unmapped well node fails (``tests/test_extract.py``). The
+       sp and p1db benches run on the extraction at tt (``make extract-check``, ``doc/extraction.md``).
+       The wiring itself is the next issue's (``lodestep:extraction:rc``).
+   * - 26
+     - The kit deck's MOS lines carry no finger count
+     - high
+     - The deck writes M1 as ``W=200u AS= AD= PS= PD=`` with no ng, and the model makes no finger
+       adjustment once AS is given. M1's off capacitance rises from 114.4 to 154.0 fF, and the phase error
+       at tt from 0.85 to 1.62 deg.
+     - The extractor writes each MOS with the PCell's finger count, and the extraction without its wiring
+       reproduces the schematic's sp figures at tt within 0.01 dB and 0.1 deg.
+     - Each MOS line carries the ng of the PCell that holds its fingers, and a count other than the
+       PCell's fails. The comparison is a test and ``make extract-check``: every figure equal to the
+       printed digits. The fault ``finger_count_dropped`` leaves out M1's count, which moves the phase error
+       at tt to 2.62 deg, and fails the comparison. Closed.
+   * - 27
+     - CI time on a whole extraction passes 60 minutes
+     - high
+     - One sp run takes 5.3 CPU-s on the schematic and 29.4 CPU-s with only the loop extracted, which puts
+       CI near 3900 to 4100 s on two cores.
+     - The benches run a reduced extraction, shown equal to the full one at tt, and signoff moves to the
+       extraction only after a measured two-core clean-clone run under 45 minutes.
+     - Not built yet: the sign-off issue on the extraction. The extraction without wiring runs the sp bench
+       at tt in 4.5 s against 4.9 s on the schematic.
+   * - 28
+     - The Rp fault leaves the extraction as it was
+     - high
+     - ``rp_missized`` rebuilds only ``cells/att4db_bit.spice``, so a bench on the extraction would read the
+       unchanged netlist and the fault would not be caught.
+     - The fault's build remakes the schematic, the layout, the deck's netlist, the extraction and the side
+       file through one make target.
+     - Not built yet: the sign-off issue on the extraction.
+   * - 29
+     - The extractor chosen by whether klayout-pex runs
+     - medium
+     - klayout-pex 0.6.12 writes no RF wires between named nodes and no inductance side file. Named because
+       its 2.5D engine runs, it would leave the benches without about 63 pH of the T path.
+     - klayout-pex is named only if it delivers everything the plan lists for the extractor.
+     - klayout-pex was run with each engine that this machine can run (README section The bit extracted):
+       the 2.5D engine stops on the inductor ("no mapping"), the field solver's binary is not installed,
+       and Magic, with its version check relaxed, writes MOS fingers without ng, no isolbox and the arms
+       joined through the inductor metal. ``lodestep.extract`` is named. The side file and the benches'
+       failure without it come with the wiring (``lodestep:review:wiring_inductance``).
    * - S1
      - Wiring inductance outside Ls is missing from the signed-off netlist
      - high

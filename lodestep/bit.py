@@ -177,6 +177,12 @@ TERMINALS = {"xseries": ("rfin", "rfout"), "xshunt": ("xbit.tap2", None),
 FOOT = {**TERMINALS, "xshunt": ("xbit.tap2", "xbit.foot")}  # M2 above the DC block, the island at the RF level
 LEVEL_DEVICES = {"divider": {}, "drop": {"xdrop": ("vdd", "xbit.rf_bias")}}
 LOOP_NODES = ("rf_bias", "xloop.sense", "xloop.ref", "xloop.gate", "xloop.tail", "xloop.mirror", "xloop.pbias")
+INSIDE = "xbit."  # the bit's instance in every bench
+LEVEL = "xbit.rf_bias"
+
+
+class NodeError(ValueError):
+    pass
 
 
 def level_devices(point):
@@ -234,8 +240,48 @@ def plan(point, corner, codes=CODES, states=STATES):
             if kind(point) == "replica":
                 nodes |= {f"xbit.{node}" for node in LOOP_NODES}
             runs.append({"name": f"{state}_{code}", "state": state, "code": code, "boxes": boxes,
-                         "lines": lines(state, code, corner.vdd), "printed": sorted(nodes)})
+                         "lines": lines(state, code, corner.vdd), "printed": sorted(nodes), "level": LEVEL})
     return runs
+
+
+@dataclass(frozen=True)
+class Names:
+    """A netlist's own name of each node under xbit that the benches read, keyed by the schematic's name under xbit
+    (xseries.well). Without a table the netlist is the schematic."""
+    table: dict = None
+
+    def __post_init__(self):
+        if self.table is not None and len(set(self.table.values())) != len(self.table):
+            raise NodeError("the node table gives two schematic nodes one name")
+
+    def name(self, node):
+        if self.table is None or not node.startswith(INSIDE):
+            return node
+        inner = node.removeprefix(INSIDE)
+        if inner not in self.table:
+            raise NodeError(f"the node table has no {inner}")
+        return INSIDE + self.table[inner]
+
+    def renamed(self, run):
+        boxes = [Isolbox(self.name(box.well), self.name(box.nring), box.well_level, box.nring_level)
+                 for box in run["boxes"]]
+        return {**run, "boxes": boxes, "printed": [self.name(node) for node in run["printed"]],
+                "level": self.name(run["level"])}
+
+    def back(self, values):
+        """VALUES, keyed NODE or PREFIX.NODE by the netlist's names, under the schematic's names."""
+        if self.table is None:
+            return dict(values)
+        schematic = {INSIDE + name: INSIDE + node for node, name in self.table.items()}
+        found = {}
+        for key, value in values.items():
+            prefix, _, rest = key.partition(".")
+            if key in schematic:
+                key = schematic[key]
+            elif rest in schematic:
+                key = f"{prefix}.{schematic[rest]}"
+            found[key] = value
+        return found
 
 
 def by_state(runs):
@@ -254,7 +300,7 @@ def level_nodes(run):
     the isolboxes' nodesets alone, the attenuating state's second trim code settled with the ports and the island
     65 mV below the RF level and an nBuLay above VDD (make study, tt at -40 C and 1.2 V)."""
     declared = {node for box in run["boxes"] for node in box.levels}
-    return ["xbit.rf_bias", *(node for node in run["printed"] if node not in declared and node != "xbit.rf_bias")]
+    return [run["level"], *(node for node in run["printed"] if node not in declared and node != run["level"])]
 
 
 def start_folder(folder, index, name):
@@ -333,15 +379,16 @@ def settled_boxes(boxes, levels):
     return [Isolbox(box.well, box.nring, levels[box.well], levels[box.nring]) for box in boxes]
 
 
-def ac(point, corner, folder, codes=CODES, states=STATES, model=None, text=None, signoff=None):
+def ac(point, corner, folder, codes=CODES, states=STATES, model=None, text=None, signoff=None, names=None):
     """Runs the two-port bench of POINT at CORNER in FOLDER; returns {(state, code): Sweep} after the DC checks.
-    TEXT, when given, is the schematic to run in place of the design point's. SIGNOFF, a {header, netlist}
-    of paths, takes the models and cells from signoff in place of the corner's own and the schematic."""
-    return sp(point, corner, folder, codes, states, model, text, signoff)[0]
+    TEXT, when given, is the netlist to run in place of the design point's schematic, and NAMES its node table.
+    SIGNOFF, a {header, netlist} of paths, takes the models and cells from signoff in place of the corner's own
+    and the schematic."""
+    return sp(point, corner, folder, codes, states, model, text, signoff, names)[0]
 
 
-def sp(point, corner, folder, codes=CODES, states=STATES, model=None, text=None, signoff=None):
-    """As ac, and the operating point's {name: V} of every run."""
+def sp(point, corner, folder, codes=CODES, states=STATES, model=None, text=None, signoff=None, names=None):
+    """As ac, and the operating point's {name: V} of every run, by the schematic's node names."""
     from lodestep import checks, spice, sparams
 
     folder = Path(folder)
@@ -351,22 +398,26 @@ def sp(point, corner, folder, codes=CODES, states=STATES, model=None, text=None,
         cell.write_text(text or schematic(point))
     model = Path(model or netlist.CELLS / "ls_trace_model.spice").resolve()
 
+    names = names or Names()
     runs = plan(point, corner, codes, states)
     values, sweeps = {}, {}
     for index, group in enumerate(by_state(runs)):
         name = group[0]["name"]
-        start = settled(group[0], corner, start_folder(folder, index, name), cell.resolve(), model, signoff)
-        nodesets = {node: start[node] for node in [*nodeset_levels(group), *level_nodes(group[0])]}
+        shown = [names.renamed(run) for run in group]
+        found = settled(shown[0], corner, start_folder(folder, index, name), cell.resolve(), model, signoff)
+        nodesets = {node: found[node] for node in [*nodeset_levels(shown), *level_nodes(shown[0])]}
+        start = names.back(found)
 
         # The plain Newton solve of the operating point took the attenuating state of sample 15 at ss_cold to
         # a point with the ports 140 mV above the RF level, while starting from gmin stepping (noopiter) left
         # a high-impedance well some mV off in other samples. A run away from its start-up is run once more
         # from gmin stepping, and held to the same checks.
         for noopiter in (False, True):
-            deck = netlist.render("sp_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(), runs=group,
+            deck = netlist.render("sp_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(), runs=shown,
                                   levels=nodesets, points=POINTS, start=START, stop=STOP, signoff=signoff,
                                   noopiter=noopiter)
-            found = spice.run(deck, folder, ("sp" if index == 0 else f"sp_{name}") + ("_noopiter" if noopiter else ""))
+            found = names.back(spice.run(deck, folder, ("sp" if index == 0 else f"sp_{name}")
+                                         + ("_noopiter" if noopiter else "")))
             try:
                 for run in group:
                     held(found, run, point, corner, start)

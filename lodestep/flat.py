@@ -15,6 +15,9 @@ TERMINALS = {
 }
 
 
+WIRING = ("r", "c", "l")  # elements of an extraction's wiring, two nodes and a value each
+
+
 class NetlistError(ValueError):
     pass
 
@@ -71,6 +74,15 @@ def subcircuits(text):
     return found
 
 
+def wire(number, words):
+    """The two nodes of an R, C or L line of the wiring; a line without two nodes and a value fails."""
+    plain = [word for word in words[1:] if "=" not in word]
+    if len(plain) != 3:
+        raise NetlistError(f"line {number}: {words[0]} is not a wiring element with two nodes and a value")
+    scaled(plain[2])
+    return plain[:2]
+
+
 def devices(text, top, instance, connections):
     """Every kit device under subckt TOP, placed as INSTANCE with its ports on the bench's CONNECTIONS."""
     cells = subcircuits(text)
@@ -90,8 +102,11 @@ def devices(text, top, instance, connections):
 
         for number, words in elements:
             element = words[0].lower()
+            if element.startswith(WIRING):
+                wire(number, words)
+                continue
             if not element.startswith("x"):
-                raise NetlistError(f"line {number}: {words[0]} is not a subckt or kit device instance")
+                raise NetlistError(f"line {number}: {words[0]} is not a subckt, kit device or wiring element")
             plain = [word for word in words[1:] if "=" not in word]
             if len(plain) < 2:
                 raise NetlistError(f"line {number}: {words[0]} names no model")
@@ -130,8 +145,14 @@ def flattened(text, top, leave_out=()):
         if name not in cells:
             raise NetlistError(f"no subckt {name}")
         for number, words in cells[name][1]:
+            if words[0].lower().startswith(WIRING):
+                nets = [pin if pin == "0" else local.get(pin.lower(), f"{prefix}{pin.lower()}")
+                        for pin in wire(number, words)]
+                # The element's letter stays first, or ngspice would read an X line
+                lines.append(" ".join([f"{words[0][0]}{prefix}{words[0][1:]}", *nets, *words[3:]]))
+                continue
             if not words[0].lower().startswith("x"):
-                raise NetlistError(f"line {number}: {words[0]} is not a subckt or kit device instance")
+                raise NetlistError(f"line {number}: {words[0]} is not a subckt, kit device or wiring element")
             plain = [word for word in words[1:] if "=" not in word]
             if len(plain) < 2:
                 raise NetlistError(f"line {number}: {words[0]} names no model")

@@ -18,13 +18,14 @@ class LvsError(RuntimeError):
     pass
 
 
-def command(layout, netlist, cell, folder):
+def command(layout, netlist, cell, folder, options=()):
     return [sys.executable, str(kit().lvs_deck), f"--layout={layout}", f"--netlist={netlist}",
-            f"--run_dir={folder}", f"--topcell={cell}"]
+            f"--run_dir={folder}", f"--topcell={cell}", *options]
 
 
-def run(layout, netlist, cell, folder):
-    """Compares LAYOUT with NETLIST in FOLDER; returns the extracted netlist, raises LvsError unless they match."""
+def run(layout, netlist, cell, folder, options=()):
+    """Compares LAYOUT with NETLIST in FOLDER; returns the extracted netlist, raises LvsError unless they match.
+    OPTIONS are run_lvs.py's own switches (--no_simplify)."""
     layout, netlist, folder = Path(layout), Path(netlist), Path(folder)
     for path in (layout, netlist):
         if not path.is_file():
@@ -34,7 +35,7 @@ def run(layout, netlist, cell, folder):
     log = folder / f"{layout.name.split('.')[0]}.log"
     log.unlink(missing_ok=True)
     try:
-        done = subprocess.run(command(layout, netlist, cell, folder), capture_output=True, text=True, timeout=TIMEOUT)
+        done = subprocess.run(command(layout, netlist, cell, folder, options), capture_output=True, text=True, timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
         raise LvsError(f"run_lvs.py ran past {TIMEOUT} s on {cell}") from None
     (folder / "run_lvs.out").write_text(done.stdout + done.stderr)

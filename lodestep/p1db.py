@@ -277,9 +277,11 @@ def dc_checks(values, run, vdd, point):
     checks.forward_bias(bit.junctions(values, run["name"], point))
 
 
-def measure(point, corner, state, code, folder, powers=POWERS, stress_dbm=STRESS_DBM, model=None, signoff=None):
+def measure(point, corner, state, code, folder, powers=POWERS, stress_dbm=STRESS_DBM, model=None, signoff=None,
+            text=None, names=None):
     """Compression of POINT at CORNER in STATE with trim CODE, from one ngspice run in FOLDER. SIGNOFF, a
-    {header, netlist} of paths, takes the models and cells from signoff in place of the corner's own."""
+    {header, netlist} of paths, takes the models and cells from signoff in place of the corner's own. TEXT, when
+    given, is the netlist to run in place of the schematic, and NAMES its node table."""
     from lodestep import spice
 
     powers = tuple(float(dbm) for dbm in powers)
@@ -289,20 +291,23 @@ def measure(point, corner, state, code, folder, powers=POWERS, stress_dbm=STRESS
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "att4db_bit.spice"
     if signoff is None:
-        cell.write_text(bit.schematic(point))
+        cell.write_text(text or bit.schematic(point))
     model = Path(model or netlist.CELLS / "ls_trace_model.spice").resolve()
 
+    names = names or bit.Names()
     run, = bit.plan(point, corner, (code,), (state,))
-    settled = bit.settled(run, corner, folder, cell.resolve(), model, signoff)
-    run = {**run, "boxes": bit.settled_boxes(run["boxes"], settled)}
+    shown = names.renamed(run)
+    found = bit.settled(shown, corner, folder, cell.resolve(), model, signoff)
+    shown = {**shown, "boxes": bit.settled_boxes(shown["boxes"], found)}
+    settled = names.back(found)
     levels = sorted({*powers, float(stress_dbm)})
     drives = [{"name": f"drive_{index:02d}", "dbm": dbm, "emf": emf(dbm)} for index, dbm in enumerate(levels)]
     start, stop = window()
     parts = devices(signoff["netlist"] if signoff else cell)
     vectors = nodes(parts)
-    deck = netlist.render("p1db_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(), run=run,
+    deck = netlist.render("p1db_att4db_bit.sp.j2", corner=corner, model=model, cell=cell.resolve(), run=shown,
                           drives=drives, freq=FREQ, step=STEP, start=start, stop=stop, vectors=vectors, signoff=signoff)
-    values = spice.run(deck, folder, f"p1db_{state}_{code}")
+    values = names.back(spice.run(deck, folder, f"p1db_{state}_{code}"))
     dc_checks(values, run, corner.vdd, point)
     bit.agrees(values, run["name"], settled, corner)
 

@@ -56,7 +56,9 @@ def test_the_bits_schematic_holds_every_device():
     CASE.replace("inner\nXC1", "nothing\nXC1"),                 # no such subckt
     CASE.replace("XC1 mid VSS", "XC1 mid VSS VSS"),             # a kit device with a node too many
     CASE.replace("w=5u l=5u", "w=5x l=5u"),                     # garbled size
-    CASE.replace("XC1", "C1"),                                  # an element that is no instance
+    CASE.replace("XC1", "C1"),                                  # a wiring capacitor with a model for its value
+    CASE.replace("XC1 mid VSS cap_cmim", "V1 mid VSS dc 0"),    # a source inside the bit
+    CASE.replace("XC1 mid VSS cap_cmim w=5u l=5u", "R1 mid 10"),  # a wire with one node
 ])
 def test_garbled_netlist_fails(text):
     with pytest.raises(NetlistError):
@@ -80,3 +82,19 @@ def test_flattened_names_nets_as_an_extraction():
     ]
     with pytest.raises(NetlistError):
         flat.flattened(CASE.replace("X1 IN mid VSS inner", "X1 IN mid inner"), "outer")
+
+
+WIRED = CASE.replace("XR1 A gate VSS rhigh w=0.5u l=6.1u", "XR1 A gate VSS rhigh w=0.5u l=6.1u\nR1 A A_1 2.5") \
+    .replace("XC1 mid VSS cap_cmim w=5u l=5u", "XC1 mid_1 VSS cap_cmim w=5u l=5u\nL1 mid mid_1 12p\nC1 mid_1 VSS 3.5f")
+
+
+def test_wiring_is_kept_and_holds_no_rating():
+    found = flat.devices(WIRED, "outer", "xdut", ["p1", "p2", "0"])
+    assert [device.path for device in found] == ["xdut.x1.xm1", "xdut.x1.xr1", "xdut.x2.xm1", "xdut.x2.xr1",
+                                                 "xdut.xc1"]
+    assert found[-1].nodes == {"plus": "xdut.mid_1", "minus": "0"}
+    text = flat.flattened(WIRED, "outer")
+    assert "Rx1_1 in x1_a_1 2.5" in text.splitlines()
+    assert "Rx2_1 mid x2_a_1 2.5" in text.splitlines()
+    assert "L1 mid mid_1 12p" in text.splitlines()
+    assert "C1 mid_1 vss 3.5f" in text.splitlines()

@@ -12,7 +12,7 @@ kit's SG13_dev PCells, and every netlist and bench is rendered from a Jinja2 tem
 ## Set-up on a fresh machine
 
 ```
-make        # builds every netlist (cells/) and layout (build/gds/) from source
+make        # builds every netlist (cells/), layout (build/gds/) and the bit's extraction from source
 make test   # pytest, then signoff run signoff/att4db_bit.toml whole, then prints signoff/pending
 ```
 
@@ -41,7 +41,7 @@ system's Python 3.13 and passed in 100 s; that was not repeated on the present t
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: lock, DRC, LVS, extraction and the specification table |
-| KLayout 0.30 (`klayout -zz -r`) | layout generation from SG13_dev PCells, and the kit's LVS deck where signoff cannot serve a cell |
+| KLayout 0.30 (`klayout -zz -r`) | layout generation from SG13_dev PCells, the kit's LVS deck where signoff cannot serve a cell, and the bit's extraction (`make extract`) |
 | ngspice 45 | benches, with the kit's `.spiceinit` and `PDK=ihp-sg13g2` |
 | Magic and netgen | run by signoff for extraction and LVS |
 | Python 3.11 | numpy, scipy, sympy, scikit-rf, jinja2, pytest, klayout, matplotlib (all from PyPI) |
@@ -408,6 +408,79 @@ by its 30.8 um nBuLay feed resistor, and the two replicas with their rings and t
 the loop's left column. The lever that remains lies outside the plan's list: the loop redrawn with its
 replicas' feeds folded and its columns rearranged to about half its area.
 
+### The bit extracted
+
+`make extract` writes `build/extracted/att4db_bit.spice` from the built layout with `lodestep.extract`, the
+project's named extractor. It holds the bit's devices and nets as the kit's KLayout LVS deck finds them, in
+the instance forms that the benches run, and no wiring yet (pending row `lodestep:extraction:rc`). The steps
+are these:
+
+- The kit's deck (`run_lvs.py --no_simplify`) compares the layout with the schematic written finger by finger,
+  each MOS of ng fingers as ng devices of one finger. The run must match, so device recognition and every
+  net are the kit deck's, at the drawn sizes, and nothing is merged.
+- `lodestep/layout/pcells.py`, under `klayout -zz` with the SG13_dev library, lists every PCell that the
+  layout places, with its parameters and box, and the top cell's texts on the TEXT layer.
+- The writer reads the deck's database (`build/extract/deck/att4db_bit.lvsdb`) and writes one X line for each
+  MOS PCell, from the fingers whose position lies inside it, with the PCell's finger count. The fingers must
+  number exactly ng, share one gate and one body, and sit between two diffusion nets. For an even count the
+  net with the outer diffusions is written as the source, as the model takes it. Each resistor segment,
+  MIM and inductor gets its own X line, `m` is written out as repeated instances, and each isolbox is
+  written by l and w, from the deck's area and perimeter matched to an isolbox PCell.
+- Each net takes the name of the schematic net that the deck pairs it with, in lower case with an
+  underscore between instance and net (`series_well`, `loop_replica0_nring`). The ports keep the bit's
+  port order. The deck joins nBuLay to nothing but the isolbox (section The isolbox in the netlists), so
+  each isolbox's n terminal is written on the net of the n-ring that its PCell draws over it, found by the
+  pair's names.
+- Every text of the top cell on the TEXT layer (arm_in, mid, arm_out, island, tap1, tap2, foot) must
+  name a net of the extraction. Whether each text lies over its net is not checked yet. That check comes
+  with the wiring, whose resistors hang between these nodes.
+- The row dummies of the loop's MOS rows (10 PCells, every terminal on the bulk) have no device in the
+  deck's netlist, since the deck purges shorted devices. The netlist says so in a comment line, as the
+  schematic lists no dummies either.
+
+The table `NODES` in `lodestep/extract.py` gives the extraction's name of every node under `xbit` that a
+bench reads: each p-well and n-ring, the island, the taps, the foot, the RF level, M1's body and the loop's
+sense nodes. `bit.sp` and `p1db.measure` take that table (`bit.Names`), run the netlist under those
+names and report every figure under the schematic's. A bench node with no entry, or an entry that names no
+net, fails with the node's name. A missing or unreadable deck database or PCell listing, a device class
+that the writer does not know, a finger outside exactly one PCell of its model, a finger count other than
+the PCell's, a missing port net or a text that names no net each fail `make extract` with their names.
+`lodestep.flat` accepts R, C and L lines as wiring and holds only the kit devices to their ratings.
+
+`make extract-check` runs the sp and p1db benches at tt with the process's trim code on the schematic and
+on the extraction, and writes `doc/extraction.md`. The sp figures must agree within 0.01 dB and 0.1 deg,
+the RF level within 0.5 mV, and the stress figures at 5 dBm within 0.5 mV and 0.001 mA/um. At commit
+{commit} every figure is equal to the printed digits (the largest difference is 1.1e-10 dB), since the
+extraction holds the schematic's devices at their sizes. The comparison is a test in
+`tests/test_extract.py`. The fault `finger_count_dropped` (`tests/faults/finger_count_dropped.patch`) makes
+the writer leave out M1's finger count, and signoff plants it and runs `make extract-check BENCHES=sp`, which
+must fail. With M1 read as one finger of 200 um the step at tt moves from 3.92 to 4.09 dB to 4.22 to 4.27 dB,
+the phase error from 0.85 to 2.62 deg, and both states' return loss falls by 0.5 and 5.3 dB.
+
+#### klayout-pex
+
+klayout-pex 0.6.12 was tried first, in a Python 3.12.1 venv outside the project, on a copy of the built
+layout with `PDK=ihp-sg13g2`. Each run was
+`kpex extract --pdk ihp_sg13g2 --gds att4db_bit.gds --cell att4db_bit --threads 2 --out-dir DIR` with the
+engine's options:
+
+| engine and options | exit | what it printed at the end |
+|---|---|---|
+| `--2.5D --mode RC` | 1 | "The tech info can't model these layers of the layout for the resistance extraction, so their connections would be missing from the resistance network: - ind_pin (27/2): the tech info has no layer derived from it" |
+| `--2.5D` (capacitance only), also with `--blackbox true` | 1 | "The device model mappings of the tech info are missing or invalid for these LVS device classes: - inductor (2 devices): no mapping", after its capacitance table |
+| `--magic` | 1 | "MAGIC 8.3.629 does not satisfy >= 8.3.679 (MAGIC_SIDEWALL_DEFINITION): ... an older MAGIC reports twice the sidewall capacitance" |
+| `--magic --magic-mode RC --tool-version-checks warn` | 0 | a netlist of 197 X, 6979 R and 813 C lines |
+| `--fastercap` | 1 | "Can't locate FasterCap executable at FasterCap (see KPEX_FASTERCAP_EXE)" |
+
+kpex runs its own copy of the SG13G2 deck, which drops all three MIMs ("No. of ports exist for cap_cmim
+btmmetal is 3, should be 1"), so its 2.5D capacitance table counts the plates as wiring (5875 fF on the
+foot, 1417 fF on the RF level). The one netlist, Magic's, writes each MOS finger as its own line without
+ng, has no isolbox, and treats the inductor as non-electrical, which joins arm_in, mid and arm_out into one
+net. Its resistors lie only inside the eight port nets, and its other nets carry coordinate names
+(`w_8790_1972#`). Neither engine keeps the TEXT layer's names or writes any inductance. klayout-pex
+therefore delivers none of the three things that the extractor must give, and `lodestep.extract` is named
+instead. The venv is not part of the make flow, since nothing of the project imports klayout-pex.
+
 ### Trim
 
 Rp is trimmed by two binary-weighted rppd segments in the shunt arm (14.7 and 21.6 ohm), each shorted by an
@@ -677,9 +750,10 @@ so a further step down needs all three: more fingers, and more area in both the 
 |---|---|---|
 | `rp_missized` | `tests/faults/rp_missized.patch`: Rp drawn as one segment of the design point's two, twice its value | spec step_min |
 | `ls_shorted` | `tests/faults/ls_shorted.patch`: 1 mohm across the ports of the Ls model, which shorts both loops | spec phase_err |
+| `finger_count_dropped` | `tests/faults/finger_count_dropped.patch`: the extractor writes M1 without its finger count | `make extract-check BENCHES=sp` |
 
-Each patch is applied by signoff to a copy of the project, whose build remakes the schematic or the model,
-and the row must then fail. With Rp mis-sized the step runs from 3.06 to 3.37 dB at the five corners, and
+Each patch is applied by signoff to a copy of the project, whose build remakes the schematic, the model or
+the extraction, and the row or command must then fail. With Rp mis-sized the step runs from 3.06 to 3.37 dB at the five corners, and
 with Ls shorted the phase error reaches 8.11 (ff_cold) to 8.69 deg (ss_hot), against 0.71 to 1.21 deg with
 the loops in place (`signoff sim` of the sp bench on a patched copy of 9a2a59f, no mismatch). The study
 gave 8.09 to 8.64 deg for the uncompensated bit at cap bcs (`make study` at 082c40f).
