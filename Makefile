@@ -26,7 +26,7 @@ LAYOUTS = $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds) build/gds/att
 .PHONY: all netlists layouts test signoff clean review-cases kit-lvs ind-xor ring-check floorplan study calibrate mc mismatch loop-pex \
 	extract extract-check
 
-all: netlists layouts extract
+all: netlists layouts
 
 netlists: $(NETLISTS)
 
@@ -165,7 +165,7 @@ extract: build/extracted/att4db_bit.spice
 
 build/extracted/att4db_bit.spice: build/gds/att4db_bit.gds lodestep/extract.py lodestep/layout/pcells.py \
 		lodestep/kit_lvs.py cells/att4db_bit.spice | $(VENV_STAMP)
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m lodestep.extract $< $@ --folder build/extract
+	$(PYTHON) -m lodestep.extract $< $@ --folder build/extract
 
 # The extraction against the schematic at tt, sp and p1db benches: doc/extraction.md. BENCHES=sp REPORT= runs the
 # sp bench alone and writes no report.

@@ -246,21 +246,23 @@ def plan(point, corner, codes=CODES, states=STATES):
 
 @dataclass(frozen=True)
 class Names:
-    """A netlist's own name of each node under xbit that the benches read, keyed by the schematic's name under xbit
-    (xseries.well). Without a table the netlist is the schematic."""
+    """A netlist's own name of each node under INSIDE that the benches read, keyed by the schematic's name there
+    (xseries.well under xbit). Without a table the netlist is the schematic."""
     table: dict = None
+    inside: str = INSIDE
+    error = NodeError
 
     def __post_init__(self):
         if self.table is not None and len(set(self.table.values())) != len(self.table):
-            raise NodeError("the node table gives two schematic nodes one name")
+            raise self.error("the node table gives two schematic nodes one name")
 
     def name(self, node):
-        if self.table is None or not node.startswith(INSIDE):
+        if self.table is None or not node.startswith(self.inside):
             return node
-        inner = node.removeprefix(INSIDE)
+        inner = node.removeprefix(self.inside)
         if inner not in self.table:
-            raise NodeError(f"the node table has no {inner}")
-        return INSIDE + self.table[inner]
+            raise self.error(f"the node table has no {inner}")
+        return self.inside + self.table[inner]
 
     def renamed(self, run):
         boxes = [Isolbox(self.name(box.well), self.name(box.nring), box.well_level, box.nring_level)
@@ -272,7 +274,7 @@ class Names:
         """VALUES, keyed NODE or PREFIX.NODE by the netlist's names, under the schematic's names."""
         if self.table is None:
             return dict(values)
-        schematic = {INSIDE + name: INSIDE + node for node, name in self.table.items()}
+        schematic = {self.inside + name: self.inside + node for node, name in self.table.items()}
         found = {}
         for key, value in values.items():
             prefix, _, rest = key.partition(".")

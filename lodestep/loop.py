@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 
 from lodestep import bit, checks, netlist, spice
-from lodestep.benches import Isolbox
 
 PORT_BLOCK = 10e-12   # F, the next stage's coupling capacitor at each port
 PHASE_MARGIN_DEG = 45.0
@@ -58,22 +57,13 @@ class Netlist:
     opened: str
     nodes: dict
 
-    def name(self, node):
-        if not node.startswith(INSIDE):
-            return node
-        inner = node.removeprefix(INSIDE)
-        if inner not in self.nodes:
-            raise LoopError(f"the loop's node table has no {inner}")
-        return INSIDE + self.nodes[inner]
+    @property
+    def names(self):
+        return LoopNames(self.nodes, INSIDE)
 
-    def renamed(self, run):
-        boxes = [Isolbox(self.name(box.well), self.name(box.nring), box.well_level, box.nring_level)
-                 for box in run["boxes"]]
-        return {**run, "boxes": boxes, "printed": [self.name(node) for node in run["printed"]]}
 
-    def schematic_names(self, values):
-        back = {INSIDE + node: INSIDE + inner for inner, node in self.nodes.items()}
-        return {back.get(name, name): value for name, value in values.items()}
+class LoopNames(bit.Names):
+    error = LoopError
 
 
 def inner_nodes(point):
@@ -103,7 +93,7 @@ def _deck(point, corner, folder, state, mode, code=None, cell=None, header=None,
     model = (netlist.CELLS / "ls_trace_model.spice").resolve()
     code = point["trim"]["power_on"] if code is None else code
     run, = bit.plan(point, corner, (code,), (state,))
-    named = cell.renamed(run)
+    named = cell.names.renamed(run)
     signoff = {"header": Path(header).resolve(), "netlist": path} if header else None
     levels = {}
     if mode != "startup":
@@ -113,10 +103,10 @@ def _deck(point, corner, folder, state, mode, code=None, cell=None, header=None,
         if mode == "gain":
             path.write_text(cell.opened)
     deck = netlist.render("loop_att4db_bit.sp.j2", corner=corner, model=model, cell=path, run=named, mode=mode,
-                          block=PORT_BLOCK, signoff=signoff, traced=[cell.name(node) for node in TRACED], **extra)
+                          block=PORT_BLOCK, signoff=signoff, traced=[cell.names.name(node) for node in TRACED], **extra)
     expect = [*named["printed"], "supply_current"] if mode in ("op", "gain") else ()
     values = spice.run(deck, folder, mode, expect)
-    return run, cell.schematic_names(values), cell.schematic_names(levels)
+    return run, cell.names.back(values), cell.names.back(levels)
 
 
 def operating_point(point, corner, folder, state="reference", code=None, cell=None, header=None):

@@ -12,7 +12,7 @@ kit's SG13_dev PCells, and every netlist and bench is rendered from a Jinja2 tem
 ## Set-up on a fresh machine
 
 ```
-make        # builds every netlist (cells/), layout (build/gds/) and the bit's extraction from source
+make        # builds every netlist (cells/) and layout (build/gds/) from source
 make test   # pytest, then signoff run signoff/att4db_bit.toml whole, then prints signoff/pending
 ```
 
@@ -23,7 +23,8 @@ newer than `build/venv/installed`, and every Python step of the Makefile runs th
 later). Beyond that the machine needs the tools in the table below and the kit under `$PDK_ROOT`.
 
 `.ci/run` runs the same two commands on a clean clone with an empty HOME. Between them it rebuilds every
-netlist and layout from source and checks that the committed netlists equal their generators.
+netlist and layout from source, checks that the committed netlists equal their generators, and writes the
+bit's extraction (`make extract`).
 `tests/test_fresh_machine.py` checks with `make -n` that the venv comes before the first Python step.
 Every KLayout run gets a temporary folder of its own (`build/tmp/NAME` in the Makefile, and
 `lodestep.kit.Kit.klayout_environment` elsewhere). The kit's PCell library writes `NAME_pre.py` into the
@@ -450,17 +451,19 @@ the PCell's, a missing port net or a text that names no net each fail `make extr
 `make extract-check` runs the sp and p1db benches at tt with the process's trim code on the schematic and
 on the extraction, and writes `doc/extraction.md`. The sp figures must agree within 0.01 dB and 0.1 deg,
 the RF level within 0.5 mV, and the stress figures at 5 dBm within 0.5 mV and 0.001 mA/um. At commit
-{commit} every figure is equal to the printed digits (the largest difference is 1.1e-10 dB), since the
+04dd390 every figure is equal to the printed digits (the largest difference is 1.1e-10 dB), since the
 extraction holds the schematic's devices at their sizes. The comparison is a test in
 `tests/test_extract.py`. The fault `finger_count_dropped` (`tests/faults/finger_count_dropped.patch`) makes
 the writer leave out M1's finger count, and signoff plants it and runs `make extract-check BENCHES=sp`, which
 must fail. With M1 read as one finger of 200 um the step at tt moves from 3.92 to 4.09 dB to 4.22 to 4.27 dB,
-the phase error from 0.85 to 2.62 deg, and both states' return loss falls by 0.5 and 5.3 dB.
+the phase error from 0.85 to 2.62 deg, and the return loss falls by 0.5 dB in the reference state and
+5.3 dB in the attenuating state (the fault's command in `signoff run --only faults` on the tree of 04dd390).
 
 #### klayout-pex
 
-klayout-pex 0.6.12 was tried first, in a Python 3.12.1 venv outside the project, on a copy of the built
-layout with `PDK=ihp-sg13g2`. Each run was
+klayout-pex 0.6.12 was tried first, on a copy of the layout built at b0c6a17, in a venv outside the
+project (`/root/.pyenv/versions/3.12.1/bin/python -m venv`, then `pip install klayout-pex==0.6.12`), with
+`PDK=ihp-sg13g2` and each run held to two cores. Each run was
 `kpex extract --pdk ihp_sg13g2 --gds att4db_bit.gds --cell att4db_bit --threads 2 --out-dir DIR` with the
 engine's options:
 

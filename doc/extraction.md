@@ -2,7 +2,7 @@
 # The extraction against the schematic
 
 `make extract-check` ran the sp and p1db benches at tt with trim code 1, once on the schematic and once on
-`build/extracted/att4db_bit.spice` from `make extract`, at commit b0c6a17 with uncommitted changes. The extraction holds the kit deck's
+`build/extracted/att4db_bit.spice` from `make extract`, at commit 04dd390. The extraction holds the kit deck's
 devices and nets of the layout without any wiring, so every figure should equal the schematic's.
 The p1db bench drove -10.0 and 5.0 dBm in both states, and its stress figures are those at
 5.0 dBm.
