@@ -141,16 +141,15 @@ def list_pcells(gds, folder):
 def read_pcells(path):
     try:
         listing = json.loads(Path(path).read_text())
-        fields = [("top",), *(("cells", index, key) for index in range(len(listing["cells"]))
-                              for key in ("path", "pcell", "params", "box")),
-                  *(("texts", index, key) for index in range(len(listing["texts"])) for key in ("text", "x", "y"))]
-        for keys in fields:
-            value = listing
-            for key in keys:
-                value = value[key]
-        if any(len(cell["box"]) != 4 for cell in listing["cells"]):
-            raise ValueError("a box without four sides")
-    except (OSError, ValueError, KeyError, TypeError, IndexError) as error:
+        if "top" not in listing:
+            raise ValueError("no top cell")
+        for cell in listing["cells"]:
+            if not {"path", "pcell", "params", "box"} <= cell.keys() or len(cell["box"]) != 4:
+                raise ValueError(f"cell {cell.get('path')} lacks a field or a side of its box")
+        for text in listing["texts"]:
+            if not {"text", "x", "y"} <= text.keys():
+                raise ValueError(f"text {text.get('text')} lacks a field")
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise ExtractError(f"{path}: no PCell listing ({error!r})") from None
     return listing
 
