@@ -31,8 +31,8 @@ Every KLayout run gets a temporary folder of its own (`build/tmp/NAME` in the Ma
 temporary folder and deletes it afterwards, so parallel builds that share `/tmp` delete each other's file.
 That failed the `gate_source_short` build of `.ci/run` at dc8b63f, and 7 of 24 runs of eight parallel
 builds on this machine. With a folder each, none of 24 failed (`tests/test_kit.py` builds four at once). On a
-clean clone of commit f4a5a43, held to two cores with `taskset -c 0,1` and with HOME empty, `.ci/run` passed
-in 1996 s of wall time on this machine, of which pytest took 754 s and the sign-off benches of the bit most of
+clean clone of commit b0aa43b, held to two cores with `taskset -c 0,1` and with HOME empty, `.ci/run` passed
+in 1986 s of wall time on this machine, of which pytest took 727 s and the sign-off benches of the bit most of
 the rest (section Sign-off benches, Figures). Another clone, of 9a2a59f, run as
 `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=(empty folder) make && make test`, built its venv on the
 system's Python 3.13 and passed in 100 s; that was not repeated on the present tree.
@@ -788,11 +788,10 @@ inside the kit's: 1.39 V of reverse bias across a p-well to nBuLay junction and 
 substrate (ff), 0.60 V across a MIM (ff_cold), and 0.82 mA/um in an rppd (ss_cold, with the contacts left
 out) against 1.2 mA/um.
 
-On two cores (`taskset -c 0,1`, empty HOME) `.ci/run` on a clean clone of f4a5a43 passed in 1996 s on this
-machine, while a `signoff run --only faults` held to six other cores ran beside it. pytest took 754 s of
-that, signoff's spec group 965 s (the sp bench's start-up and deck for each state and code, and the p1db
-bench), its faults 86 s, and its lvs, drc and pex 92 s. The run of 24cbbb2, with no other run on the
-machine, had taken 1760 s, with pytest at 532 s.
+On two cores (`taskset -c 0,1`, empty HOME) `.ci/run` on a clean clone of b0aa43b passed in 1986 s on this
+machine, with no other run on the machine. pytest took 727 s of that, signoff's spec group 1014 s (the sp
+bench's start-up and deck for each state and code, and the p1db bench), its faults 82 s, and its lvs, drc
+and pex 84 s. The run of 24cbbb2 had taken 1760 s, with pytest at 532 s.
 
 ## Layout
 
