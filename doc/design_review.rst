@@ -422,6 +422,12 @@ and both hold. Rows 12 and 14 take up the same two concerns.
        and Magic, with its version check relaxed, writes MOS fingers without ng, no isolbox and the arms
        joined through the inductor metal. ``lodestep.extract`` is named. The side file and the benches'
        failure without it come with the wiring (``lodestep:review:wiring_inductance``).
+   * - 30
+     - No document asks for AC-coupled ports
+     - high
+     - A port DC-coupled to 50 ohm at ground leaves the RF level, and the step fails.
+     - The port table asks for a DC block or a neighbour at the RF level.
+     - Closed.
    * - S1
      - Wiring inductance outside Ls is missing from the signed-off netlist
      - high

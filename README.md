@@ -191,7 +191,7 @@ ports:
 
 | port | direction | description |
 |---|---|---|
-| RFIN, RFOUT | inout | 50 ohm ports, DC at the RF level from the on-cell replica loop through 20 kohm |
+| RFIN, RFOUT | inout | 50 ohm ports, DC at the RF level from the on-cell replica loop through 20 kohm. Each port must be AC-coupled (a DC block) or meet a neighbour at the same RF level. With a port DC-coupled to 50 ohm at ground the step fails its window |
 | ATT | input | high selects the attenuating state: M2's gate |
 | ATT_N | input | complement of ATT: M1's gate, and the device that ties M1's body to the RF level; with it low, 200 kohm of rhigh holds the body at VSS |
 | TRIM0, TRIM1 | input | one line per trim segment; high shorts that segment |
